@@ -1,0 +1,48 @@
+* lna_bias: M1 mirror, cascode rail vcas and follower bias
+
+.subckt lna_bias ibias gate vcas vbias_f vdd vss
+
+* reference slice of M1, 2 x 5 um for the 35:1 mirror
+XMref xr ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
++ ad=1.45 as=2.9 pd=0.58 ps=11.16
+
+* replica cascode at the units' current density, so xr sits at node x
+XMcr ibias vcasq xr vss sky130_fd_pr__nfet_01v8 w=7 l=0.25 nf=1
++ ad=2.03 as=2.03 pd=7.58 ps=7.58
+
+* quiet cascode gate, filtered from vcas against steering edges
+XRq vcas vcasq vss sky130_fd_pr__res_high_po w=0.69 l=60
+XCq vcasq vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* mirror node decap against Mref's noise
+XCref ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* R_B, about 29 kohm, isolates the gate from the mirror
+XRB ibias gate vss sky130_fd_pr__res_high_po w=0.69 l=60
+
+* 100 uA copies through a pfet mirror
+XMn1 pb ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
++ ad=1.45 as=2.9 pd=0.58 ps=11.16
+XMp0 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8
++ ad=5.8 as=7.25 pd=2.32 ps=12.61
+XMp1 vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8
++ ad=5.8 as=7.25 pd=2.32 ps=12.61
+XMp2 vbias_f pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8
++ ad=5.8 as=7.25 pd=2.32 ps=12.61
+
+* vcas: a cascode replica over 4 kohm, so node x sits near 0.4 V
+XMvc vcas vcas vx vss sky130_fd_pr__nfet_01v8 w=7 l=0.25 nf=1
++ ad=2.03 as=2.03 pd=7.58 ps=7.58
+XRvx vx vss vss sky130_fd_pr__res_high_po w=1.41 l=16.15
+
+* vcas decap, 90 pF, over 20 times the 4.2 pF that one steering edge charges
+XCv1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=67 l=67
+XCv2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=67 l=67
+XCv3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=67 l=67
+XCv4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=67 l=67
+XCv5 vcas vss sky130_fd_pr__cap_mim_m3_1 w=67 l=67
+
+* follower sink reference, 4 um at L 0.5 for a 25:1 copy
+XMfb vbias_f vbias_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=4.58 ps=4.58
+.ends lna_bias

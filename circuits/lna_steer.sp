@@ -1,0 +1,36 @@
+* lna_steer: cascode groups B and C with their drivers
+
+* B feeds the tank with A in high gain, and C dumps three quarters of the
+* signal current into vdd in low gain. Every unit matches lna_gm's unit A
+* and stays its own instance, so mismatch draws per device.
+.subckt lna_steer x tank gain vcas vdd vss
+
+* group B, gates on gb
+XMB1 tank gb x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
+XMB2 tank gb x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
+XMB3 tank gb x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
+
+* group C, gates on gc
+XMC1 vdd gc x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
+XMC2 vdd gc x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
+XMC3 vdd gc x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
+
+* gate decaps, 4 pF a group, over 20 times the group's Cgs
+* A softer gate lets node x and the tank swing it, which shifts the split
+* away from A's own stiff gate on vcas and shrinks the step.
+XCgb1 gb vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCgb2 gb vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCgc1 gc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCgc2 gc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* drivers on vcas
+* A strong pull-up and a weak, long pull-down make every group turn on
+* in a few nanoseconds and off over about twenty, so node x never sees
+* fewer than four units while the gain pin moves either way.
+XMPI gainb gain vcas vcas sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XMNI gainb gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XMPB gb gainb vcas vcas sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+XMNB gb gainb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XMPC gc gain vcas vcas sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+XMNC gc gain vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+.ends lna_steer

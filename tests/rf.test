@@ -1,0 +1,501 @@
+# rf.test - tcltest suite for measure/rf.tcl.
+#
+# Run all suites with:   tclsh tests/all.tcl
+# Run this file alone:   tclsh tests/rf.test
+# Known misses, if any, carry the knownMiss constraint; run them with
+#   tclsh tests/all.tcl -constraints knownMiss
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+source [file join $here .. measure rf.tcl]
+
+# Off unless asked for on the command line.
+if {![info exists ::tcltest::testConstraints(knownMiss)]} {
+    testConstraint knownMiss 0
+}
+
+# -match near: the expected result is a list of {value tolerance} pairs,
+# one for each element of the actual result.
+proc near {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach pair $expected a $actual {
+        lassign $pair want tol
+        if {![string is double -strict $a] || !(abs($a - $want) <= $tol)} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near
+
+# Shorthand for a case file.
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+test rf-package-1 {package provides rf 1.0} -body {
+    package present rf
+} -result 1.0
+
+# ---------------------------------------------------------------- finite
+
+test rf-finite-1 {plain numbers become doubles} -body {
+    list [rf::finite 1.5] [rf::finite -2] [rf::finite 2.44e9] [rf::finite " 3 "]
+} -result {1.5 -2.0 2440000000.0 3.0}
+
+test rf-finite-2 {leading zeros are decimal, not octal} -body {
+    rf::finite 010
+} -result 10.0
+
+foreach {n bad} {
+    3 nan  4 NaN  5 -nan  6 inf  7 -Inf  8 Infinity  9 {}  10 abc
+    11 1e999  12 0x10  13 {1 2}  14 1.5.2
+} {
+    test rf-finite-$n "rejects \"$bad\"" -body {
+        rf::finite $bad gain
+    } -returnCodes error -match glob -result "rf: gain is not a finite number*"
+}
+
+# ---------------------------------------------------------------- read_table
+
+test rf-read-1 {reads the ngspice wrdata format} -body {
+    set t [rf::read_table [case good.txt] 3]
+    list [dict keys $t] [rf::column $t frequency] [rf::column $t imag(g)]
+} -result {{frequency real(g) imag(g) mag(g)}\
+    {1000000000.0 1250000000.0 1500000000.0}\
+    {-0.285938288 -0.34023116 -0.389741103}}
+
+test rf-read-2 {row count is optional} -body {
+    llength [rf::column [rf::read_table [case good.txt]] mag(g)]
+} -result 3
+
+test rf-read-3 {missing file fails} -body {
+    rf::read_table [case no_such_file.txt]
+} -returnCodes error -match glob -result {rf: no such file: *no_such_file.txt}
+
+test rf-read-4 {empty file fails} -body {
+    rf::read_table [case empty.txt]
+} -returnCodes error -match glob -result {rf: file is empty: *}
+
+test rf-read-5 {header only fails} -body {
+    rf::read_table [case header_only.txt]
+} -returnCodes error -match glob -result {rf: * has 0 data row(s), at least 2 needed}
+
+test rf-read-6 {last row cut short fails} -body {
+    rf::read_table [case cut_short.txt]
+} -returnCodes error -match glob \
+    -result {rf: *cut_short.txt line 4 has 3 fields, header has 4 (file cut short?)}
+
+test rf-read-7 {nan in the file fails} -body {
+    rf::read_table [case nan.txt]
+} -returnCodes error -match glob \
+    -result {rf: *nan.txt line 3 column real(g) is not a finite number: "nan"}
+
+test rf-read-8 {inf in the file fails} -body {
+    rf::read_table [case inf.txt]
+} -returnCodes error -match glob \
+    -result {rf: *inf.txt line 3 column mag(g) is not a finite number: "inf"}
+
+test rf-read-9 {row count mismatch fails, above and below} -body {
+    list [catch {rf::read_table [case good.txt] 4} m1] $m1 \
+        [catch {rf::read_table [case good.txt] 2} m2] $m2
+} -match glob -result {1 {rf: * has 3 data rows, expected 4}\
+    1 {rf: * has 3 data rows, expected 2}}
+
+test rf-read-10 {file without a header fails} -body {
+    rf::read_table [case no_header.txt]
+} -returnCodes error -match glob -result {rf: no header line in *}
+
+test rf-read-11 {duplicate column names fail} -body {
+    rf::read_table [case duplicate_names.txt]
+} -returnCodes error -match glob -result {rf: duplicate column names in *}
+
+test rf-read-11a {a scale written twice by wrdata of all reads once} -body {
+    set table [rf::read_table [case repeated_scale.txt] 2]
+    list [dict keys $table] [rf::column $table onoise_b]
+} -result {{frequency onoise_a onoise_b} {2e-9 2.5e-9}}
+
+test rf-read-11b {a repeated scale with another value fails} -body {
+    rf::read_table [case repeated_scale_differs.txt]
+} -returnCodes error -match glob -result {rf: * repeats its scale with another value}
+
+test rf-read-12 {a single row fails} -body {
+    rf::read_table [case one_row.txt]
+} -returnCodes error -match glob -result {rf: * has 1 data row(s), at least 2 needed}
+
+test rf-read-13 {a bad row count argument fails} -body {
+    rf::read_table [case good.txt] three
+} -returnCodes error -result {rf: row count must be a positive integer, got "three"}
+
+test rf-column-1 {absent column names the available ones} -body {
+    rf::column [rf::read_table [case good.txt]] s21
+} -returnCodes error \
+    -result {rf: no column "s21"; columns are: frequency real(g) imag(g) mag(g)}
+
+# ---------------------------------------------------------------- band
+
+test rf-band-1 {a covering sweep passes, edges within 1e-9} -body {
+    rf::check_band {2.4e9 2.44e9 2.48e9} 2.4e9 2.48e9
+    rf::check_band {2.4e9 2.44e9 2.48e9} [expr {2.4e9 * (1 - 1e-10)}] \
+        [expr {2.48e9 * (1 + 1e-10)}]
+    rf::check_band {2.3e9 2.44e9 2.6e9} 2.4e9 2.48e9
+} -result {}
+
+test rf-band-2 {sweep short of the top fails} -body {
+    rf::check_band {2.4e9 2.44e9 2.47e9} 2.4e9 2.48e9
+} -returnCodes error -match glob -result {rf: sweep * does not cover band *}
+
+test rf-band-3 {sweep starting above the bottom fails} -body {
+    rf::check_band {2.41e9 2.44e9 2.48e9} 2.4e9 2.48e9
+} -returnCodes error -match glob -result {rf: sweep * does not cover band *}
+
+test rf-band-4 {an edge off by more than the tolerance fails} -body {
+    rf::check_band {2.4e9 2.44e9 2.48e9} 2.4e9 [expr {2.48e9 * (1 + 1e-8)}]
+} -returnCodes error -match glob -result {rf: sweep * does not cover band *}
+
+test rf-band-5 {a scale that is not strictly increasing fails} -body {
+    list [catch {rf::check_band {1 3 2 4} 1 4} m1] $m1 \
+        [catch {rf::check_band {1 2 2 4} 1 4} m2] $m2
+} -match glob -result {1 {rf: scale is not strictly increasing*}\
+    1 {rf: scale is not strictly increasing*}}
+
+test rf-band-6 {nan in the scale fails} -body {
+    rf::check_band {1 nan 4} 1 4
+} -returnCodes error -match glob -result {rf: scale element 1 is not a finite*}
+
+# ---------------------------------------------------------------- worst
+
+test rf-worst-1 {min and max of ascending values} -body {
+    list [rf::worst {1.0 2.5 3.0} min] [rf::worst {1.0 2.5 3.0} max]
+} -result {1.0 3.0}
+
+test rf-worst-2 {min and max of descending values} -body {
+    list [rf::worst {3.0 2.5 1.0} min] [rf::worst {3.0 2.5 1.0} max]
+} -result {1.0 3.0}
+
+test rf-worst-3 {negative values, extreme in the middle} -body {
+    list [rf::worst {-2 -7 -3} min] [rf::worst {-2 5 -3} max]
+} -result {-7.0 5.0}
+
+foreach {n values mode} {
+    4 {nan 2 3} min   5 {nan 2 3} max   6 {1 2 nan} min   7 {1 2 nan} max
+    8 {1 inf 2} max   9 {1 -inf 2} min  10 {1 2 Inf} min  11 {NaN 3 1} max
+} {
+    test rf-worst-$n "rejects $values for $mode" -body {
+        rf::worst $values $mode
+    } -returnCodes error -match glob -result {rf: values element * is not a finite*}
+}
+
+test rf-worst-12 {empty list fails} -body {
+    rf::worst {} min
+} -returnCodes error -result {rf: worst of an empty list}
+
+test rf-worst-13 {bad mode fails} -body {
+    rf::worst {1 2} mean
+} -returnCodes error -result {rf: worst mode must be min or max, got "mean"}
+
+set sweep {2.3e9 2.4e9 2.44e9 2.48e9 2.6e9}
+
+test rf-bandworst-1 {only points inside the band count} -body {
+    set v {0.0 5.0 3.0 4.0 9.0}
+    list [rf::band_worst $::sweep $v 2.4e9 2.48e9 min] \
+        [rf::band_worst $::sweep $v 2.4e9 2.48e9 max]
+} -result {3.0 5.0}
+
+test rf-bandworst-2 {band edges count, within tolerance} -body {
+    set v {9.0 1.0 3.0 8.0 0.0}
+    list [rf::band_worst $::sweep $v [expr {2.4e9 * (1 + 1e-10)}] 2.48e9 min] \
+        [rf::band_worst $::sweep $v 2.4e9 [expr {2.48e9 * (1 - 1e-10)}] max]
+} -result {1.0 8.0}
+
+test rf-bandworst-3 {a sweep that does not cover the band fails} -body {
+    rf::band_worst {2.4e9 2.44e9 2.46e9} {1 2 3} 2.4e9 2.48e9 min
+} -returnCodes error -match glob -result {rf: sweep * does not cover band *}
+
+test rf-bandworst-4 {nan outside the band still fails} -body {
+    rf::band_worst $::sweep {nan 1 2 3 4} 2.4e9 2.48e9 max
+} -returnCodes error -match glob -result {rf: values element 0 is not a finite*}
+
+test rf-bandworst-5 {scale and values of different length fail} -body {
+    rf::band_worst $::sweep {1 2 3 4} 2.4e9 2.48e9 max
+} -returnCodes error -result {rf: scale has 5 points but values have 4}
+
+test rf-bandworst-6 {a band between two points holds no point and fails} -body {
+    rf::band_worst {2.3e9 2.6e9} {1 2} 2.4e9 2.48e9 max
+} -returnCodes error -match glob -result {rf: no sweep point lies in band *}
+
+# ---------------------------------------------------------------- at
+
+test rf-at-1 {linear interpolation, on points and between them} -body {
+    set f {1.0 2.0 4.0}
+    set v {10.0 20.0 0.0}
+    list [rf::at $f $v 1.0] [rf::at $f $v 1.5] [rf::at $f $v 3.0] \
+        [rf::at $f $v 4.0]
+} -result {10.0 15.0 10.0 0.0}
+
+test rf-at-2 {outside the scale fails, below and above} -body {
+    list [catch {rf::at {1 2 4} {10 20 0} 0.5} m1] $m1 \
+        [catch {rf::at {1 2 4} {10 20 0} 4.5} m2] $m2
+} -match glob -result {1 {rf: 0.5 lies outside the scale*}\
+    1 {rf: 4.5 lies outside the scale*}}
+
+# ---------------------------------------------------------------- dB
+
+test rf-db-1 {db10 and db20} -body {
+    list [rf::db10 100] [rf::db20 100] [rf::db10 0.5] [rf::db20 0.5]
+} -match near -result {{20 1e-12} {40 1e-12} {-3.0103 1e-4} {-6.0206 1e-4}}
+
+foreach {n proc x} {2 db10 0  3 db10 -1  4 db20 0  5 db20 -1e-3} {
+    test rf-db-$n "$proc of $x fails" -body {
+        rf::$proc $x
+    } -returnCodes error -match glob -result "rf: $proc of a non-positive*"
+}
+
+test rf-db-6 {db of nan fails} -body {
+    rf::db20 nan
+} -returnCodes error -match glob -result {rf: db20 argument is not a finite*}
+
+# ---------------------------------------------------------------- complex
+
+test rf-complex-1 {complex arithmetic} -body {
+    set a [rf::complex 3 4]
+    set b [rf::complex 1 -2]
+    # (3+4j)+(1-2j) = 4+2j; (3+4j)-(1-2j) = 2+6j
+    # (3+4j)(1-2j) = 3-6j+4j+8 = 11-2j
+    # (3+4j)/(1-2j) = (3+4j)(1+2j)/5 = (3+6j+4j-8)/5 = -1+2j
+    list [rf::cadd $a $b] [rf::csub $a $b] [rf::cmul $a $b] \
+        [rf::cdiv $a $b] [rf::cabs $a]
+} -result {{4.0 2.0} {2.0 6.0} {11.0 -2.0} {-1.0 2.0} 5.0}
+
+test rf-complex-2 {division by zero fails} -body {
+    rf::cdiv {1 1} {0 0}
+} -returnCodes error -result {rf: complex division by zero}
+
+test rf-complex-3 {nan parts fail} -body {
+    rf::complex nan 1
+} -returnCodes error -match glob -result {rf: real part is not a finite*}
+
+# ---------------------------------------------------------------- stability
+
+# A two-port that is not symmetric:
+#   S11 = 0.3 - 0.4j   |S11|^2 = 0.25
+#   S12 = 0.05 + 0.05j
+#   S21 = 2 + 1j
+#   S22 = 0.6 - 0.2j   |S22|^2 = 0.40
+# By hand:
+#   S11*S22 = (0.18 - 0.08) + (-0.06 - 0.24)j = 0.10 - 0.30j
+#   S12*S21 = (0.10 - 0.05) + (0.05 + 0.10)j  = 0.05 + 0.15j
+#   delta   = 0.05 - 0.45j, |delta|^2 = 0.205, |delta| = 0.452769
+#   |S12*S21| = sqrt(0.025) = 0.158114
+#   K = (1 - 0.25 - 0.40 + 0.205) / (2 * 0.158114) = 0.555 / 0.316228
+#     = 1.755064
+# A sign error in delta (S11*S22 + S12*S21 = 0.15 - 0.15j) would give
+# |delta| = 0.212132 and K = 1.24908, so the check tells them apart.
+set s11 {0.3 -0.4}
+set s12 {0.05 0.05}
+set s21 {2.0 1.0}
+set s22 {0.6 -0.2}
+
+test rf-rollett-1 {K and delta of a hand-computed two-port} -body {
+    set r [rf::rollett $s11 $s12 $s21 $s22]
+    list [dict get $r k] [dict get $r delta]
+} -match near -result {{1.755064 1e-6} {0.452769 1e-6}}
+
+test rf-rollett-2 {the port-swapped copy gives the same K and delta} -body {
+    set r [rf::rollett $s22 $s21 $s12 $s11]
+    list [dict get $r k] [dict get $r delta]
+} -match near -result {{1.755064 1e-6} {0.452769 1e-6}}
+
+# Arguments in the wrong order must not pass: S12 in the place of S11
+# and S11 in the place of S12.  By hand:
+#   S12*S22 = (0.03 + 0.01) + (-0.01 + 0.03)j = 0.04 + 0.02j
+#   S11*S21 = (0.6 + 0.4) + (0.3 - 0.8)j      = 1.0 - 0.5j
+#   delta = -0.96 + 0.52j, |delta|^2 = 1.192, |delta| = 1.091788
+#   |S11*S21| = sqrt(1.25) = 1.118034
+#   K = (1 - 0.005 - 0.40 + 1.192) / 2.236068 = 0.799171
+test rf-rollett-3 {misplaced S11 and S12 give a different answer} -body {
+    set r [rf::rollett $s12 $s11 $s21 $s22]
+    list [dict get $r k] [dict get $r delta]
+} -match near -result {{0.799171 1e-6} {1.091788 1e-6}}
+
+test rf-rollett-4 {zero S12*S21 fails} -body {
+    rf::rollett $s11 {0 0} $s21 $s22
+} -returnCodes error -result {rf: K is undefined when |S12*S21| is zero}
+
+# cases/stability_sweep.txt holds the two-port above with S21 scaled by a
+# real factor m, so S12*S21 = m*(0.05 + 0.15j), |S12*S21| = 0.158114*|m|
+# and delta = (0.10 - 0.05m) + (-0.30 - 0.15m)j.  By hand:
+#   f (Hz)   m    |delta|^2  |delta|    K = (0.35 + |delta|^2) / (0.316228 |m|)
+#   2.30e9   3    0.565      0.751665   0.964495   out of band
+#   2.40e9   1    0.205      0.452769   1.755064
+#   2.44e9  -2    0.04       0.2        0.616644   least K in band
+#   2.48e9   2    0.36       0.6        1.122601   greatest |delta| in band
+#   2.60e9  -3    0.085      0.291548   0.458530   out of band
+# The out-of-band rows hold a lower K and a greater |delta| than any in
+# band, so a picker that ignores the band fails.
+test rf-stability-1 {stability over a band read from a file} -body {
+    set t [rf::read_table [case stability_sweep.txt] 5]
+    set s [rf::stability $t 2.4e9 2.48e9]
+    dict map {key v} $s {format %.6g $v}
+} -result {k_min 0.616644 delta_max 0.6 f_k_min 2.44e+09 f_delta_max 2.48e+09}
+
+test rf-stability-2 {the whole file as band} -body {
+    set t [rf::read_table [case stability_sweep.txt] 5]
+    set s [rf::stability $t 2.3e9 2.6e9]
+    dict map {key v} $s {format %.6g $v}
+} -result {k_min 0.45853 delta_max 0.751665 f_k_min 2.6e+09 f_delta_max 2.3e+09}
+
+test rf-stability-3 {a band beyond the sweep fails} -body {
+    rf::stability [rf::read_table [case stability_sweep.txt] 5] 2.4e9 2.7e9
+} -returnCodes error -match glob -result {rf: sweep * does not cover band *}
+
+test rf-stability-4 {a table without S-parameter columns fails} -body {
+    rf::stability [rf::read_table [case good.txt]] 1e9 1.5e9
+} -returnCodes error -match glob -result {rf: no column "s11_re"; columns are: *}
+
+# ---------------------------------------------------------------- noise
+
+# By hand, densities 2e-9 and 1e-9 V/sqrt(Hz): N_total/N_source = 4.
+#   16.85 C = 290 K:  F = 1 + 3 = 4, 10*log10(4) = 6.0206 dB
+#   85 C = 358.15 K:  F = 1 + 3 * 358.15 / 290 = 4.705, 6.7256 dB
+test rf-noise-1 {noise figure arithmetic} -body {
+    list [rf::noise_figure 2e-9 1e-9 16.85] [rf::noise_figure 2e-9 1e-9 85]
+} -match near -result {{6.0206 1e-4} {6.7256 1e-4}}
+
+test rf-noise-2 {a noiseless circuit reads 0 dB} -body {
+    rf::noise_figure 1e-9 1e-9 27
+} -match near -result {{0.0 1e-12}}
+
+test rf-noise-3 {bad densities fail} -body {
+    list [catch {rf::noise_figure 1e-9 0 27} m1] $m1 \
+        [catch {rf::noise_figure 0.5e-9 1e-9 27} m2] $m2 \
+        [catch {rf::noise_figure nan 1e-9 27} m3] $m3
+} -match glob -result {1 {rf: source noise density must be positive*}\
+    1 {rf: total noise density * is below the source's own *}\
+    1 {rf: total noise density is not a finite number*}}
+
+# Runs cases/pad_6db.sp at temp_c in a scratch directory and returns the
+# noise figure at each of its three frequencies.
+proc pad_noise_figures {temp_c} {
+    set dir [makeDirectory pad_[string map {. _ - m} $temp_c]]
+    set chan [open [case pad_6db.sp] r]
+    set deck [read $chan]
+    close $chan
+    set n [regsub -line -all {^\.temp\s.*$} $deck ".temp $temp_c" deck]
+    if {$n != 1} {
+        error "pad deck has $n .temp lines, expected 1"
+    }
+    set chan [open [file join $dir pad_6db.sp] w]
+    puts -nonewline $chan $deck
+    close $chan
+    set old [pwd]
+    cd $dir
+    try {
+        exec ngspice -b pad_6db.sp 2>@1
+    } finally {
+        cd $old
+    }
+    set table [rf::read_table [file join $dir pad_noise.txt] 3]
+    rf::check_band [rf::column $table frequency] 2.4e9 2.48e9
+    set nf {}
+    foreach total [rf::column $table onoise_spectrum] \
+            source [rf::column $table onoise_rs] {
+        lappend nf [rf::noise_figure $total $source $temp_c]
+    }
+    return $nf
+}
+
+# A matched pad of loss L at T kelvin: F = 1 + (L - 1) * T / 290.
+#   L = 3.981 (6 dB), 290 K:    F = 3.981, 6.00 dB
+#   L = 3.981, 85 C = 358.15 K: F = 1 + 2.981 * 1.235 = 4.682, 6.70 dB
+test rf-noise-4 {ngspice 6 dB pad at 290 K reads 6.0 dB} -body {
+    pad_noise_figures 16.85
+} -match near -result {{6.0 0.1} {6.0 0.1} {6.0 0.1}}
+
+test rf-noise-5 {ngspice 6 dB pad at 85 C reads 6.73 dB} -body {
+    pad_noise_figures 85
+} -match near -result {{6.73 0.1} {6.73 0.1} {6.73 0.1}}
+
+# ---------------------------------------------------------------- IIP3
+
+# y = a1*x + a3*x^3 with a1 = 5, a3 = -40 (compressive).  By hand:
+#   A^2 = (4/3) * 5 / 40 = 0.166667 V^2
+#   P = A^2 / (2 * 50) = 1.666667 mW, 10*log10(1.666667) = 2.2185 dBm
+proc cubic_fundamentals {a1 a3 amplitudes} {
+    set out {}
+    foreach a $amplitudes {
+        lappend out [expr {$a1 * $a + 0.75 * $a3 * $a * $a * $a}]
+    }
+    return $out
+}
+set amps {0.001 0.002 0.005 0.01 0.02 0.05 0.1}
+
+test rf-iip3-1 {fit recovers a known cubic} -body {
+    set fit [rf::fit_cubic $::amps [cubic_fundamentals 5.0 -40.0 $::amps]]
+    list [dict get $fit a1] [dict get $fit a3]
+} -match near -result {{5.0 1e-9} {-40.0 1e-6}}
+
+test rf-iip3-2 {IIP3 of the fitted cubic within 0.1 dB} -body {
+    set fit [rf::fit_cubic $::amps [cubic_fundamentals 5.0 -40.0 $::amps]]
+    rf::iip3_dbm [dict get $fit a1] [dict get $fit a3]
+} -match near -result {{2.2185 0.1}}
+
+test rf-iip3-3 {expansive a3 has the same intercept} -body {
+    set fit [rf::fit_cubic $::amps [cubic_fundamentals 5.0 40.0 $::amps]]
+    list [dict get $fit a3] [rf::iip3_dbm [dict get $fit a1] [dict get $fit a3]]
+} -match near -result {{40.0 1e-6} {2.2185 0.1}}
+
+# Small amplitudes (millivolts), a1 = 10, a3 = -2e4.  By hand:
+#   A^2 = (4/3) * 10 / 2e4 = 6.66667e-4 V^2
+#   P = 6.66667e-4 / 100 = 6.66667e-6 W = 6.66667e-3 mW, -21.7609 dBm
+test rf-iip3-4 {fit at millivolt amplitudes} -body {
+    set amps {1e-4 2e-4 5e-4 1e-3 2e-3 5e-3}
+    set fit [rf::fit_cubic $amps [cubic_fundamentals 10.0 -2e4 $amps]]
+    list [dict get $fit a1] [dict get $fit a3] \
+        [rf::iip3_dbm [dict get $fit a1] [dict get $fit a3]]
+} -match near -result {{10.0 1e-9} {-2e4 1e-3} {-21.7609 0.1}}
+
+test rf-iip3-5 {port resistance: 100 ohm halves the power} -body {
+    rf::iip3_dbm 5.0 -40.0 100
+} -match near -result {{-0.7918 1e-3}}
+
+test rf-iip3-6 {a3 of zero fails} -body {
+    rf::iip3_dbm 5.0 0
+} -returnCodes error -result {rf: a3 is zero, there is no third-order intercept}
+
+test rf-iip3-7 {fit needs 3 points} -body {
+    rf::fit_cubic {0.01 0.02} {0.05 0.1}
+} -returnCodes error -result {rf: cubic fit needs at least 3 points, got 2}
+
+test rf-iip3-8 {fit rejects repeated, non-positive and nan input} -body {
+    list [catch {rf::fit_cubic {0.01 0.02 0.02} {1 2 2}} m1] $m1 \
+        [catch {rf::fit_cubic {0 0.01 0.02} {0 1 2}} m2] $m2 \
+        [catch {rf::fit_cubic {0.01 0.02 0.03} {1 nan 2}} m3] $m3
+} -match glob -result {1 {rf: amplitudes must be distinct*}\
+    1 {rf: amplitudes must be positive*}\
+    1 {rf: fundamentals element 1 is not a finite*}}
+
+# ---------------------------------------------------------------- emit
+
+test rf-emit-1 {emit prints name = value} -body {
+    rf::emit lna.nf_db 1.23456789
+    rf::emit lna.gain_db 18
+    rf::emit lna.k_min 2.5e-7
+} -output "lna.nf_db = 1.23457\nlna.gain_db = 18\nlna.k_min = 2.5e-07\n"
+
+test rf-emit-2 {emit of nan fails and prints nothing} -body {
+    rf::emit lna.nf_db nan
+} -returnCodes error -output {} -match glob \
+    -result {rf: lna.nf_db is not a finite number*}
+
+test rf-emit-3 {emit of a bad name fails} -body {
+    rf::emit {nf db} 1.0
+} -returnCodes error -match glob -result {rf: figure name must be one word*}
+
+cleanupTests
