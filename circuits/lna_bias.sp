@@ -20,27 +20,29 @@ XCref ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * R_B, about 29 kohm, isolates the gate from the mirror
 XRB ibias gate vss sky130_fd_pr__res_high_po w=0.69 l=60
 
-* 100 uA copies through a pfet mirror
+* copies through a pfet mirror, 300 uA for vcas and 100 uA for the follower
 XMn1 pb ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 + ad=1.45 as=2.9 pd=0.58 ps=11.16
 XMp0 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8
 + ad=5.8 as=7.25 pd=2.32 ps=12.61
-XMp1 vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8
-+ ad=5.8 as=7.25 pd=2.32 ps=12.61
+XMp1 vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=24
++ ad=17.4 as=18.85 pd=6.96 ps=17.25
 XMp2 vbias_f pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8
 + ad=5.8 as=7.25 pd=2.32 ps=12.61
 
-* vcas: a cascode replica over 4 kohm, so node x sits near 0.4 V
-XMvc vcas vcas vx vss sky130_fd_pr__nfet_01v8 w=7 l=0.25 nf=1
-+ ad=2.03 as=2.03 pd=7.58 ps=7.58
-XRvx vx vss vss sky130_fd_pr__res_high_po w=1.41 l=16.15
+* vcas: a cascode replica over 1.67 kohm, so node x sits near 0.5 V
+* The 300 uA keeps the rail's source impedance near 2 kohm, so vcas
+* refills its decap in about 200 ns after a steering edge.
+XMvc vcas vcas vx vss sky130_fd_pr__nfet_01v8 w=21 l=0.25 nf=3
++ ad=4.06 as=4.06 pd=1.16 ps=14.74
+XRvx vx vss vss sky130_fd_pr__res_high_po w=2.85 l=13.5
 
 * vcas decap, 90 pF, over 20 times the 4.2 pF that one steering edge charges
-XCv1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=67 l=67
-XCv2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=67 l=67
-XCv3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=67 l=67
-XCv4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=67 l=67
-XCv5 vcas vss sky130_fd_pr__cap_mim_m3_1 w=67 l=67
+XCv1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=95 l=95
+XCv2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=95 l=95
+XCv3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=95 l=95
+XCv4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=95 l=95
+XCv5 vcas vss sky130_fd_pr__cap_mim_m3_1 w=95 l=95
 
 * follower sink reference, 4 um at L 0.5 for a 25:1 copy
 XMfb vbias_f vbias_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1

@@ -11,9 +11,16 @@ XMB2 tank gb x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=
 XMB3 tank gb x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
 
 * group C, gates on gc
-XMC1 vdd gc x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
-XMC2 vdd gc x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
-XMC3 vdd gc x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
+XMC1 dump gc x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
+XMC2 dump gc x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
+XMC3 dump gc x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
+
+* dump node, fed through 200 ohm and decoupled to vss, so the current
+* that C dumps closes on chip and never crosses the supply's damping
+* resistor, whose voltage the tank would pass on to the follower
+XRdump vdd dump vss sky130_fd_pr__res_high_po w=5.73 l=2.2
+XCdump1 dump vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCdump2 dump vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * gate decaps, 4 pF a group, over 20 times the group's Cgs
 * A softer gate lets node x and the tank swing it, which shifts the split

@@ -1,37 +1,21 @@
-# rf.tcl - measurement helpers for the mudlark-gain bench post-scripts.
-#
-# The benches run ngspice, which writes REAL vectors with
-#     set wr_vecnames
-#     set wr_singlescale
-#     wrdata FILE vec1 vec2 ...
-# giving one header line of names and then rows of numbers, the scale
-# (frequency or time) first.  Everything read from such a file, and every
-# figure handed on, must be a finite double: a NaN compares false against
-# everything in expr, so a picker written as {$v < $least} would skip it
-# without a word.  Every bad input therefore raises an error that starts
-# with "rf: "; no procedure returns a default value.
-#
-# Complex numbers are two-element lists {re im}.
+# Measurement helpers for the bench post-scripts
 
 package require Tcl 8.6
 
 namespace eval rf {
     namespace export finite read_table column check_band worst band_worst \
         at db10 db20 complex cadd csub cmul cdiv cabs rollett stability \
-        noise_figure fit_cubic iip3_dbm emit
+        noise_figure fit_cubic iip3_dbm emit fundamental settle
 
-    # Relative tolerance for band edges and band membership.
+    # Band edge tolerance, relative
     variable reltol 1e-9
 
-    # Plain decimal numbers only: no hex, no octal, no NaN or Inf words.
+    # Plain decimal numbers only
     variable number_re {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
     variable max_double 1.7976931348623157e308
 }
 
-# rf::finite value ?what?
-#   Returns value as a double.  Raises an error unless value is a finite
-#   real number written in decimal.  what names the value in the message.
 proc rf::finite {value {what value}} {
     variable number_re
     variable max_double
@@ -39,7 +23,8 @@ proc rf::finite {value {what value}} {
     if {![regexp $number_re $text]} {
         error "rf: $what is not a finite number: \"$value\""
     }
-    # scan reads the text as decimal, so "010" is ten, not octal eight.
+
+    # We read with scan so that 010 is ten. expr would take it as octal eight.
     set x [scan $text %f]
     if {!(abs($x) <= $max_double)} {
         error "rf: $what is not a finite number: \"$value\""
@@ -47,43 +32,41 @@ proc rf::finite {value {what value}} {
     return $x
 }
 
-# Tolerant a <= b, with the tolerance relative to the larger magnitude.
+# Input checks
+
 proc rf::LessEq {a b} {
     variable reltol
     expr {$a <= $b + $reltol * max(abs($a), abs($b))}
 }
 
-# Checks every element of a list with rf::finite and returns the doubles.
 proc rf::FiniteList {values what} {
     set out {}
-    set i 0
-    foreach v $values {
-        lappend out [finite $v "$what element $i"]
-        incr i
+    set index 0
+    foreach value $values {
+        lappend out [finite $value "$what element $index"]
+        incr index
     }
     return $out
 }
 
-# Checks a scale: at least two points, all finite, strictly increasing.
 proc rf::Scale {freqs} {
     if {[llength $freqs] < 2} {
         error "rf: scale has [llength $freqs] point(s), at least 2 needed"
     }
     set out [FiniteList $freqs scale]
-    set prev [lindex $out 0]
-    set i 0
+    set previous [lindex $out 0]
+    set index 0
     foreach f [lrange $out 1 end] {
-        incr i
-        if {!($f > $prev)} {
-            error "rf: scale is not strictly increasing at point $i\
-                ($prev then $f)"
+        incr index
+        if {!($f > $previous)} {
+            error "rf: scale is not strictly increasing at point $index\
+                ($previous then $f)"
         }
-        set prev $f
+        set previous $f
     }
     return $out
 }
 
-# Checks that two lists have the same length.
 proc rf::SameLength {freqs values} {
     if {[llength $freqs] != [llength $values]} {
         error "rf: scale has [llength $freqs] points but values have\
@@ -91,9 +74,8 @@ proc rf::SameLength {freqs values} {
     }
 }
 
-# rf::read_table path ?rows?
-#   Reads an ngspice wrdata file into a dict: column name -> list of
-#   doubles.  When rows is given, the file must hold exactly that many rows.
+# Reading wrdata files
+
 proc rf::read_table {path {rows ""}} {
     variable number_re
     if {$rows ne ""} {
@@ -118,14 +100,15 @@ proc rf::read_table {path {rows ""}} {
     }
     set lines [split [string trimright $text] \n]
 
-    # Header: names, none of which may look like a number.
+    # Header line
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     foreach name $names {
         if {[regexp $number_re $name] || [string is double -strict $name]} {
             error "rf: no header line in $path (first line starts with data)"
         }
     }
-    # wrdata of "all" repeats the scale as the second column
+
+    # wrdata of "all" writes the scale twice, so we drop the second copy.
     set repeated [expr {[llength $names] > 2 && [lindex $names 0] eq [lindex $names 1]}]
     if {$repeated} {
         set names [lreplace $names 1 1]
@@ -133,29 +116,30 @@ proc rf::read_table {path {rows ""}} {
     if {[llength [lsort -unique $names]] != [llength $names]} {
         error "rf: duplicate column names in $path: $names"
     }
-    set ncol [llength $names]
+    set width [llength $names]
 
-    set columns [lrepeat $ncol {}]
+    # Data rows
+    set columns [lrepeat $width {}]
     set count 0
-    set lineno 1
+    set line_number 1
     foreach line [lrange $lines 1 end] {
-        incr lineno
+        incr line_number
         set fields [regexp -all -inline {\S+} $line]
         if {$repeated} {
             if {[lindex $fields 0] ne [lindex $fields 1]} {
-                error "rf: $path line $lineno repeats its scale with another value"
+                error "rf: $path line $line_number repeats its scale with another value"
             }
             set fields [lreplace $fields 1 1]
         }
-        if {[llength $fields] != $ncol} {
-            error "rf: $path line $lineno has [llength $fields] fields,\
-                header has $ncol (file cut short?)"
+        if {[llength $fields] != $width} {
+            error "rf: $path line $line_number has [llength $fields] fields,\
+                header has $width (file cut short?)"
         }
-        set c 0
-        foreach name $names v $fields {
-            lset columns $c end+1 \
-                [finite $v "$path line $lineno column $name"]
-            incr c
+        set index 0
+        foreach name $names field $fields {
+            lset columns $index end+1 \
+                [finite $field "$path line $line_number column $name"]
+            incr index
         }
         incr count
     }
@@ -167,14 +151,12 @@ proc rf::read_table {path {rows ""}} {
     }
 
     set table [dict create]
-    foreach name $names col $columns {
-        dict set table $name $col
+    foreach name $names column $columns {
+        dict set table $name $column
     }
     return $table
 }
 
-# rf::column table name
-#   Returns one column of a table from rf::read_table.
 proc rf::column {table name} {
     if {![dict exists $table $name]} {
         error "rf: no column \"$name\"; columns are: [dict keys $table]"
@@ -182,26 +164,23 @@ proc rf::column {table name} {
     return [dict get $table $name]
 }
 
-# rf::check_band freqs fmin fmax
-#   Raises an error unless the scale is strictly increasing and its first
-#   point is at or below fmin and its last at or above fmax.
+# Bands and worst cases
+
 proc rf::check_band {freqs fmin fmax} {
     set fmin [finite $fmin "band start"]
     set fmax [finite $fmax "band end"]
     if {$fmin > $fmax} {
         error "rf: band start $fmin is above band end $fmax"
     }
-    set f [Scale $freqs]
-    set first [lindex $f 0]
-    set last [lindex $f end]
+    set scale [Scale $freqs]
+    set first [lindex $scale 0]
+    set last [lindex $scale end]
     if {![LessEq $first $fmin] || ![LessEq $fmax $last]} {
         error "rf: sweep $first to $last does not cover band $fmin to $fmax"
     }
     return
 }
 
-# rf::worst values min|max
-#   Returns the least (min) or greatest (max) of the values.
 proc rf::worst {values mode} {
     if {$mode ni {min max}} {
         error "rf: worst mode must be min or max, got \"$mode\""
@@ -209,29 +188,31 @@ proc rf::worst {values mode} {
     if {[llength $values] == 0} {
         error "rf: worst of an empty list"
     }
-    set v [FiniteList $values values]
-    return [tcl::mathfunc::$mode {*}$v]
+    set checked [FiniteList $values values]
+    return [tcl::mathfunc::$mode {*}$checked]
 }
 
-# Worst value over the band and the scale point where it occurs.
-# Returns {value frequency}; the first point wins a tie.
+# Returns {value frequency}, and the first point wins a tie.
 proc rf::BandWorstAt {freqs values fmin fmax mode} {
     if {$mode ni {min max}} {
         error "rf: worst mode must be min or max, got \"$mode\""
     }
     SameLength $freqs $values
     check_band $freqs $fmin $fmax
-    set fs [Scale $freqs]
-    set vs [FiniteList $values values]
+    set freqs [Scale $freqs]
+
+    # Every value must pass rf::finite before it reaches the picker. A NaN
+    # compares false both ways in expr, and the picker would skip it quietly.
+    set values [FiniteList $values values]
     set best {}
-    foreach f $fs v $vs {
+    foreach f $freqs value $values {
         if {![LessEq $fmin $f] || ![LessEq $f $fmax]} {
             continue
         }
         if {$best eq ""
-                || ($mode eq "min" && $v < [lindex $best 0])
-                || ($mode eq "max" && $v > [lindex $best 0])} {
-            set best [list $v $f]
+                || ($mode eq "min" && $value < [lindex $best 0])
+                || ($mode eq "max" && $value > [lindex $best 0])} {
+            set best [list $value $f]
         }
     }
     if {$best eq ""} {
@@ -240,40 +221,40 @@ proc rf::BandWorstAt {freqs values fmin fmax mode} {
     return $best
 }
 
-# rf::band_worst freqs values fmin fmax min|max
-#   Checks the band, then returns the worst value over the points in it.
 proc rf::band_worst {freqs values fmin fmax mode} {
     return [lindex [BandWorstAt $freqs $values $fmin $fmax $mode] 0]
 }
 
-# rf::at freqs values f
-#   Linear interpolation of values at f.  f must lie on the scale.
+# Interpolation
+
 proc rf::at {freqs values f} {
     SameLength $freqs $values
-    set fs [Scale $freqs]
-    set vs [FiniteList $values values]
+    set scale [Scale $freqs]
+    set samples [FiniteList $values values]
     set f [finite $f "interpolation point"]
-    set first [lindex $fs 0]
-    set last [lindex $fs end]
+    set first [lindex $scale 0]
+    set last [lindex $scale end]
     if {![LessEq $first $f] || ![LessEq $f $last]} {
         error "rf: $f lies outside the scale $first to $last"
     }
-    # Within tolerance of an end: pin it to the end.
+
+    # Pin to the scale ends
     set f [expr {min(max($f, $first), $last)}]
-    for {set i 1} {$i < [llength $fs]} {incr i} {
-        set f1 [lindex $fs $i]
+
+    for {set i 1} {$i < [llength $scale]} {incr i} {
+        set f1 [lindex $scale $i]
         if {$f <= $f1} {
-            set f0 [lindex $fs $i-1]
-            set v0 [lindex $vs $i-1]
-            set v1 [lindex $vs $i]
+            set f0 [lindex $scale $i-1]
+            set v0 [lindex $samples $i-1]
+            set v1 [lindex $samples $i]
             return [expr {$v0 + ($v1 - $v0) * ($f - $f0) / ($f1 - $f0)}]
         }
     }
-    return [lindex $vs end]
+    return [lindex $samples end]
 }
 
-# rf::db10 x, rf::db20 x
-#   Power and amplitude ratios in decibels.
+# Decibels
+
 proc rf::db10 {x} {
     set x [finite $x "db10 argument"]
     if {$x <= 0} {
@@ -290,13 +271,12 @@ proc rf::db20 {x} {
     return [expr {20.0 * log10($x)}]
 }
 
-# Complex numbers as {re im}.
+# Complex numbers as {re im}
 
 proc rf::complex {re im} {
     return [list [finite $re "real part"] [finite $im "imaginary part"]]
 }
 
-# Checks a complex number and returns its parts.
 proc rf::Parts {z {what "complex number"}} {
     if {[llength $z] != 2} {
         error "rf: $what must be a list {re im}, got \"$z\""
@@ -339,10 +319,8 @@ proc rf::cabs {z} {
     return [expr {hypot($re, $im)}]
 }
 
-# rf::rollett s11 s12 s21 s22
-#   Rollett stability factor K and |delta| of a two-port:
-#     delta = S11*S22 - S12*S21
-#     K = (1 - |S11|^2 - |S22|^2 + |delta|^2) / (2*|S12*S21|)
+# Stability
+
 proc rf::rollett {s11 s12 s21 s22} {
     set s11 [Parts $s11 S11]
     set s12 [Parts $s12 S12]
@@ -350,51 +328,44 @@ proc rf::rollett {s11 s12 s21 s22} {
     set s22 [Parts $s22 S22]
     set loop [cmul $s12 $s21]
     set delta [cabs [csub [cmul $s11 $s22] $loop]]
-    set p [cabs $loop]
-    if {$p == 0} {
+    set loop_gain [cabs $loop]
+    if {$loop_gain == 0} {
         error "rf: K is undefined when |S12*S21| is zero"
     }
     set m11 [cabs $s11]
     set m22 [cabs $s22]
     set k [expr {(1.0 - $m11 * $m11 - $m22 * $m22 + $delta * $delta)
-                 / (2.0 * $p)}]
+                 / (2.0 * $loop_gain)}]
     return [dict create k $k delta $delta]
 }
 
-# rf::stability table fmin fmax
-#   Least K and greatest |delta| over the band, with their frequencies.
-#   table comes from rf::read_table with columns frequency and
-#   s11_re s11_im s12_re s12_im s21_re s21_im s22_re s22_im.
 proc rf::stability {table fmin fmax} {
     set freqs [column $table frequency]
     check_band $freqs $fmin $fmax
-    foreach p {s11 s12 s21 s22} {
-        set re($p) [column $table ${p}_re]
-        set im($p) [column $table ${p}_im]
+    foreach port {s11 s12 s21 s22} {
+        set re($port) [column $table ${port}_re]
+        set im($port) [column $table ${port}_im]
     }
-    set ks {}
-    set ds {}
+
+    # K and delta at every point
+    set k_values {}
+    set deltas {}
     foreach f $freqs \
             a $re(s11) b $im(s11) c $re(s12) d $im(s12) \
             e $re(s21) g $im(s21) h $re(s22) i $im(s22) {
-        set r [rollett [list $a $b] [list $c $d] [list $e $g] [list $h $i]]
-        lappend ks [dict get $r k]
-        lappend ds [dict get $r delta]
+        set result [rollett [list $a $b] [list $c $d] [list $e $g] [list $h $i]]
+        lappend k_values [dict get $result k]
+        lappend deltas [dict get $result delta]
     }
-    lassign [BandWorstAt $freqs $ks $fmin $fmax min] kmin fk
-    lassign [BandWorstAt $freqs $ds $fmin $fmax max] dmax fd
-    return [dict create k_min $kmin delta_max $dmax \
-                f_k_min $fk f_delta_max $fd]
+
+    lassign [BandWorstAt $freqs $k_values $fmin $fmax min] k_min f_k_min
+    lassign [BandWorstAt $freqs $deltas $fmin $fmax max] delta_max f_delta_max
+    return [dict create k_min $k_min delta_max $delta_max \
+                f_k_min $f_k_min f_delta_max $f_delta_max]
 }
 
-# rf::noise_figure total source temp_c
-#   Noise figure in dB referred to a 290 K source.  total is the total
-#   output noise density and source the source resistor's own output
-#   contribution (both V/sqrt(Hz)) from a .noise run with the whole
-#   circuit, source included, at temp_c Celsius.  The source noise power
-#   scales with its temperature, so at 290 K it would be
-#   N_source * 290 / T, and
-#     F = 1 + (N_total - N_source) / (N_source * 290 / T).
+# Noise figure
+
 proc rf::noise_figure {total source temp_c} {
     set total [finite $total "total noise density"]
     set source [finite $source "source noise density"]
@@ -406,41 +377,45 @@ proc rf::noise_figure {total source temp_c} {
         error "rf: total noise density $total is below the source's\
             own $source"
     }
-    set t [expr {$temp_c + 273.15}]
-    if {$t <= 0} {
+    set kelvin [expr {$temp_c + 273.15}]
+    if {$kelvin <= 0} {
         error "rf: temperature $temp_c C is not above absolute zero"
     }
-    set nt [expr {$total * $total}]
-    set ns [expr {$source * $source}]
-    set f [expr {1.0 + ($nt - $ns) / ($ns * 290.0 / $t)}]
-    return [db10 $f]
+
+    # The source resistor was simulated at temp_c, but the figure is referred
+    # to a 290 K source. We scale its noise power by 290 / T for the reference.
+    set total_power [expr {$total * $total}]
+    set source_power [expr {$source * $source}]
+    set factor [expr {1.0 + ($total_power - $source_power)
+                      / ($source_power * 290.0 / $kelvin)}]
+    return [db10 $factor]
 }
 
-# rf::fit_cubic amplitudes fundamentals
-#   Least-squares fit of F(A) = a1*A + (3/4)*a3*A^3, the fundamental of
-#   y = a1*x + a3*x^3 driven by x = A*cos(wt), to the given input peak
-#   amplitudes and output fundamental amplitudes.  Returns dict a1 a3.
+# Third-order intercept
+
+# Fit of F(A) = a1*A + (3/4)*a3*A^3
 proc rf::fit_cubic {amplitudes fundamentals} {
     SameLength $amplitudes $fundamentals
     set n [llength $amplitudes]
     if {$n < 3} {
         error "rf: cubic fit needs at least 3 points, got $n"
     }
-    set as [FiniteList $amplitudes amplitudes]
-    set ys [FiniteList $fundamentals fundamentals]
-    foreach a $as {
+    set inputs [FiniteList $amplitudes amplitudes]
+    set outputs [FiniteList $fundamentals fundamentals]
+    foreach a $inputs {
         if {$a <= 0} {
             error "rf: amplitudes must be positive, got $a"
         }
     }
-    if {[llength [lsort -real -unique $as]] != $n} {
-        error "rf: amplitudes must be distinct: $as"
+    if {[llength [lsort -real -unique $inputs]] != $n} {
+        error "rf: amplitudes must be distinct: $inputs"
     }
-    # Fit y = p*u + q*u^3 with u = A/scale, which keeps the normal
-    # equations well conditioned whatever the amplitude range.
-    set scale [tcl::mathfunc::max {*}$as]
+
+    # We fit y = p*u + q*u^3 with u = A/scale. This keeps the normal
+    # equations well conditioned at millivolt amplitudes.
+    set scale [tcl::mathfunc::max {*}$inputs]
     set s11 0.0; set s12 0.0; set s22 0.0; set b1 0.0; set b2 0.0
-    foreach a $as y $ys {
+    foreach a $inputs y $outputs {
         set u [expr {$a / $scale}]
         set u3 [expr {$u * $u * $u}]
         set s11 [expr {$s11 + $u * $u}]
@@ -449,9 +424,11 @@ proc rf::fit_cubic {amplitudes fundamentals} {
         set b1 [expr {$b1 + $u * $y}]
         set b2 [expr {$b2 + $u3 * $y}]
     }
+
+    # Solve and unscale
     set det [expr {$s11 * $s22 - $s12 * $s12}]
     if {!($det > 1e-12 * $s11 * $s22)} {
-        error "rf: cubic fit is singular for amplitudes $as"
+        error "rf: cubic fit is singular for amplitudes $inputs"
     }
     set p [expr {($b1 * $s22 - $b2 * $s12) / $det}]
     set q [expr {($s11 * $b2 - $s12 * $b1) / $det}]
@@ -460,11 +437,8 @@ proc rf::fit_cubic {amplitudes fundamentals} {
     return [dict create a1 [finite $a1 a1] a3 [finite $a3 a3]]
 }
 
-# rf::iip3_dbm a1 a3 ?r0?
-#   Input third-order intercept in dBm.  The intercept peak amplitude is
-#   A^2 = (4/3)*|a1/a3|; A is the peak available voltage across a matched
-#   r0 port, so the power is A^2/(2*r0).  Either sign of a3 has an
-#   intercept; a3 = 0 has none.
+# The intercept amplitude A is the peak available voltage of a matched r0
+# port, so the power is A^2 / (2 r0). Either sign of a3 gives an intercept.
 proc rf::iip3_dbm {a1 a3 {r0 50.0}} {
     set a1 [finite $a1 a1]
     set a3 [finite $a3 a3]
@@ -483,14 +457,151 @@ proc rf::iip3_dbm {a1 a3 {r0 50.0}} {
     return [db10 [expr {$watts / 1e-3}]]
 }
 
-# rf::emit name value
-#   Prints "name = value" for the sign-off tool.
+# Transient tones
+
+proc rf::ToneFrequency {freq} {
+    set freq [finite $freq "tone frequency"]
+    if {$freq <= 0} {
+        error "rf: tone frequency must be positive, got $freq"
+    }
+    return $freq
+}
+
+# Interpolated value at t
+proc rf::SampleAt {times values index t} {
+    set t0 [lindex $times $index]
+    set v0 [lindex $values $index]
+    if {$t == $t0} {
+        return $v0
+    }
+    set t1 [lindex $times $index+1]
+    set v1 [lindex $values $index+1]
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# The lists arrive checked, because rf::settle calls this once per period.
+proc rf::Fundamental {times values freq t0 t1} {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {![LessEq $first $t0] || ![LessEq $t1 $last]} {
+        error "rf: window $t0 to $t1 is not inside the samples $first to $last"
+    }
+
+    # Period count
+    set periods [expr {($t1 - $t0) * $freq}]
+    set whole [expr {round($periods)}]
+    if {$periods < 1.0 - 1e-3} {
+        error "rf: window $t0 to $t1 holds [format %.6g $periods] periods,\
+            at least one whole period needed"
+    }
+    if {abs($periods - $whole) > 1e-3} {
+        error "rf: window $t0 to $t1 holds [format %.6g $periods] periods,\
+            not a whole number"
+    }
+
+    # Samples in the window
+    set t0 [expr {max($t0, $first)}]
+    set t1 [expr {min($t1, $last)}]
+    set lower [lsearch -bisect -real $times $t0]
+    set upper [lsearch -bisect -real $times $t1]
+    set count [expr {$upper - $lower + ([lindex $times $lower] == $t0)}]
+    if {$count < 8 * $whole} {
+        error "rf: window $t0 to $t1 holds $count samples over $whole\
+            periods, at least 8 per period needed"
+    }
+
+    # Edges by interpolation
+    set inner_end [expr {[lindex $times $upper] == $t1 ? $upper - 1 : $upper}]
+    set points [list $t0 {*}[lrange $times $lower+1 $inner_end] $t1]
+    set samples [list [SampleAt $times $values $lower $t0] \
+        {*}[lrange $values $lower+1 $inner_end] \
+        [SampleAt $times $values $upper $t1]]
+
+    # Trapezoid sums
+    set omega [expr {2.0 * acos(-1.0) * $freq}]
+    set cosine_sum 0.0
+    set sine_sum 0.0
+    set previous_t {}
+    foreach t $points v $samples {
+        set phase [expr {$omega * ($t - $t0)}]
+        set in_phase [expr {$v * cos($phase)}]
+        set quadrature [expr {$v * sin($phase)}]
+        if {$previous_t ne ""} {
+            set half_step [expr {0.5 * ($t - $previous_t)}]
+            set cosine_sum [expr {$cosine_sum + $half_step * ($in_phase + $previous_in_phase)}]
+            set sine_sum [expr {$sine_sum + $half_step * ($quadrature + $previous_quadrature)}]
+        }
+        set previous_t $t
+        set previous_in_phase $in_phase
+        set previous_quadrature $quadrature
+    }
+    return [expr {2.0 / ($t1 - $t0) * hypot($cosine_sum, $sine_sum)}]
+}
+
+proc rf::fundamental {times values freq t0 t1} {
+    SameLength $times $values
+    set times [Scale $times]
+    set values [FiniteList $values values]
+    set freq [ToneFrequency $freq]
+    set t0 [finite $t0 "window start"]
+    set t1 [finite $t1 "window end"]
+    return [Fundamental $times $values $freq $t0 $t1]
+}
+
+proc rf::settle {times values freq t_event t_end tol_db} {
+    SameLength $times $values
+    set times [Scale $times]
+    set values [FiniteList $values values]
+    set freq [ToneFrequency $freq]
+    set t_event [finite $t_event "event time"]
+    set t_end [finite $t_end "end time"]
+    set tol_db [finite $tol_db "settling tolerance"]
+    if {$tol_db <= 0} {
+        error "rf: settling tolerance must be positive, got $tol_db dB"
+    }
+    set period [expr {1.0 / $freq}]
+    if {![LessEq [expr {$t_event + 10.0 * $period}] $t_end]} {
+        error "rf: end time $t_end is less than 10 periods after the event\
+            at $t_event"
+    }
+
+    # Final amplitude and its band
+    set final [Fundamental $times $values $freq \
+        [expr {$t_end - 10.0 * $period}] $t_end]
+    if {$final == 0} {
+        error "rf: final amplitude is zero"
+    }
+    set ratio [expr {10.0 ** ($tol_db / 20.0)}]
+    set low [expr {$final / $ratio}]
+    set high [expr {$final * $ratio}]
+
+    # One window per period. The last one is clipped to t_end to absorb
+    # rounding in the period count.
+    set count [expr {int(floor(($t_end - $t_event) * $freq + 1e-6))}]
+    set last_out -1
+    set settled_at 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set start [expr {$t_event + $k * $period}]
+        set stop [expr {min($t_event + ($k + 1) * $period, $t_end)}]
+        set amplitude [Fundamental $times $values $freq $start $stop]
+        if {!($amplitude >= $low && $amplitude <= $high)} {
+            set last_out $k
+            set settled_at [expr {$stop - $t_event}]
+        }
+    }
+    if {$last_out == $count - 1} {
+        error "rf: tone has not settled to within $tol_db dB by $t_end"
+    }
+    return $settled_at
+}
+
+# Report line for sign-off
 proc rf::emit {name value} {
     if {![regexp {^[^\s=]+$} $name]} {
         error "rf: figure name must be one word without '=', got \"$name\""
     }
-    set v [finite $value $name]
-    puts [format "%s = %.6g" $name $v]
+    set checked [finite $value $name]
+    puts [format "%s = %.6g" $name $checked]
     return
 }
 

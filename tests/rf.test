@@ -1,9 +1,4 @@
-# rf.test - tcltest suite for measure/rf.tcl.
-#
-# Run all suites with:   tclsh tests/all.tcl
-# Run this file alone:   tclsh tests/rf.test
-# Known misses, if any, carry the knownMiss constraint; run them with
-#   tclsh tests/all.tcl -constraints knownMiss
+# Tests for measure/rf.tcl
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -13,13 +8,13 @@ set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 source [file join $here .. measure rf.tcl]
 
-# Off unless asked for on the command line.
+# knownMiss runs only when given with -constraints
 if {![info exists ::tcltest::testConstraints(knownMiss)]} {
     testConstraint knownMiss 0
 }
 
-# -match near: the expected result is a list of {value tolerance} pairs,
-# one for each element of the actual result.
+# Match with tolerance. The expected result holds one {value tolerance} pair
+# for each element of the actual result.
 proc near {expected actual} {
     if {[llength $expected] != [llength $actual]} {
         return 0
@@ -34,7 +29,6 @@ proc near {expected actual} {
 }
 customMatch near near
 
-# Shorthand for a case file.
 proc case {name} {
     return [file join $::cases $name]
 }
@@ -43,7 +37,7 @@ test rf-package-1 {package provides rf 1.0} -body {
     package present rf
 } -result 1.0
 
-# ---------------------------------------------------------------- finite
+# Finite numbers
 
 test rf-finite-1 {plain numbers become doubles} -body {
     list [rf::finite 1.5] [rf::finite -2] [rf::finite 2.44e9] [rf::finite " 3 "]
@@ -62,7 +56,7 @@ foreach {n bad} {
     } -returnCodes error -match glob -result "rf: gain is not a finite number*"
 }
 
-# ---------------------------------------------------------------- read_table
+# Reading tables
 
 test rf-read-1 {reads the ngspice wrdata format} -body {
     set t [rf::read_table [case good.txt] 3]
@@ -138,7 +132,7 @@ test rf-column-1 {absent column names the available ones} -body {
 } -returnCodes error \
     -result {rf: no column "s21"; columns are: frequency real(g) imag(g) mag(g)}
 
-# ---------------------------------------------------------------- band
+# Band checks
 
 test rf-band-1 {a covering sweep passes, edges within 1e-9} -body {
     rf::check_band {2.4e9 2.44e9 2.48e9} 2.4e9 2.48e9
@@ -169,7 +163,7 @@ test rf-band-6 {nan in the scale fails} -body {
     rf::check_band {1 nan 4} 1 4
 } -returnCodes error -match glob -result {rf: scale element 1 is not a finite*}
 
-# ---------------------------------------------------------------- worst
+# Worst cases
 
 test rf-worst-1 {min and max of ascending values} -body {
     list [rf::worst {1.0 2.5 3.0} min] [rf::worst {1.0 2.5 3.0} max]
@@ -230,7 +224,7 @@ test rf-bandworst-6 {a band between two points holds no point and fails} -body {
     rf::band_worst {2.3e9 2.6e9} {1 2} 2.4e9 2.48e9 max
 } -returnCodes error -match glob -result {rf: no sweep point lies in band *}
 
-# ---------------------------------------------------------------- at
+# Interpolation
 
 test rf-at-1 {linear interpolation, on points and between them} -body {
     set f {1.0 2.0 4.0}
@@ -245,7 +239,7 @@ test rf-at-2 {outside the scale fails, below and above} -body {
 } -match glob -result {1 {rf: 0.5 lies outside the scale*}\
     1 {rf: 4.5 lies outside the scale*}}
 
-# ---------------------------------------------------------------- dB
+# Decibels
 
 test rf-db-1 {db10 and db20} -body {
     list [rf::db10 100] [rf::db20 100] [rf::db10 0.5] [rf::db20 0.5]
@@ -261,14 +255,14 @@ test rf-db-6 {db of nan fails} -body {
     rf::db20 nan
 } -returnCodes error -match glob -result {rf: db20 argument is not a finite*}
 
-# ---------------------------------------------------------------- complex
+# Complex numbers
 
 test rf-complex-1 {complex arithmetic} -body {
     set a [rf::complex 3 4]
     set b [rf::complex 1 -2]
-    # (3+4j)+(1-2j) = 4+2j; (3+4j)-(1-2j) = 2+6j
-    # (3+4j)(1-2j) = 3-6j+4j+8 = 11-2j
-    # (3+4j)/(1-2j) = (3+4j)(1+2j)/5 = (3+6j+4j-8)/5 = -1+2j
+    # Sum 4+2j, difference 2+6j
+    # Product 3-6j+4j+8 = 11-2j
+    # Quotient (3+4j)(1+2j)/5 = (3+6j+4j-8)/5 = -1+2j
     list [rf::cadd $a $b] [rf::csub $a $b] [rf::cmul $a $b] \
         [rf::cdiv $a $b] [rf::cabs $a]
 } -result {{4.0 2.0} {2.0 6.0} {11.0 -2.0} {-1.0 2.0} 5.0}
@@ -281,14 +275,13 @@ test rf-complex-3 {nan parts fail} -body {
     rf::complex nan 1
 } -returnCodes error -match glob -result {rf: real part is not a finite*}
 
-# ---------------------------------------------------------------- stability
+# Stability
 
-# A two-port that is not symmetric:
+# An asymmetric two-port, worked by hand
 #   S11 = 0.3 - 0.4j   |S11|^2 = 0.25
 #   S12 = 0.05 + 0.05j
 #   S21 = 2 + 1j
 #   S22 = 0.6 - 0.2j   |S22|^2 = 0.40
-# By hand:
 #   S11*S22 = (0.18 - 0.08) + (-0.06 - 0.24)j = 0.10 - 0.30j
 #   S12*S21 = (0.10 - 0.05) + (0.05 + 0.10)j  = 0.05 + 0.15j
 #   delta   = 0.05 - 0.45j, |delta|^2 = 0.205, |delta| = 0.452769
@@ -296,7 +289,7 @@ test rf-complex-3 {nan parts fail} -body {
 #   K = (1 - 0.25 - 0.40 + 0.205) / (2 * 0.158114) = 0.555 / 0.316228
 #     = 1.755064
 # A sign error in delta (S11*S22 + S12*S21 = 0.15 - 0.15j) would give
-# |delta| = 0.212132 and K = 1.24908, so the check tells them apart.
+# |delta| = 0.212132 and K = 1.24908 instead.
 set s11 {0.3 -0.4}
 set s12 {0.05 0.05}
 set s21 {2.0 1.0}
@@ -312,8 +305,7 @@ test rf-rollett-2 {the port-swapped copy gives the same K and delta} -body {
     list [dict get $r k] [dict get $r delta]
 } -match near -result {{1.755064 1e-6} {0.452769 1e-6}}
 
-# Arguments in the wrong order must not pass: S12 in the place of S11
-# and S11 in the place of S12.  By hand:
+# S11 and S12 swapped, worked by hand
 #   S12*S22 = (0.03 + 0.01) + (-0.01 + 0.03)j = 0.04 + 0.02j
 #   S11*S21 = (0.6 + 0.4) + (0.3 - 0.8)j      = 1.0 - 0.5j
 #   delta = -0.96 + 0.52j, |delta|^2 = 1.192, |delta| = 1.091788
@@ -329,16 +321,16 @@ test rf-rollett-4 {zero S12*S21 fails} -body {
 } -returnCodes error -result {rf: K is undefined when |S12*S21| is zero}
 
 # cases/stability_sweep.txt holds the two-port above with S21 scaled by a
-# real factor m, so S12*S21 = m*(0.05 + 0.15j), |S12*S21| = 0.158114*|m|
-# and delta = (0.10 - 0.05m) + (-0.30 - 0.15m)j.  By hand:
+# real factor m. Then S12*S21 = m*(0.05 + 0.15j), |S12*S21| = 0.158114*|m|
+# and delta = (0.10 - 0.05m) + (-0.30 - 0.15m)j.
 #   f (Hz)   m    |delta|^2  |delta|    K = (0.35 + |delta|^2) / (0.316228 |m|)
 #   2.30e9   3    0.565      0.751665   0.964495   out of band
 #   2.40e9   1    0.205      0.452769   1.755064
 #   2.44e9  -2    0.04       0.2        0.616644   least K in band
 #   2.48e9   2    0.36       0.6        1.122601   greatest |delta| in band
 #   2.60e9  -3    0.085      0.291548   0.458530   out of band
-# The out-of-band rows hold a lower K and a greater |delta| than any in
-# band, so a picker that ignores the band fails.
+# The rows out of band hold a lower K and a greater |delta| than any in
+# band, to catch a picker that ignores the band.
 test rf-stability-1 {stability over a band read from a file} -body {
     set t [rf::read_table [case stability_sweep.txt] 5]
     set s [rf::stability $t 2.4e9 2.48e9]
@@ -359,9 +351,9 @@ test rf-stability-4 {a table without S-parameter columns fails} -body {
     rf::stability [rf::read_table [case good.txt]] 1e9 1.5e9
 } -returnCodes error -match glob -result {rf: no column "s11_re"; columns are: *}
 
-# ---------------------------------------------------------------- noise
+# Noise figure
 
-# By hand, densities 2e-9 and 1e-9 V/sqrt(Hz): N_total/N_source = 4.
+# Densities 2e-9 and 1e-9 V/sqrt(Hz), so N_total/N_source = 4
 #   16.85 C = 290 K:  F = 1 + 3 = 4, 10*log10(4) = 6.0206 dB
 #   85 C = 358.15 K:  F = 1 + 3 * 358.15 / 290 = 4.705, 6.7256 dB
 test rf-noise-1 {noise figure arithmetic} -body {
@@ -380,8 +372,7 @@ test rf-noise-3 {bad densities fail} -body {
     1 {rf: total noise density * is below the source's own *}\
     1 {rf: total noise density is not a finite number*}}
 
-# Runs cases/pad_6db.sp at temp_c in a scratch directory and returns the
-# noise figure at each of its three frequencies.
+# Noise figures of cases/pad_6db.sp run at temp_c
 proc pad_noise_figures {temp_c} {
     set dir [makeDirectory pad_[string map {. _ - m} $temp_c]]
     set chan [open [case pad_6db.sp] r]
@@ -411,7 +402,7 @@ proc pad_noise_figures {temp_c} {
     return $nf
 }
 
-# A matched pad of loss L at T kelvin: F = 1 + (L - 1) * T / 290.
+# A matched pad of loss L at T kelvin has F = 1 + (L - 1) * T / 290.
 #   L = 3.981 (6 dB), 290 K:    F = 3.981, 6.00 dB
 #   L = 3.981, 85 C = 358.15 K: F = 1 + 2.981 * 1.235 = 4.682, 6.70 dB
 test rf-noise-4 {ngspice 6 dB pad at 290 K reads 6.0 dB} -body {
@@ -422,9 +413,9 @@ test rf-noise-5 {ngspice 6 dB pad at 85 C reads 6.73 dB} -body {
     pad_noise_figures 85
 } -match near -result {{6.73 0.1} {6.73 0.1} {6.73 0.1}}
 
-# ---------------------------------------------------------------- IIP3
+# Third-order intercept
 
-# y = a1*x + a3*x^3 with a1 = 5, a3 = -40 (compressive).  By hand:
+# y = a1*x + a3*x^3 with a1 = 5 and a3 = -40 (compressive)
 #   A^2 = (4/3) * 5 / 40 = 0.166667 V^2
 #   P = A^2 / (2 * 50) = 1.666667 mW, 10*log10(1.666667) = 2.2185 dBm
 proc cubic_fundamentals {a1 a3 amplitudes} {
@@ -451,7 +442,7 @@ test rf-iip3-3 {expansive a3 has the same intercept} -body {
     list [dict get $fit a3] [rf::iip3_dbm [dict get $fit a1] [dict get $fit a3]]
 } -match near -result {{40.0 1e-6} {2.2185 0.1}}
 
-# Small amplitudes (millivolts), a1 = 10, a3 = -2e4.  By hand:
+# Millivolt amplitudes with a1 = 10 and a3 = -2e4
 #   A^2 = (4/3) * 10 / 2e4 = 6.66667e-4 V^2
 #   P = 6.66667e-4 / 100 = 6.66667e-6 W = 6.66667e-3 mW, -21.7609 dBm
 test rf-iip3-4 {fit at millivolt amplitudes} -body {
@@ -481,7 +472,199 @@ test rf-iip3-8 {fit rejects repeated, non-positive and nan input} -body {
     1 {rf: amplitudes must be positive*}\
     1 {rf: fundamentals element 1 is not a finite*}}
 
-# ---------------------------------------------------------------- emit
+# Transient tones
+
+set f0 2.44e9
+set period [expr {1.0 / $f0}]
+set omega [expr {2.0 * acos(-1.0) * $f0}]
+
+# Uneven time grid, steps 0.3 to 1.7 of nominal
+proc tone_grid {stop steps} {
+    set times {0.0}
+    for {set k 1} {$k < $steps} {incr k} {
+        lappend times [expr {$stop * ($k + 0.35 * sin(2.39996 * $k)) / $steps}]
+    }
+    lappend times $stop
+    return $times
+}
+
+# Samples of an expression in t
+proc waveform {times body} {
+    set lambda [list t [list expr $body]]
+    set values {}
+    foreach t $times {
+        lappend values [apply $lambda $t]
+    }
+    return $values
+}
+
+# Sixteen periods at 50 samples per period, read over ten of them
+set grid [tone_grid [expr {16 * $period}] 800]
+set from [expr {2.3 * $period}]
+set to [expr {12.3 * $period}]
+
+test rf-fundamental-1 {tone with offset and drift on an uneven grid} -body {
+    set drift [expr {0.0005 * 0.25 / $::period}]
+    set v [waveform $::grid "0.8 + $drift * \$t + 0.25 * sin($::omega * \$t + 0.7)"]
+    rf::fundamental $::grid $v $::f0 $::from $::to
+} -match near -result {{0.25 2.5e-4}}
+
+test rf-fundamental-2 {a cosine and a sine read the same} -body {
+    set c [waveform $::grid "0.25 * cos($::omega * \$t)"]
+    set s [waveform $::grid "0.25 * sin($::omega * \$t)"]
+    set a [rf::fundamental $::grid $c $::f0 $::from $::to]
+    set b [rf::fundamental $::grid $s $::f0 $::from $::to]
+    list $a $b [expr {$a - $b}]
+} -match near -result {{0.25 2.5e-4} {0.25 2.5e-4} {0.0 2.5e-5}}
+
+test rf-fundamental-3 {a second harmonic does not disturb the reading} -body {
+    set v [waveform $::grid \
+        "0.25 * sin($::omega * \$t) + 0.2 * cos(2.0 * $::omega * \$t + 0.3)"]
+    rf::fundamental $::grid $v $::f0 $::from $::to
+} -match near -result {{0.25 2.5e-4}}
+
+# Amplitude 1 up to 5 periods and 3 after, so six periods from 2 read
+# (3 * 1 + 3 * 3) / 6 = 2
+test rf-fundamental-4 {only the window counts, edges included} -body {
+    set v [waveform $::grid \
+        "(\$t < 5.0 * $::period ? 1.0 : 3.0) * sin($::omega * \$t)"]
+    list [rf::fundamental $::grid $v $::f0 0.0 [expr {5.0 * $::period}]] \
+        [rf::fundamental $::grid $v $::f0 [expr {5.0 * $::period}] \
+            [expr {10.0 * $::period}]] \
+        [rf::fundamental $::grid $v $::f0 [expr {2.0 * $::period}] \
+            [expr {8.0 * $::period}]]
+} -match near -result {{1.0 1e-3} {3.0 3e-3} {2.0 2e-3}}
+
+test rf-fundamental-5 {a window of 2.5 periods fails} -body {
+    set v [waveform $::grid "sin($::omega * \$t)"]
+    rf::fundamental $::grid $v $::f0 $::from [expr {$::from + 2.5 * $::period}]
+} -returnCodes error -match glob -result {rf: window * holds 2.5 periods, not a whole number}
+
+test rf-fundamental-6 {a window outside the samples fails, at either end} -body {
+    set v [waveform $::grid "sin($::omega * \$t)"]
+    list [catch {rf::fundamental $::grid $v $::f0 [expr {-1.0 * $::period}] \
+            [expr {2.0 * $::period}]} m1] $m1 \
+        [catch {rf::fundamental $::grid $v $::f0 [expr {14.0 * $::period}] \
+            [expr {17.0 * $::period}]} m2] $m2
+} -match glob -result {1 {rf: window * is not inside the samples *}\
+    1 {rf: window * is not inside the samples *}}
+
+test rf-fundamental-7 {nan at the first and at the last sample fails} -body {
+    set v [waveform $::grid "sin($::omega * \$t)"]
+    list [catch {rf::fundamental $::grid [lreplace $v 0 0 nan] $::f0 \
+            $::from $::to} m1] $m1 \
+        [catch {rf::fundamental $::grid [lreplace $v end end NaN] $::f0 \
+            $::from $::to} m2] $m2
+} -match glob -result {1 {rf: values element 0 is not a finite number*}\
+    1 {rf: values element 800 is not a finite number*}}
+
+test rf-fundamental-8 {less than one period fails} -body {
+    set v [waveform $::grid "sin($::omega * \$t)"]
+    rf::fundamental $::grid $v $::f0 $::from [expr {$::from + 0.5 * $::period}]
+} -returnCodes error -match glob \
+    -result {rf: window * holds 0.5 periods, at least one whole period needed}
+
+test rf-fundamental-9 {fewer than 8 samples per period fail} -body {
+    set coarse [tone_grid [expr {16 * $::period}] 112]
+    set v [waveform $coarse "sin($::omega * \$t)"]
+    rf::fundamental $coarse $v $::f0 $::from $::to
+} -returnCodes error -match glob \
+    -result {rf: window * holds * samples over 10 periods, at least 8 per period needed}
+
+test rf-fundamental-10 {bad scales, lengths and frequencies fail} -body {
+    set v [waveform $::grid "sin($::omega * \$t)"]
+    set swapped [lreplace $::grid 100 101 [lindex $::grid 101] [lindex $::grid 100]]
+    list [catch {rf::fundamental $swapped $v $::f0 $::from $::to} m1] $m1 \
+        [catch {rf::fundamental $::grid [lrange $v 1 end] $::f0 \
+            $::from $::to} m2] $m2 \
+        [catch {rf::fundamental [lreplace $::grid 0 0 nan] $v $::f0 \
+            $::from $::to} m3] $m3 \
+        [catch {rf::fundamental $::grid $v 0 $::from $::to} m4] $m4 \
+        [catch {rf::fundamental $::grid $v $::f0 inf $::to} m5] $m5
+} -match glob -result {1 {rf: scale is not strictly increasing at point 101*}\
+    1 {rf: scale has 801 points but values have 800}\
+    1 {rf: scale element 0 is not a finite number*}\
+    1 {rf: tone frequency must be positive, got 0.0}\
+    1 {rf: window start is not a finite number*}}
+
+# At 16 samples per period an offset of 0.8 makes the edge values matter.
+# Taking the nearest sample instead of interpolating is off by up to 1.4 %.
+test rf-fundamental-11 {edges between samples of a coarse grid} -body {
+    set coarse [tone_grid [expr {4 * $::period}] 64]
+    set v [waveform $coarse "0.8 + 0.25 * sin($::omega * \$t)"]
+    lmap offset {0.37 0.61 1.13} {
+        rf::fundamental $coarse $v $::f0 [expr {$offset * $::period}] \
+            [expr {($offset + 2.0) * $::period}]
+    }
+} -match near -result {{0.25 5e-4} {0.25 5e-4} {0.25 5e-4}}
+
+# Settling after an event at 2.7 periods, with 70 periods after it at 40
+# samples per period and tau = 5.3 periods. An envelope
+# A_f * (1 + 0.5 * exp(-(t - t_event) / tau)) is within 0.1 dB after
+# tau * ln(0.5 / (10^(0.1/20) - 1)) = 3.765 tau = 19.96 periods.
+set event [expr {2.7 * $period}]
+set end [expr {$event + 70.0 * $period}]
+set tau [expr {5.3 * $period}]
+set long_grid [tone_grid $end [expr {73 * 40}]]
+set expected [expr {$tau * log(0.5 / (10.0 ** (0.1 / 20.0) - 1.0))}]
+
+# Envelope starting at A_f * (1 + sign * 0.5) at the event
+proc decaying_tone {times sign tau} {
+    waveform $times "0.2 * (\$t < $::event ? 1.0 + $sign * 0.5
+        : 1.0 + $sign * 0.5 * exp(-(\$t - $::event) / $tau))
+        * sin($::omega * \$t + 0.4)"
+}
+
+test rf-settle-1 {an envelope decaying from above settles at 3.77 tau} -body {
+    set v [decaying_tone $::long_grid 1 $::tau]
+    rf::settle $::long_grid $v $::f0 $::event $::end 0.1
+} -match near -result [list [list $expected $period]]
+
+test rf-settle-2 {an envelope rising from below settles at the same time} -body {
+    set v [decaying_tone $::long_grid -1 $::tau]
+    rf::settle $::long_grid $v $::f0 $::event $::end 0.1
+} -match near -result [list [list $expected $period]]
+
+# Amplitude 2 for exactly 7 periods after the event and 1 after. The sine
+# crosses zero at the step, and the result is exactly 7 periods.
+test rf-settle-3 {a step settles at the end of its last window} -body {
+    set v [waveform $::long_grid "(\$t < $::event + 7.0 * $::period ? 2.0 : 1.0)
+        * sin($::omega * (\$t - $::event))"]
+    rf::settle $::long_grid $v $::f0 $::event $::end 0.1
+} -match near -result [list [list [expr {7.0 * $period}] [expr {1e-3 * $period}]]]
+
+test rf-settle-4 {a steady tone settles at once} -body {
+    set v [waveform $::long_grid "0.2 * sin($::omega * \$t)"]
+    rf::settle $::long_grid $v $::f0 $::event $::end 0.1
+} -result 0.0
+
+test rf-settle-5 {a tone still moving at the end fails} -body {
+    set early_end [expr {$::event + 30.0 * $::period}]
+    set v [decaying_tone $::long_grid 1 [expr {20.0 * $::period}]]
+    rf::settle $::long_grid $v $::f0 $::event $early_end 0.1
+} -returnCodes error -match glob -result {rf: tone has not settled to within 0.1 dB by *}
+
+test rf-settle-6 {an end less than 10 periods after the event fails} -body {
+    set v [decaying_tone $::long_grid 1 $::tau]
+    rf::settle $::long_grid $v $::f0 $::event \
+        [expr {$::event + 9.5 * $::period}] 0.1
+} -returnCodes error -match glob -result {rf: end time * is less than 10 periods after the event *}
+
+test rf-settle-7 {bad inputs fail} -body {
+    set v [decaying_tone $::long_grid 1 $::tau]
+    list [catch {rf::settle $::long_grid [lreplace $v end end nan] $::f0 \
+            $::event $::end 0.1} m1] $m1 \
+        [catch {rf::settle $::long_grid $v $::f0 $::event $::end 0} m2] $m2 \
+        [catch {rf::settle $::long_grid [lrange $v 1 end] $::f0 \
+            $::event $::end 0.1} m3] $m3 \
+        [catch {rf::settle $::long_grid $v $::f0 $::event \
+            [expr {$::end + $::period}] 0.1} m4] $m4
+} -match glob -result {1 {rf: values element * is not a finite number*}\
+    1 {rf: settling tolerance must be positive, got 0.0 dB}\
+    1 {rf: scale has * points but values have *}\
+    1 {rf: window * is not inside the samples *}}
+
+# Emitting figures
 
 test rf-emit-1 {emit prints name = value} -body {
     rf::emit lna.nf_db 1.23456789

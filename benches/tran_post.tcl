@@ -1,0 +1,53 @@
+# tran_post.tcl: gains after settling, power, settling and the steering hazards
+source [file join [file dirname [info script]] .. measure rf.tcl]
+
+set folder $env(SIGNOFF_DIR)
+set vdd [rf::finite $env(SIGNOFF_VDD) SIGNOFF_VDD]
+set f0 2.44e9
+set emf_peak 6.3246e-3
+set toggles {100e-9 250e-9}
+set end 400e-9
+
+set table [rf::read_table [file join $folder tran.txt]]
+set times [rf::column $table time]
+rf::check_band $times 0 $end
+set out [rf::column $table v(out)]
+
+# gain over the last 24 periods before each toggle and before the end
+proc gain_before {until} {
+    global times out f0 emf_peak
+    set start [expr {$until - 24 / $f0}]
+    rf::db20 [expr {[rf::fundamental $times $out $f0 $start $until] / ($emf_peak / 2)}]
+}
+rf::emit gain_hg_first_db [gain_before [lindex $toggles 0]]
+rf::emit gain_lg_db [gain_before [lindex $toggles 1]]
+rf::emit gain_hg_db [gain_before $end]
+
+# power from the mean supply current over those high-gain periods
+set until [lindex $toggles 0]
+set start [expr {$until - 24 / $f0}]
+set charge 0.0
+foreach time0 [lrange $times 0 end-1] time1 [lrange $times 1 end] \
+        current0 [lrange [rf::column $table supply] 0 end-1] current1 [lrange [rf::column $table supply] 1 end] {
+    if {$time0 >= $start && $time1 <= $until} {
+        set charge [expr {$charge + ($current0 + $current1) / 2 * ($time1 - $time0)}]
+    }
+}
+rf::emit power_hg_mw [expr {$vdd * $charge / ($until - $start) * 1e3}]
+
+# settling to 0.1 dB, vcas droop and M1's least headroom after each toggle
+set settle 0.0
+set droop 0.0
+set margin Inf
+foreach toggle $toggles next [list [lindex $toggles 1] $end] {
+    set settle [expr {max($settle, [rf::settle $times $out $f0 $toggle $next 0.1])}]
+    set before [rf::at $times [rf::column $table vcas] $toggle]
+    foreach time $times vcas [rf::column $table vcas] headroom [rf::column $table margin] {
+        if {$time < $toggle || $time > $next} continue
+        set droop [expr {max($droop, $before - $vcas)}]
+        set margin [expr {min($margin, $headroom)}]
+    }
+}
+rf::emit settle_ns [expr {$settle * 1e9}]
+rf::emit vcas_droop_mv [expr {$droop * 1e3}]
+rf::emit x_margin_mv [expr {$margin * 1e3}]
