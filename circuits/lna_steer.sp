@@ -15,12 +15,16 @@ XMC1 dump gc x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=
 XMC2 dump gc x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
 XMC3 dump gc x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
 
-* dump node, fed through 200 ohm and decoupled to vss, so the current
-* that C dumps closes on chip and never crosses the supply's damping
-* resistor, whose voltage the tank would pass on to the follower
-XRdump vdd dump vss sky130_fd_pr__res_high_po w=5.73 l=2.2
-XCdump1 dump vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCdump2 dump vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* dump node, fed through 20 ohm and decoupled by 40 pF to vss, so the
+* current that C dumps closes on chip and never crosses the supply's
+* damping resistor, whose voltage the tank would pass on to the follower.
+* The drop stays near 50 mV, because a lower drain on C than on A would
+* shift the split toward A.
+XRdump vdd dump sky130_fd_pr__res_generic_po w=24 l=10
+XCdump1 dump vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+XCdump2 dump vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+XCdump3 dump vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+XCdump4 dump vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 
 * gate decaps, 4 pF a group, over 20 times the group's Cgs
 * A softer gate lets node x and the tank swing it, which shifts the split
@@ -31,13 +35,13 @@ XCgc1 gc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCgc2 gc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * drivers on vcas
-* A strong pull-up and a weak, long pull-down make every group turn on
-* in a few nanoseconds and off over about twenty, so node x never sees
-* fewer than four units while the gain pin moves either way.
+* An 80 um pull-up turns a group on in about 2 ns, while the 1 um pull-down
+* takes about 10 ns to bring the gate the 0.2 V that cuts its current, so
+* node x never sees fewer than four units while the gain pin moves either way.
 XMPI gainb gain vcas vcas sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XMNI gainb gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
-XMPB gb gainb vcas vcas sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
-XMNB gb gainb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XMPC gc gain vcas vcas sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
-XMNC gc gain vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+XMPB gb gainb vcas vcas sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22
+XMNB gb gainb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XMPC gc gain vcas vcas sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22
+XMNC gc gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 .ends lna_steer

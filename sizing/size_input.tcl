@@ -10,7 +10,7 @@ set f0          2.44e9     ;# Hz
 set rs          50.0       ;# ohm
 set c_in        10e-12     ;# F, input coupling MIM
 set c_wire      30e-15     ;# F, gate wiring estimate added to cgg
-set vds         0.4        ;# V, M1 drain (node x)
+set vds         0.5        ;# V, M1 drain (node x)
 set length_um   0.15
 set finger_w_um 5.0
 set diff_ext_um 0.29       ;# drain and source diffusion length per finger
@@ -480,7 +480,7 @@ foreach line $summary {
 }
 
 if {[dict get $best id_target] >= $id_max - 1e-9} {
-    set budget_note "\nThe noise factor still falls with current at the top of the grid, so the\n[fmt %g [expr {$id_max*1e3}]] mA budget sets the drain current."
+    set budget_note "\nThe noise factor still falls with current at the top of the grid, so the\n[fmt %g [expr {$id_max*1e3}]] mA that the mirror sets is also the drain current."
 } else {
     set budget_note ""
 }
@@ -500,7 +500,8 @@ The input of mudlark-gain is an inductively degenerated cascode stage. The
 through the coupling capacitor C_in ([fmt %g [expr {$c_in*1e12}]] pF) and the gate
 coil Lg, and the source of M1 returns to ground through Ls. The cascode holds
 the drain of M1 near $vds V. We pick the width and current of M1 for the least
-noise factor at [fmt %g [expr {$f0/1e9}]] GHz within a [fmt %g [expr {$id_max*1e3}]] mA budget,
+noise factor at [fmt %g [expr {$f0/1e9}]] GHz within the [fmt %g [expr {$id_budget*1e3}]] mA budget, where a
+35:1 mirror from the 100 uA reference sets [fmt %g [expr {$id_max*1e3}]] mA,
 then set Ls for a 50 ohm real input and Lg for resonance.
 
 Device sweep

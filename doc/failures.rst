@@ -1,0 +1,39 @@
+Design failures
+===============
+
+Each failure below was met while the first cut was brought up at the typical corner. The figures come from ``signoff sim signoff/lna.toml BENCH`` runs on the schematic.
+
+Coil model garbled when defined twice
+-------------------------------------
+
+The first coil subcircuit computed its parallel C, self-resonance and series R in ``.param`` lines. Both lna.sp and lna_load.sp include coil.sp, and signoff adds its own copy of lna_load's subcircuits, so the coil is defined more than once in a run. ngspice then replaced the parameters by ``$`` and stopped with a formula error. The values are now written inline in the element lines, which ngspice accepts however often the subcircuit is defined.
+
+Gate capacitance short by the overlaps
+--------------------------------------
+
+The sizing script first took M1's gate capacitance from the model's ``cgg``. BSIM4 leaves the overlap capacitances out of it, which are about 40 % of the total for a 5 um finger at L 0.15. The width that met the resonance came out near 750 um, and a hand-built 600 um netlist resonated at 2.0 GHz instead of 2.44 GHz. The script now adds ``cgso``, ``cgdo`` and ``cgbo`` and checks the sum against the gate admittance of an AC run at every bias point.
+
+Mirror ratio off the grid
+-------------------------
+
+With a free finger count the script picked 82 fingers, which no whole number of reference fingers divides by 35, so a 100 uA reference would have set 4.1 mA. M1 now takes a whole multiple of 35 fingers (70 of 5 um, with a 2-finger slice), and each candidate width is taken at the bias point whose current density gives the 3.5 mA that the mirror sets.
+
+Tank tuned to 3.1 GHz
+---------------------
+
+The first tank had a 1.8 pF C_tune and peaked at 3.07 GHz, because the drains of A and B, the follower gate and the coil's own capacitance add less than expected. C_tune was resized by the ratio of the frequencies squared, and then again when Ld went from 1.2 nH to 1.0 nH. That brought the high gain from 21.9 dB to 20.4 dB at tt, which leaves the follower more room before it compresses.
+
+Gain step of 9.9 to 10.4 dB
+---------------------------
+
+The first steering cell gave a step of 10.4 dB at tt, and 9.9 dB once the cascodes went to L 0.25. The gates of B and C sat on 0.5 pF decaps behind their drivers, while A's gate sits on vcas. The tank swung B's gate through Cgd, and node x swung both gates through Cgs, so B and C carried less than three times A's current and the low-gain share grew. Each group now has 4 pF of gate decap, over 20 times its Cgs, and the step reads 11.2 dB. At L 0.15 the same cell reads 10.45 dB, because the four units' output resistance loads the tank harder in high gain than A alone does in low gain, so the cascodes stay at L 0.25.
+
+Supply turned the step by 0.3 to 0.5 dB
+---------------------------------------
+
+With group C draining into vdd, the step on the bond-wire supply differed from the step on an ideal supply by 0.32 dB at tt and 0.47 dB at ss_hot. The current that C dumps crossed the 2 ohm damping resistor of the vdd decap in phase with the signal, and the tank, which is referred to vdd, passed that ripple on to the follower. C now drains into a local node fed through 200 ohm and decoupled by 10 pF to vss, so the dumped current closes on chip. The difference is now 0.02 dB or less at every corner.
+
+vcas droop after a toggle
+-------------------------
+
+The vcas decap was meant to be 90 pF but was drawn as five 67 um squares, which is 45 pF. Each steering edge charges about 4.2 pF to vcas, so vcas drooped by 113 mV, node x followed it and M1 kept only 56 mV above its saturation voltage at ss_hot. The rail also refilled slowly, because its source impedance was the 4 kohm of R_vx plus the diode, so the high gain read 0.5 dB low 60 ns after the second toggle. The decap is now five 95 um squares (90 pF), the vcas generator runs at 300 uA over 1.67 kohm, node x sits near 0.5 V, and the transient reads each gain 150 ns after its toggle. The droop is now 60 to 64 mV, and M1 keeps at least 186 mV of margin.
