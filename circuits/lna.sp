@@ -10,9 +10,9 @@
 XCin1 pad_gate rf_in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCin2 pad_gate rf_in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
-* Lg and Ls, from the gm/ID sizing
-XLg pad_gate gate coil l=7.43n
-XLs source vss coil l=0.475n
+* Lg and Ls as sizing/size_input.tcl chose
+XLg pad_gate gate coil l=7.45n
+XLs source vss coil l=0.444n
 
 Xcore gate source tank gain ibias vbias_f vdd vss lna_core
 Xload tank vdd lna_load

@@ -6,7 +6,7 @@
 XMf vdd tank fs vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
 + ad=43.5 as=44.95 pd=17.4 ps=27.98
 
-* sink, 2.5 mA at L 0.5 and about 0.3 V overdrive, 25 times the bias diode
+* sink, 25 times the bias diode at L 0.5 and about 0.3 V overdrive, near 3 mA
 XMs fs sink_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20
 + ad=14.5 as=15.95 pd=5.8 ps=16.38
 

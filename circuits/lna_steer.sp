@@ -1,7 +1,7 @@
 * lna_steer: cascode groups B and C with their drivers
 
 * B feeds the tank with A in high gain, and C dumps three quarters of the
-* signal current into vdd in low gain. Every unit matches lna_gm's unit A
+* signal current into a local dump node in low gain. Every unit matches lna_gm's unit A
 * and stays its own instance, so mismatch draws per device.
 .subckt lna_steer x tank gain vcas vdd vss
 
@@ -26,9 +26,10 @@ XCdump2 dump vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 XCdump3 dump vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 XCdump4 dump vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 
-* gate decaps, 4 pF a group, over 20 times the group's Cgs
-* A softer gate lets node x and the tank swing it, which shifts the split
-* away from A's own stiff gate on vcas and shrinks the step.
+* gate decaps, 4 pF a group, over 12 times the group's Cgs
+* A softer gate lets node x swing it through Cgs and the tank through Cgd,
+* which costs the unit gm. A's gate network in lna_gm is a third of this
+* one, so all seven units lose alike and the split holds.
 XCgb1 gb vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCgb2 gb vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XCgc1 gc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
