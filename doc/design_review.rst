@@ -18,7 +18,7 @@ Review of the plan
    * - R1
      - Low gain at ff_cold on the 1 nH bond wire. With C_tune returned to vss the tank multiplies vdd ripple, and group C pulls three quarters of the signal current out of that node, so the step reads 15 to 16 dB.
      - serious
-     - C_tune and Ld both return to vdd, and the vdd decap is 60 pF, damped to a Q of 1.6. Group C drains into a local node decoupled to vss, so its current never crosses the damping resistor (see the second review below).
+     - C_tune and Ld both return to vdd, and the vdd decap is 60 pF, damped to a Q of 1.6. Group C drains into a local node fed through 20 ohm and decoupled by 40 pF to vss, so its current never crosses the damping resistor (see the review of the steering change below).
      - ``ac`` prints ``step_db`` on the bond wire beside ``step_ideal_supply_db`` and their difference at every corner (0.02 dB or less), and the 16-sample row ``gain_step_mismatch``.
    * - R2
      - Ls with a 5.5 GHz self-resonance turns capacitive above 5 GHz, so Re(Zin) goes negative and K cannot stay above 1 up to 10 GHz.
@@ -28,7 +28,7 @@ Review of the plan
    * - R3
      - A gain toggle at ss_cold drains vcas, node x falls toward M1's triode edge, and a break-before-make edge leaves A alone with 3.5 mA.
      - moderate
-     - The drivers in lna_steer are make-before-break both ways (strong pull-up, weak long pull-down). vcas carries 90 pF, over 20 times the 4.2 pF of one edge, and its generator runs at 300 uA. The replica cascode's gate is filtered from vcas.
+     - The drivers in lna_steer are make-before-break both ways (an 80 um pull-up, a 1 um by 0.5 um pull-down). vcas carries 90 pF, over 20 times the 4.2 pF of one edge, and its generator runs at 300 uA. The replica cascode's gate is filtered from vcas.
      - ``tran`` toggles both ways and prints ``vcas_droop_mv``, ``x_margin_mv`` and ``settle_ns`` at every corner, and reads each gain 150 ns after its toggle.
    * - R4
      - A tank impedance taken from the load block alone misses 4 % of the tank's capacitance and reads about 1.4 dB high, which spends the model's 0.5 dB.
@@ -60,3 +60,38 @@ Review of the plan
      - minor
      - measure/rf.tcl rejects every value that is not a finite double, and checks that each sweep covers its band.
      - tcltest cases in tests/rf.test with NaN at the first and last point, inf, uncovered bands and cut or missing files.
+
+Review of the steering change
+-----------------------------
+
+Bringing up the first cut changed the steering cell, so the change went through the same kind of review: one reviewer, given only the requirements and the plan with the change written into it, worked its cases by hand. The change as reviewed drained group C into a local node fed through 200 ohm and decoupled by 10 pF, gave groups B and C 4 pF of gate decap each, raised the vcas decap to 90 pF and moved the unit cascodes to L 0.25. The table keeps the findings and what became of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Low gain at ss_cold with res_high_po high. The dump resistor drops 0.5 to 0.6 V, so C's units have less drain voltage than A, A takes more than its width share, and the step shrinks by 0.7 to 2 dB and follows the resistor corner.
+     - serious
+     - The dump node is fed through 20 ohm of 48 ohm/sq poly and decoupled by 40 pF, so the drop is about 50 mV. The schematic step on an ideal supply rose from 11.3 to 11.55 dB at tt.
+     - ``ac`` prints ``step_db`` at every corner, including ss_cold and ss_hot with the resistors high.
+   * - S2
+     - Every edge, worst at ss_cold. The pull-up's gate drive is only vcas, so a group takes 5 to 10 ns to turn on, while the pull-down cuts the other group within 2 ns. The drivers break before they make, and node x dips by 100 to 160 mV.
+     - moderate
+     - The pull-up is now 80 um and the pull-down 1 um by 0.5 um. A group turns on in about 2 ns and the other group's gate takes over 10 ns to fall the 0.2 V that cuts its current. The pull-up n-wells sit on vcas. The dip at ss_cold fell from 160 mV to about 50 mV.
+     - ``tran`` prints ``x_margin_mv`` over both edges at every corner (at least 300 mV).
+   * - S3
+     - Any edge. Each edge takes about 60 mV from vcas, and with 4 kohm in the vcas generator the rail recovers over about 0.5 us, so a gain read soon after an edge is 0.3 to 0.5 dB low.
+     - minor
+     - The vcas generator runs at 300 uA over 1.67 kohm, and the transient reads each gain 150 ns after its toggle.
+     - ``tran`` prints ``settle_ns``, and its first and last high-gain readings agree within 0.03 dB.
+   * - S4
+     - Low gain, every corner. At L 0.25 the 4 pF gate decap is only 12 to 16 times a group's Cgs, and the remaining gate ripple costs 0.4 to 0.5 dB of step because A's gate sits on the stiff vcas.
+     - minor
+     - A's gate is fed by an always-on pfet, a third of a group's pull-up, with a third of a group's gate decap, so all three groups see the same ripple. The step rose to 11.8 to 12.2 dB over the corners.
+     - ``ac`` ``step_db`` and the 16-sample row ``gain_step_mismatch``.

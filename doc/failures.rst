@@ -31,9 +31,19 @@ The first steering cell gave a step of 10.4 dB at tt, and 9.9 dB once the cascod
 Supply turned the step by 0.3 to 0.5 dB
 ---------------------------------------
 
-With group C draining into vdd, the step on the bond-wire supply differed from the step on an ideal supply by 0.32 dB at tt and 0.47 dB at ss_hot. The current that C dumps crossed the 2 ohm damping resistor of the vdd decap in phase with the signal, and the tank, which is referred to vdd, passed that ripple on to the follower. C now drains into a local node fed through 200 ohm and decoupled by 10 pF to vss, so the dumped current closes on chip. The difference is now 0.02 dB or less at every corner.
+With group C draining into vdd, the step on the bond-wire supply differed from the step on an ideal supply by 0.32 dB at tt and 0.47 dB at ss_hot. The current that C dumps crossed the 2 ohm damping resistor of the vdd decap in phase with the signal, and the tank, which is referred to vdd, passed that ripple on to the follower. C now drains into a local node decoupled to vss, so the dumped current closes on chip. The first dump node was fed through 200 ohm, and its 0.5 V drop left C's units with less drain voltage than A, which pulled the step down by another 0.3 dB. It is now fed through 20 ohm and decoupled by 40 pF. The difference between the two supplies is now 0.06 dB or less at every corner.
 
 vcas droop after a toggle
 -------------------------
 
 The vcas decap was meant to be 90 pF but was drawn as five 67 um squares, which is 45 pF. Each steering edge charges about 4.2 pF to vcas, so vcas drooped by 113 mV, node x followed it and M1 kept only 56 mV above its saturation voltage at ss_hot. The rail also refilled slowly, because its source impedance was the 4 kohm of R_vx plus the diode, so the high gain read 0.5 dB low 60 ns after the second toggle. The decap is now five 95 um squares (90 pF), the vcas generator runs at 300 uA over 1.67 kohm, node x sits near 0.5 V, and the transient reads each gain 150 ns after its toggle. The droop is now 60 to 64 mV, and M1 keeps at least 186 mV of margin.
+
+Drivers broke before they made
+------------------------------
+
+The first drivers had a 20 um pull-up and a 4 um by 0.5 um pull-down, meant to turn a group on fast and off slowly. The pull-up's gate drive is only vcas, so a group took about 7 ns to come on, while the pull-down cut the other group's current within 2 ns because the pull-down's gate sees the whole gain-pin swing. Node x dipped by 160 mV at ss_cold while A carried most of M1's current alone. The pull-up is now 80 um and the pull-down 1 um by 0.5 um, so the new group is on in about 2 ns and the old one fades over tens of ns. The dip is now about 50 mV, which is the vcas droop.
+
+Step short of 12 dB by the gate ripple
+--------------------------------------
+
+With 4 pF on the gates of B and C the step read 11.55 dB at tt, still 0.5 dB short of the width ratio. A's gate sat on the stiff vcas while the groups' gates still rippled a little, so A kept a larger share in low gain. A's gate now has its own always-on pfet and decap, each a third of a group's, so every unit sees the same ripple. The step now reads 11.8 to 12.2 dB over the corners.
