@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who worked concrete cases by hand against the requirements and the plan alone. The table keeps each finding with its failing case, its severity, the fix that went into the design and the test or run that covers it. A covering run named here is one that exists and runs in ``make check``, unless the row says otherwise.
+The plan was reviewed before any circuit existed, by reviewers who worked concrete cases by hand against the requirements and the plan alone. The table keeps each finding with its failing case, its severity, the fix that went into the design and the test or run that covers it. A covering run named here is one that exists and runs in ``make check``, unless the row says otherwise. The figures quoted come from ``signoff run signoff/lna.toml`` on the schematic, with estimated wire loads, over the four locked corners.
 
 Review of the plan
 ------------------
@@ -19,12 +19,12 @@ Review of the plan
      - Low gain at ff_cold on the 1 nH bond wire. With C_tune returned to vss the tank multiplies vdd ripple, and group C pulls three quarters of the signal current out of that node, so the step reads 15 to 16 dB.
      - serious
      - C_tune and Ld both return to vdd, and the vdd decap is 60 pF, damped to a Q of 1.6. Group C drains into a local node fed through 20 ohm and decoupled by 40 pF to vss, so its current never crosses the damping resistor (see the review of the steering change below).
-     - ``ac`` prints ``step_db`` on the bond wire beside ``step_ideal_supply_db`` and their difference at every corner (0.02 dB or less), and the 16-sample row ``gain_step_mismatch``.
+     - ``ac`` prints ``step_db`` on the bond wire beside ``step_ideal_supply_db`` and their difference at every corner (0.06 dB or less), and the 16-sample row ``gain_step_mismatch``.
    * - R2
      - Ls with a 5.5 GHz self-resonance turns capacitive above 5 GHz, so Re(Zin) goes negative and K cannot stay above 1 up to 10 GHz.
      - serious
      - The coil model's parallel C is 15 fF per nH, so Ls (0.475 nH) resonates near 86 GHz and Lg (7.43 nH) near 5.5 GHz.
-     - ``sparam`` prints ``s11_peak_hg``, ``s11_peak_lg``, ``rin_min_hg_ohm`` and ``rin_min_lg_ohm`` over 0.1 to 10 GHz at every corner (peak 0.997, least 28 ohm).
+     - ``sparam`` prints ``s11_peak_hg``, ``s11_peak_lg``, ``rin_min_hg_ohm`` and ``rin_min_lg_ohm`` over 0.1 to 10 GHz at every corner (greatest abs(S11) 0.997, least Re(Zin) 28 ohm).
    * - R3
      - A gain toggle at ss_cold drains vcas, node x falls toward M1's triode edge, and a break-before-make edge leaves A alone with 3.5 mA.
      - moderate
@@ -44,12 +44,12 @@ Review of the plan
      - A follower with its body at vss loses 3.8 dB into the mixer load.
      - moderate
      - The follower is 300 um wide, and C_out is 15 pF.
-     - ``follower`` prints ``a_f_db`` in place in the whole LNA (−1.6 to −2.1 dB over the corners). No row uses it, so it runs under ``make``, not under ``signoff run``.
+     - ``follower`` prints ``a_f_db`` in place in the whole LNA (−1.6 to −2.1 dB over the corners, from ``signoff sim signoff/lna.toml follower``). No row uses it, so it runs under ``make``, not under ``signoff run``.
    * - R7
      - Lg's effective series resistance is R/a², not R, so S11 at ff_cold's band edge has 2.5 dB of margin, not 11 dB.
      - minor
      - The sizing script uses the coil model's effective L and R at 2.44 GHz.
-     - ``sparam`` at ff_cold (−16.9 dB high gain, −18.2 dB low gain).
+     - ``sparam`` at ff_cold (−15.8 dB high gain, −17.1 dB low gain).
    * - R8
      - Steering acts after M1, so in low gain M1 sees the same swing as in high gain and the low-gain IIP3 stays near the high-gain figure.
      - minor

@@ -1,11 +1,6 @@
-# all.tcl - runs every tests/*.test file with tcltest.
-#
-#   tclsh tests/all.tcl ?tcltest options?
-#
-# The last line printed is "N passed, M failed".  The exit status is 1 if
-# any test failed or any test file stopped with an error, 0 otherwise.  A
-# test file that stops with an error counts as one failure in M, since the
-# tests after the error never ran.
+# tcltest driver for tests/*.test
+# A test file that stops with an error counts as one failure, because the
+# tests after the error never ran. The last line is "N passed, M failed".
 
 package require tcltest 2.5
 
