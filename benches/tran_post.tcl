@@ -23,17 +23,10 @@ rf::emit gain_hg_first_db [gain_before [lindex $toggles 0]]
 rf::emit gain_lg_db [gain_before [lindex $toggles 1]]
 rf::emit gain_hg_db [gain_before $end]
 
-# power from the mean supply current over those high-gain periods
+# power from the mean supply current over the first high-gain reading
 set until [lindex $toggles 0]
-set start [expr {$until - 24 / $f0}]
-set charge 0.0
-foreach time0 [lrange $times 0 end-1] time1 [lrange $times 1 end] \
-        current0 [lrange [rf::column $table supply] 0 end-1] current1 [lrange [rf::column $table supply] 1 end] {
-    if {$time0 >= $start && $time1 <= $until} {
-        set charge [expr {$charge + ($current0 + $current1) / 2 * ($time1 - $time0)}]
-    }
-}
-rf::emit power_hg_mw [expr {$vdd * $charge / ($until - $start) * 1e3}]
+set current [rf::mean $times [rf::column $table supply] [expr {$until - 24 / $f0}] $until]
+rf::emit power_hg_mw [expr {$vdd * $current * 1e3}]
 
 # settling to 0.1 dB, vcas droop and M1's least headroom after each toggle
 set settle 0.0

@@ -5,7 +5,7 @@ package require Tcl 8.6
 namespace eval rf {
     namespace export finite read_table column check_band worst band_worst \
         at db10 db20 complex cadd csub cmul cdiv cabs rollett stability \
-        noise_figure fit_cubic iip3_dbm emit fundamental settle
+        noise_figure fit_cubic iip3_dbm emit fundamental settle mean
 
     # Band edge tolerance, relative
     variable reltol 1e-9
@@ -479,6 +479,23 @@ proc rf::SampleAt {times values index t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
+# Samples of [t0, t1], the edges by interpolation
+proc rf::WindowSamples {times values t0 t1} {
+    set lower [lsearch -bisect -real $times $t0]
+    set upper [lsearch -bisect -real $times $t1]
+    set inner_end [expr {[lindex $times $upper] == $t1 ? $upper - 1 : $upper}]
+    set points [list $t0 {*}[lrange $times $lower+1 $inner_end] $t1]
+    set samples [list [SampleAt $times $values $lower $t0] \
+        {*}[lrange $values $lower+1 $inner_end] \
+        [SampleAt $times $values $upper $t1]]
+    return [list $points $samples]
+}
+
+proc rf::ToneInputs {times values freq} {
+    SameLength $times $values
+    list [Scale $times] [FiniteList $values values] [ToneFrequency $freq]
+}
+
 # The lists arrive checked, because rf::settle calls this once per period.
 proc rf::Fundamental {times values freq t0 t1} {
     set first [lindex $times 0]
@@ -510,12 +527,7 @@ proc rf::Fundamental {times values freq t0 t1} {
             periods, at least 8 per period needed"
     }
 
-    # Edges by interpolation
-    set inner_end [expr {[lindex $times $upper] == $t1 ? $upper - 1 : $upper}]
-    set points [list $t0 {*}[lrange $times $lower+1 $inner_end] $t1]
-    set samples [list [SampleAt $times $values $lower $t0] \
-        {*}[lrange $values $lower+1 $inner_end] \
-        [SampleAt $times $values $upper $t1]]
+    lassign [WindowSamples $times $values $t0 $t1] points samples
 
     # Trapezoid sums
     set omega [expr {2.0 * acos(-1.0) * $freq}]
@@ -539,20 +551,14 @@ proc rf::Fundamental {times values freq t0 t1} {
 }
 
 proc rf::fundamental {times values freq t0 t1} {
-    SameLength $times $values
-    set times [Scale $times]
-    set values [FiniteList $values values]
-    set freq [ToneFrequency $freq]
+    lassign [ToneInputs $times $values $freq] times values freq
     set t0 [finite $t0 "window start"]
     set t1 [finite $t1 "window end"]
     return [Fundamental $times $values $freq $t0 $t1]
 }
 
 proc rf::settle {times values freq t_event t_end tol_db} {
-    SameLength $times $values
-    set times [Scale $times]
-    set values [FiniteList $values values]
-    set freq [ToneFrequency $freq]
+    lassign [ToneInputs $times $values $freq] times values freq
     set t_event [finite $t_event "event time"]
     set t_end [finite $t_end "end time"]
     set tol_db [finite $tol_db "settling tolerance"]
@@ -593,6 +599,26 @@ proc rf::settle {times values freq t_event t_end tol_db} {
         error "rf: tone has not settled to within $tol_db dB by $t_end"
     }
     return $settled_at
+}
+
+# Mean over a window, trapezoid rule
+proc rf::mean {times values t0 t1} {
+    SameLength $times $values
+    set times [Scale $times]
+    set values [FiniteList $values values]
+    set t0 [finite $t0 "window start"]
+    set t1 [finite $t1 "window end"]
+    if {!($t1 > $t0) || ![LessEq [lindex $times 0] $t0] || ![LessEq $t1 [lindex $times end]]} {
+        error "rf: window $t0 to $t1 is not inside the samples [lindex $times 0] to [lindex $times end]"
+    }
+    lassign [WindowSamples $times $values \
+        [expr {max($t0, [lindex $times 0])}] [expr {min($t1, [lindex $times end])}]] points samples
+    set sum 0.0
+    foreach t [lrange $points 1 end] previous_t [lrange $points 0 end-1] \
+            v [lrange $samples 1 end] previous_v [lrange $samples 0 end-1] {
+        set sum [expr {$sum + 0.5 * ($t - $previous_t) * ($v + $previous_v)}]
+    }
+    return [expr {$sum / ($t1 - $t0)}]
 }
 
 # Report line for sign-off

@@ -681,4 +681,29 @@ test rf-emit-3 {emit of a bad name fails} -body {
     rf::emit {nf db} 1.0
 } -returnCodes error -match glob -result {rf: figure name must be one word*}
 
+# Window mean
+
+test rf-mean-1 {a constant reads itself} -body {
+    format %.9f [rf::mean {0 1e-9 3e-9 4e-9} {2.5 2.5 2.5 2.5} 0.5e-9 3.5e-9]
+} -result 2.500000000
+
+test rf-mean-2 {a ramp on an uneven grid reads its midpoint, edges interpolated} -body {
+    # v = 2t/1ns, so the mean over 0.5 to 3.5 ns is 4.0
+    set times {0 1e-9 1.5e-9 3e-9 4e-9}
+    set values [lmap t $times {expr {2.0 * $t / 1e-9}}]
+    format %.9f [rf::mean $times $values 0.5e-9 3.5e-9]
+} -result 4.000000000
+
+test rf-mean-3 {a window outside the samples fails} -body {
+    rf::mean {0 1 2} {1 1 1} 1 3
+} -returnCodes error -match glob -result {rf: window * is not inside the samples *}
+
+test rf-mean-4 {an empty or reversed window fails} -body {
+    rf::mean {0 1 2} {1 1 1} 1.5 1.5
+} -returnCodes error -match glob -result {rf: window * is not inside the samples *}
+
+test rf-mean-5 {NaN at the last sample fails} -body {
+    rf::mean {0 1 2} {1 1 nan} 0 1
+} -returnCodes error -match glob -result {rf: * is not a finite number*}
+
 cleanupTests
