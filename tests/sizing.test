@@ -1,0 +1,50 @@
+# Netlists against the sizing choice
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+# choice.tcl holds only set lines, so a safe interpreter reads it
+set choice [interp create -safe]
+$choice invokehidden source [file join $root sizing choice.tcl]
+
+proc chosen {name} {
+    global choice
+    $choice eval [list set $name]
+}
+
+proc device {file name} {
+    global root
+    set channel [open [file join $root circuits $file]]
+    set text [string map [list "\n+" ""] [read $channel]]
+    close $channel
+    if {![regexp -line "^$name\\s.*$" $text line]} {
+        error "no $name in circuits/$file"
+    }
+    return $line
+}
+
+proc value {line key} {
+    if {![regexp "\\s$key=(\[0-9.\]+)(n?)\\s" "$line " -> number unit]} {
+        error "no $key= in: $line"
+    }
+    return $number
+}
+
+test sizing-1 {M1 has the chosen fingers and width} -body {
+    set line [device lna_gm.sp XM1]
+    list [value $line nf] [value $line w]
+} -result [list [chosen m1_fingers] [format %g [expr {[chosen m1_fingers] * [chosen m1_finger_w_um]}]]]
+
+test sizing-2 {the mirror slice has the chosen fingers of the same width} -body {
+    set line [device lna_bias.sp XMref]
+    list [value $line nf] [value $line w]
+} -result [list [chosen ref_fingers] [format %g [expr {[chosen ref_fingers] * [chosen m1_finger_w_um]}]]]
+
+test sizing-3 {Lg and Ls carry the chosen nominal inductances} -body {
+    list [value [device lna.sp XLg] l] [value [device lna.sp XLs] l]
+} -result [list [format %.3g [chosen lg_nh]] [format %.3g [chosen ls_nh]]]
+
+cleanupTests

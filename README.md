@@ -76,7 +76,7 @@ The kit's nfet model has no gate resistance (rgatemod is 0), so that line waits 
 | sizing/size_input.tcl | gm/ID sweep of nfet_01v8 and the choice of M1, Ls and Lg (writes doc/sizing.rst and sizing/choice.tcl) |
 | benches/ | ngspice testbenches (ac, noise, sparam, tran, follower), their shared fixture and Tcl post scripts |
 | measure/rf.tcl | noise figure, Rollett K and delta, band worst cases, tone amplitude and settling, cubic fit for IIP3 |
-| tests/ | tcltest cases of the measurement package, inputs in tests/cases/, the planted steering fault in tests/faults/ |
+| tests/ | tcltest cases of the measurement package and of the netlists against the sizing choice, inputs in tests/cases/, the planted steering fault in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | the design review table, the design failures met so far and the generated sizing page |
 
