@@ -64,7 +64,7 @@ Review of the plan
 Review of the steering change
 -----------------------------
 
-Bringing up the first cut changed the steering cell, so the change went through the same kind of review: one reviewer, given only the requirements and the plan with the change written into it, worked its cases by hand. The change as reviewed drained group C into a local node fed through 200 ohm and decoupled by 10 pF, gave groups B and C 4 pF of gate decap each, raised the vcas decap to 90 pF and moved the unit cascodes to L 0.25. The table keeps the findings and what became of them.
+Bringing up the first cut changed the steering cell, so the change went through the same kind of review: one reviewer, given only the requirements and the plan with the change written into it, worked its cases by hand. The change as reviewed drained group C into a local node fed through 200 ohm and decoupled by 10 pF, gave groups B and C 4 pF of gate decap each, raised the vcas decap to 90 pF and moved the unit cascodes to L 0.25. The table keeps the findings and what became of them. The fixes in its fourth column were checked by simulation only and have not been reviewed again.
 
 .. list-table::
    :header-rows: 1
