@@ -21,14 +21,16 @@ XCref ibias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRB ibias gate vss sky130_fd_pr__res_high_po w=0.69 l=60
 
 * copies through a pfet mirror, 300 uA for vcas and 100 uA for the follower
+* The pfets run at 1.25 uA/um, a low density, so the vcas copy keeps its
+* headroom at 1.62 V when vcas sits high at ss_cold.
 XMn1 pb ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 + ad=1.45 as=2.9 pd=0.58 ps=11.16
-XMp0 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8
-+ ad=5.8 as=7.25 pd=2.32 ps=12.61
-XMp1 vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=24
-+ ad=17.4 as=18.85 pd=6.96 ps=17.25
-XMp2 vbias_f pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8
-+ ad=5.8 as=7.25 pd=2.32 ps=12.61
+XMp0 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16
++ ad=11.6 as=13.05 pd=4.64 ps=15.22
+XMp1 vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=48
++ ad=34.8 as=36.25 pd=13.92 ps=24.5
+XMp2 vbias_f pb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16
++ ad=11.6 as=13.05 pd=4.64 ps=15.22
 
 * vcas: a cascode replica over 1.67 kohm, so node x sits near 0.5 V
 * The 300 uA keeps the rail's source impedance near 2 kohm, so vcas

@@ -39,10 +39,15 @@ XCgc2 gc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * An 80 um pull-up turns a group on in about 2 ns, while the 1 um pull-down
 * takes about 10 ns to bring the gate the 0.2 V that cuts its current, so
 * node x never sees fewer than four units while the gain pin moves either way.
+* C's pull-down is 1.5 um long because its gate sees the whole pin swing,
+* where B's sees only vcas.
 XMPI gainb gain vcas vcas sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XMNI gainb gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XMPB gb gainb vcas vcas sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22
 XMNB gb gainb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XMPC gc gain vcas vcas sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22
-XMNC gc gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+XMNC gc gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+* weak pull-down, at most 13 uA, so a floating pin selects low gain
+XMNpin gain vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
 .ends lna_steer

@@ -64,7 +64,7 @@ Review of the plan
 Review of the steering change
 -----------------------------
 
-Bringing up the first cut changed the steering cell, so the change went through the same kind of review: one reviewer, given only the requirements and the plan with the change written into it, worked its cases by hand. The change as reviewed drained group C into a local node fed through 200 ohm and decoupled by 10 pF, gave groups B and C 4 pF of gate decap each, raised the vcas decap to 90 pF and moved the unit cascodes to L 0.25. The table keeps the findings and what became of them. The fixes in its fourth column were checked by simulation only and have not been reviewed again.
+Bringing up the first cut changed the steering cell, so the change went through the same kind of review: one reviewer, given only the requirements and the plan with the change written into it, worked its cases by hand. The change as reviewed drained group C into a local node fed through 200 ohm and decoupled by 10 pF, gave groups B and C 4 pF of gate decap each, raised the vcas decap to 90 pF and moved the unit cascodes to L 0.25. The table keeps the findings and what became of them. The fixes in its fourth column were reviewed again in the next round.
 
 .. list-table::
    :header-rows: 1
@@ -83,8 +83,8 @@ Bringing up the first cut changed the steering cell, so the change went through 
    * - S2
      - Every edge, worst at ss_cold. The pull-up's gate drive is only vcas, so a group takes 5 to 10 ns to turn on, while the pull-down cuts the other group within 2 ns. The drivers break before they make, and node x dips by 100 to 160 mV.
      - moderate
-     - The pull-up is now 80 um and the pull-down 1 um by 0.5 um. A group turns on in about 2 ns and the other group's gate takes over 10 ns to fall the 0.2 V that cuts its current. The pull-up n-wells sit on vcas. The dip at ss_cold fell from 160 mV to about 50 mV.
-     - ``tran`` prints ``x_margin_mv`` over both edges at every corner (at least 300 mV).
+     - The pull-up is now 80 um and the pull-down 1 um by 0.5 um (1.5 um long for C, see T1). A group turns on in about 2 ns and the other group's gate takes over 10 ns to fall the 0.2 V that cuts its current. The pull-up n-wells sit on vcas. The dip at ss_cold fell from 160 mV to about 50 mV.
+     - ``tran`` prints ``x_margin_mv`` over both edges at every corner (at least 317 mV).
    * - S3
      - Any edge. Each edge takes about 60 mV from vcas, and with 4 kohm in the vcas generator the rail recovers over about 0.5 us, so a gain read soon after an edge is 0.3 to 0.5 dB low.
      - minor
@@ -95,3 +95,43 @@ Bringing up the first cut changed the steering cell, so the change went through 
      - minor
      - A's gate is fed by an always-on pfet, a third of a group's pull-up, with a third of a group's gate decap, so all three groups see the same ripple. The step rose to 11.8 to 12.2 dB over the corners.
      - ``ac`` ``step_db`` and the 16-sample row ``gain_step_mismatch``.
+
+Review of the steering cell as built
+------------------------------------
+
+A third reviewer, again with only the requirements and the plan with the change written in, worked through the steering cell as it stood after the fixes above, with small decks of its own on the kit's models. It found nothing serious. It checked the dump node, start-up from supply ramps of 50 ns to 10 us with the pin high, low or following the supply, the gate ripple, the headroom at ss_cold and the power, and found them sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The low-to-high edge at fast nfet and slow pfet, −20 C, 1.98 V (a skew that none of the four corners covers). C's pull-down sees the whole pin swing, B's pull-up is weak, so C drops out before B is on and A carries twice its share for about 2 ns.
+     - moderate
+     - C's pull-down is now 1 um by 1.5 um, which the reviewer's decks showed holds A at 1.01 mA or less in every case.
+     - ``tran`` ``x_margin_mv`` at the four corners. The skew corner is not run yet; it belongs to the crossing runs in signoff/pending.
+   * - T2
+     - Every corner. Ld of 1.0 nH at Q 8 gives at most 125 ohm, about 122 ohm loaded, not the plan's 150 ohm, so the gain sits about 1.8 dB under the plan's budget.
+     - moderate
+     - No change. The gain was set near 20 dB at tt on purpose, and the high gain still reads 16.8 dB at ss_hot against the 11 dB floor.
+     - ``ac`` ``gain_hg_db`` and ``tran`` ``gain_hg_db`` at every corner.
+   * - T3
+     - ss_cold at 1.62 V with res_high_po high. vcas sits near 1.5 V, and the L 0.5 pfet copy that feeds it runs out of headroom and drops toward triode.
+     - minor
+     - The pfet mirror runs at 1.25 uA/um (80 um for 100 uA, 240 um for the vcas copy), which lowers its saturation voltage. M1's least margin at ss_cold rose from 300 mV to 317 mV.
+     - ``tran`` ``x_margin_mv`` at ss_cold.
+   * - T4
+     - Every edge. vcas refills with a time constant near 200 ns, so it takes about 1 us to settle to 1 %.
+     - minor
+     - No change. The transient reads each gain 150 ns after its toggle, where the first and last high-gain readings agree within 0.03 dB.
+     - ``tran`` ``settle_ns`` and ``gain_hg_first_db`` beside ``gain_hg_db``.
+   * - T5
+     - A floating gain pin rests near 0.7 to 0.9 V, where both groups are on and the gain is about 5 dB under high gain.
+     - minor
+     - A 0.42 um by 8 um nfet pulls the pin low (13 uA at most, 13 mV across the testbench's 1 kohm), so a floating pin selects low gain.
+     - Not covered by a testbench yet. One supply-ramp run at tt outside CI, with the pin left open, came up in low gain (gb at 0 V, gc at vcas).

@@ -41,9 +41,14 @@ The vcas decap was meant to be 90 pF but was drawn as five 67 um squares, which 
 Drivers broke before they made
 ------------------------------
 
-The first drivers had a 20 um pull-up and a 4 um by 0.5 um pull-down, meant to turn a group on fast and off slowly. The pull-up's gate drive is only vcas, so a group took about 7 ns to come on, while the pull-down cut the other group's current within 2 ns because the pull-down's gate sees the whole gain-pin swing. Node x dipped by 160 mV at ss_cold while A carried most of M1's current alone. The pull-up is now 80 um and the pull-down 1 um by 0.5 um, so the new group is on in about 2 ns and the old one fades over tens of ns. The dip is now about 50 mV, which is the vcas droop.
+The first drivers had a 20 um pull-up and a 4 um by 0.5 um pull-down, meant to turn a group on fast and off slowly. The pull-up's gate drive is only vcas, so a group took about 7 ns to come on, while the pull-down cut the other group's current within 2 ns because the pull-down's gate sees the whole gain-pin swing. Node x dipped by 160 mV at ss_cold while A carried most of M1's current alone. The pull-up is now 80 um and the pull-down 1 um by 0.5 um (1.5 um long for C, whose pull-down gate sees the whole pin swing), so the new group is on in about 2 ns and the old one fades over tens of ns. The dip is now about 50 mV, which is the vcas droop.
 
 Step short of 12 dB by the gate ripple
 --------------------------------------
 
 With 4 pF on the gates of B and C the step read 11.55 dB at tt, still 0.5 dB short of the width ratio. A's gate sat on the stiff vcas while the groups' gates still rippled a little, so A kept a larger share in low gain. A's gate now has its own always-on pfet and decap, each a third of a group's, so every unit sees the same ripple. The step now reads 11.8 to 12.2 dB over the corners.
+
+Operating point lost at the slow corners
+----------------------------------------
+
+The first pin pull-down was a 0.42 um by 20 um nfet. With it, ngspice found no operating point at ss_hot or ss_cold (gmin and source stepping both failed), while tt and ff_cold ran. At 8 um long the same device converges at every corner, and it still draws at most 13 uA.

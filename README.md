@@ -26,24 +26,24 @@ The figures below come from `signoff run signoff/lna.toml` on the schematic, wit
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| High-gain gain (AC) | at least 11 dB | 20.5 dB | 16.8 dB (ss_hot) |
+| High-gain gain (AC) | at least 11 dB | 20.5 dB | 16.9 dB (ss_hot) |
 | Transient high-gain gain of a −40 dBm tone | at least 11 dB | 20.5 dB | 16.8 dB (ss_hot) |
 | Gain step | 10 to 14 dB | 11.9 dB | 11.8 dB (ss_hot) |
-| Gain step, 16 mismatch samples at tt | 10 to 14 dB | 11.41 to 12.38 dB | |
-| High-gain NF | at most 4.5 dB | 2.48 dB | 3.15 dB (ss_hot) |
+| Gain step, 16 mismatch samples at tt | 10 to 14 dB | 11.31 to 12.50 dB | |
+| High-gain NF | at most 4.5 dB | 2.47 dB | 3.14 dB (ss_hot) |
 | S11 over 2.40 to 2.48 GHz, high gain | at most −7 dB | −15.2 dB | −15.2 dB (tt) |
 | S11 over 2.40 to 2.48 GHz, low gain | at most −7 dB | −16.0 dB | −16.0 dB (tt) |
 | Least Rollett K, 0.1 to 10 GHz, both modes | above 1 | 149 | 114 (ff_cold) |
-| Greatest abs(delta), 0.1 to 10 GHz, both modes | below 1 | 0.855 | 0.910 (ff_cold) |
-| High-gain power | at most 15 mW | 12.2 mW | |
+| Greatest abs(delta), 0.1 to 10 GHz, both modes | below 1 | 0.858 | 0.912 (ff_cold) |
+| High-gain power | at most 15 mW | 12.4 mW | |
 | High-gain IIP3 (model) | at least −15 dBm | not measured | |
 | Model gain error, each mode | at most 0.5 dB | not measured | |
 
-The same run prints figures that no row judges. At tt the low-gain NF is 6.8 dB, and the gain step on an ideal supply differs from the step on the bond wire by 0.014 dB (0.06 dB at worst, ff_cold). After each gain toggle the tone settles to 0.1 dB within 71 ns, vcas droops by 63 mV, and M1 keeps at least 356 mV above its saturation voltage. The follower testbench, which `make` runs, reads a follower loss of 1.9 dB into the mixer load at tt.
+The same run prints figures that no row judges. At tt the low-gain NF is 6.8 dB, and the gain step on an ideal supply differs from the step on the bond wire by 0.012 dB (0.06 dB at worst, ff_cold). After each gain toggle the tone settles to 0.1 dB within 71 ns, vcas droops by 64 mV, and M1 keeps at least 377 mV above its saturation voltage. A floating gain pin is pulled low and selects low gain. The follower testbench, which `make` runs, reads a follower loss of 1.9 dB into the mixer load at tt.
 
 ### Noise budget at ss_hot
 
-The noise testbench prints each device's share of F − 1 at 2.44 GHz. Here the run above is set against the plan's budget at ss_hot (1.62 V, 85 C, MIM high), where the schematic reads 3.15 dB. Wiring is estimated by capacitors only, so its noise is not in the schematic figure.
+The noise testbench prints each device's share of F − 1 at 2.44 GHz. Here the run above is set against the plan's budget at ss_hot (1.62 V, 85 C, MIM high), where the schematic reads 3.14 dB. Wiring is estimated by capacitors only, so its noise is not in the schematic figure.
 
 | Contributor | Budget | Schematic, ss_hot |
 |---|---|---|
@@ -54,7 +54,7 @@ The noise testbench prints each device's share of F − 1 at 2.44 GHz. Here the 
 | R_B | 0.03 | 0.02 |
 | Cascodes, tank loss, follower and its sink | 0.30 | 0.35 |
 | Wiring after extraction | 0.10 | not yet |
-| Total | 1.53 | 1.07 |
+| Total | 1.53 | 1.06 |
 
 The kit's nfet model has no gate resistance (rgatemod is 0), so that line waits for the drawn core.
 
