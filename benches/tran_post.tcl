@@ -12,11 +12,15 @@ set table [rf::read_table [file join $folder tran.txt]]
 set times [rf::column $table time]
 rf::check_band $times 0 $end
 set out [rf::column $table v(out)]
+set vcas [rf::column $table vcas]
 
-# gain over the last 24 periods before each toggle and before the end
+# Each reading spans the last 24 periods before a toggle or the end.
+set window [expr {24 / $f0}]
+
+# gain before each toggle and before the end
 proc gain_before {until} {
-    global times out f0 emf_peak
-    set start [expr {$until - 24 / $f0}]
+    global times out f0 emf_peak window
+    set start [expr {$until - $window}]
     rf::db20 [expr {[rf::fundamental $times $out $f0 $start $until] / ($emf_peak / 2)}]
 }
 rf::emit gain_hg_first_db [gain_before [lindex $toggles 0]]
@@ -25,7 +29,7 @@ rf::emit gain_hg_db [gain_before $end]
 
 # power from the mean supply current over the first high-gain reading
 set until [lindex $toggles 0]
-set current [rf::mean $times [rf::column $table supply] [expr {$until - 24 / $f0}] $until]
+set current [rf::mean $times [rf::column $table supply] [expr {$until - $window}] $until]
 rf::emit power_hg_mw [expr {$vdd * $current * 1e3}]
 
 # settling to 0.1 dB, vcas droop and M1's least headroom after each toggle
@@ -34,10 +38,10 @@ set droop 0.0
 set margin Inf
 foreach toggle $toggles next [list [lindex $toggles 1] $end] {
     set settle [expr {max($settle, [rf::settle $times $out $f0 $toggle $next 0.1])}]
-    set before [rf::at $times [rf::column $table vcas] $toggle]
-    foreach time $times vcas [rf::column $table vcas] headroom [rf::column $table margin] {
+    set before [rf::at $times $vcas $toggle]
+    foreach time $times level $vcas headroom [rf::column $table margin] {
         if {$time < $toggle || $time > $next} continue
-        set droop [expr {max($droop, $before - $vcas)}]
+        set droop [expr {max($droop, $before - $level)}]
         set margin [expr {min($margin, $headroom)}]
     }
 }

@@ -27,7 +27,7 @@ proc device {file name} {
 }
 
 proc value {line key} {
-    if {![regexp "\\s$key=(\[0-9.\]+)(n?)\\s" "$line " -> number unit]} {
+    if {![regexp "\\s$key=(\[0-9.\]+)n?\\s" "$line " -> number]} {
         error "no $key= in: $line"
     }
     return $number
