@@ -4,36 +4,74 @@
 .include "lna_load.sp"
 .include "lna_follower.sp"
 
-.subckt lna rf_in rf_out gain ibias vdd vss
+* vss is the ground of the input stage, the bias and the core, and Ls returns
+* there. vss_out takes the follower's sink and the vdd decap, so the output
+* current never crosses the input stage's downbond.
+.subckt lna rf_in rf_out gain ibias vdd vss vss_out
 
-* C_in, 10 pF, in series with the input resonance
-XCin1 pad_gate rf_in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCin2 pad_gate rf_in sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* C_in, 10.8 pF in six units, in series with the input resonance
+XCin1 pad_gate rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin2 pad_gate rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin3 pad_gate rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin4 pad_gate rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin5 pad_gate rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin6 pad_gate rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* Lg and Ls as sizing/size_input.tcl chose
-XLg pad_gate gate coil l=7.45n
+* Lg and Ls as sizing/size_input.tcl chose; the input downbond adds 0.3 nH to Lg's loop
+XLg pad_gate gate_pad coil l=6.84n
 XLs source vss coil l=0.444n
 
+* M1's gate resistance, as drawn: 70 poly fingers of 5 x 0.15 um at 48.2 ohm/sq,
+* each contacted at both ends through one 152 ohm licon, give
+* (152 / 2 + 48.2 * 5 / 0.15 / 12) / 70 = 3.0 ohm, and the li and metal1
+* straps along both rows of contacts add about 0.3 ohm. The kit's nfet has no
+* gate resistance and the extraction is capacitance only, so it is kept here.
+Rgate gate_pad gate 3.3
+
 Xcore gate source tank gain ibias vbias_f vdd vss lna_core
-Xload tank vdd lna_load
-Xfollower tank rf_out vbias_f vdd vss lna_follower
+Xload tank vdd vss lna_load
+Xfollower tank rf_out vbias_f vdd vss_out lna_follower
 
-* vdd decap, 60 pF, damped so the bond wire resonance has a Q under 2
-XCd1 vdd damp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCd2 vdd damp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCd3 vdd damp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCd4 vdd damp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCd5 vdd damp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCd6 vdd damp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCd7 vdd damp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCd8 vdd damp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCd9 vdd damp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCd10 vdd damp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCd11 vdd damp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCd12 vdd damp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* 2 ohm of 48 ohm/sq poly with the bench's 0.5 ohm gives Q 1.6 against 1 nH
-XRd damp vss sky130_fd_pr__res_generic_po w=24 l=1
+* vdd decap, 60 pF in 33 units, damped so the bond wire resonance has a Q under 2
+XCd1 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd2 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd3 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd4 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd5 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd6 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd7 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd8 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd9 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd10 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd11 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd12 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd13 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd14 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd15 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd16 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd17 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd18 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd19 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd20 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd21 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd22 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd23 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd24 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd25 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd26 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd27 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd28 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd29 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd30 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd31 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd32 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCd33 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 2 ohm of 48 ohm/sq poly with the bench's bonds gives Q 1.6 against 1.3 nH
+XRd damp vss_out sky130_fd_pr__res_generic_po w=24 l=1
 
-* wire load, estimate
-Cw_out rf_out vss 30f
+* wire loads between the core and the coils, pads and load, estimates
+Cw_gate gate_pad vss 30f
+Cw_source source vss 20f
+Cw_tank tank vss 40f
+Cw_out rf_out vss_out 30f
 .ends lna

@@ -39,12 +39,58 @@ XMvc vcas vcas vx vss sky130_fd_pr__nfet_01v8 w=21 l=0.25 nf=3
 + ad=4.06 as=4.06 pd=1.16 ps=14.74
 XRvx vx vss vss sky130_fd_pr__res_high_po w=2.85 l=13.5
 
-* vcas decap, 90 pF, over 20 times the 4.2 pF that one steering edge charges
-XCv1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=95 l=95
-XCv2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=95 l=95
-XCv3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=95 l=95
-XCv4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=95 l=95
-XCv5 vcas vss sky130_fd_pr__cap_mim_m3_1 w=95 l=95
+* vcas decap, 90 pF in 50 units of 30 um, over 20 times the 4.2 pF that
+* one steering edge charges
+XCv1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv5 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv6 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv7 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv8 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv9 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv10 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv11 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv12 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv13 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv14 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv15 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv16 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv17 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv18 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv19 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv20 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv21 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv22 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv23 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv24 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv25 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv26 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv27 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv28 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv29 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv30 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv31 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv32 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv33 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv34 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv35 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv36 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv37 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv38 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv39 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv40 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv41 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv42 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv43 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv44 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv45 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv46 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv47 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv48 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv49 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv50 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * follower sink reference, 4 um at L 0.5 for a 25:1 copy
 XMfb vbias_f vbias_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1

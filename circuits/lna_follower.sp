@@ -14,8 +14,14 @@ XMs fs sink_gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20
 XRs vbias_f sink_gate vss sky130_fd_pr__res_high_po w=0.69 l=20
 XCs sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* C_out, 15 pF in three units, bottom plates on the follower source
-XCo1 out fs sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCo2 out fs sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCo3 out fs sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* C_out, 16 pF in nine units, bottom plates on the follower source
+XCo1 out fs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCo2 out fs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCo3 out fs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCo4 out fs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCo5 out fs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCo6 out fs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCo7 out fs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCo8 out fs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCo9 out fs sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends lna_follower

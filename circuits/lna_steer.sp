@@ -15,25 +15,45 @@ XMC1 dump gc x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=
 XMC2 dump gc x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
 XMC3 dump gc x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
 
-* dump node, fed through 20 ohm and decoupled by 40 pF to vss, so the
+* dump node, fed through 20 ohm and decoupled by 40 pF (22 units) to vss, so the
 * current that C dumps closes on chip and never crosses the supply's
 * damping resistor, whose voltage the tank would pass on to the follower.
 * The drop stays near 50 mV, because a lower drain on C than on A would
 * shift the split toward A.
 XRdump vdd dump sky130_fd_pr__res_generic_po w=24 l=10
-XCdump1 dump vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
-XCdump2 dump vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
-XCdump3 dump vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
-XCdump4 dump vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+XCdump1 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump2 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump3 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump4 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump5 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump6 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump7 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump8 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump9 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump10 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump11 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump12 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump13 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump14 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump15 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump16 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump17 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump18 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump19 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump20 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump21 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdump22 dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* gate decaps, 4 pF a group, over 12 times the group's Cgs
+* gate decaps, 4 pF a group in three units of 26 um, over 12 times the group's Cgs
 * A softer gate lets node x swing it through Cgs and the tank through Cgd,
 * which costs the unit gm. A's gate network in lna_gm is a third of this
 * one, so all seven units lose alike and the split holds.
-XCgb1 gb vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCgb2 gb vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCgc1 gc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XCgc2 gc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XCgb1 gb vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCgb2 gb vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCgb3 gb vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCgc1 gc vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCgc2 gc vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XCgc3 gc vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * drivers on vcas
 * An 80 um pull-up turns a group on in about 2 ns, while the 1 um pull-down

@@ -9,12 +9,12 @@ set m1_gm_ms        51.568
 set m1_cgs_ff       458.40
 set ls_nh           0.4442
 set ls_eff_nh       0.4445
-set lg_nh           7.4500
-set lg_eff_nh       9.2624
-set c_in_pf         10.00
+set lg_nh           6.8369
+set lg_eff_nh       8.1860
+set c_in_pf         10.80
 set ref_fingers     2
 set ref_w_um        10.00
 set mirror_ratio    35.0000
 set ref_current_ua  100.0
-set nf_db           2.227
-set nf_hot_db       2.618
+set nf_db           2.124
+set nf_hot_db       2.501

@@ -8,8 +8,17 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 # Design inputs
 set f0          2.44e9     ;# Hz
 set rs          50.0       ;# ohm
-set c_in        10e-12     ;# F, input coupling MIM
+set c_in        10.8e-12   ;# F, input coupling MIM, six 30 um units
+# The input stage's ground downbond carries the gate current only, because
+# the drain current closes on chip through the tank and dump decaps. It sits
+# in series with Lg, so Lg gives up its inductance and takes its loss.
+set l_bond      0.3e-9     ;# H
+set r_bond      0.1        ;# ohm
 set c_wire      30e-15     ;# F, gate wiring estimate added to cgg
+# The Miller share of cgdo through node x and the gate pad's wiring tune the
+# input but do not enter gm Ls/Cgs. Fitted so that the whole LNA's S11
+# minimum sits at 2.44 GHz at tt in the ac testbench.
+set c_tune_extra 40e-15    ;# F
 set vds         0.5        ;# V, M1 drain (node x)
 set length_um   0.15
 set finger_w_um 5.0
@@ -199,14 +208,14 @@ proc fmt {pattern value} {format $pattern $value}
 # Returns a dict, with "reject" set when the input cannot be matched with a
 # gate coil under the size limit.
 proc design {point width} {
-    global finger_w_um c_wire rs w0 c_in coil_q lg_max_nh temp_hot_c t_source
+    global finger_w_um c_wire rs w0 c_in coil_q lg_max_nh temp_hot_c t_source l_bond r_bond c_tune_extra
     set scale [expr {$width/$finger_w_um}]
     set id [expr {[dict get $point id]*$scale}]
     set gm [expr {[dict get $point gm]*$scale}]
     set cgs [expr {[dict get $point cgg]*$scale + $c_wire}]
     set ls_eff [expr {$rs*$cgs/$gm}]
-    set l_total [expr {(1.0/($w0*$cgs) + 1.0/($w0*$c_in))/$w0}]
-    set lg_eff [expr {$l_total - $ls_eff}]
+    set l_total [expr {(1.0/($w0*($cgs + $c_tune_extra)) + 1.0/($w0*$c_in))/$w0}]
+    set lg_eff [expr {$l_total - $ls_eff - $l_bond}]
     set result [dict create width $width id $id gm $gm cgs $cgs \
         ls_eff $ls_eff lg_eff $lg_eff reject ""]
     if {$lg_eff <= 0} {
@@ -223,7 +232,7 @@ proc design {point width} {
     }
     set r_lg [expr {$w0*$lg_eff/$coil_q}]
     set r_ls [expr {$w0*$ls_eff/$coil_q}]
-    set f [noise_factor $gm $cgs [dict get $point gamma] [dict get $point alpha] [expr {$r_lg + $r_ls}]]
+    set f [noise_factor $gm $cgs [dict get $point gamma] [dict get $point alpha] [expr {$r_lg + $r_ls + $r_bond}]]
     set f_hot [expr {1 + ($f - 1)*($temp_hot_c + 273.15)/$t_source}]
     dict set result r_lg $r_lg
     dict set result r_ls $r_ls
@@ -551,14 +560,24 @@ gate-drain overlap by the cascode is not counted here and will show up in the
 testbench. Then
 
 * Ls_eff = Rs Cgs/gm, which makes the real part of the input impedance 50 ohm,
-* Lg_eff + Ls_eff = 1/(w0\u00b2 Cgs) + 1/(w0\u00b2 C_in), which resonates the input at f0,
+* Lg_eff + L_bond + Ls_eff = 1/(w0\u00b2 (Cgs + C_x)) + 1/(w0\u00b2 C_in), which resonates the input at f0,
 * R_Lg = w0 Lg_eff/$coil_q and R_Ls = w0 Ls_eff/$coil_q.
+
+C_x ([fmt %g [expr {$c_tune_extra*1e15}]] fF) is the Miller share of cgdo through node x and the
+pad's wiring. It tunes the input without entering gm Ls/Cgs, and its value
+is fitted so that the whole LNA's S11 minimum sits at f0 at tt.
+
+The input stage's ground downbond (L_bond = [fmt %g [expr {$l_bond*1e9}]] nH, R_bond = [fmt %g $r_bond] ohm)
+is in series with the gate loop, not with Ls, because the drain current of
+both gain modes closes on chip through the tank's and the dump node's decaps
+and only the gate current leaves through the bond. Lg gives up that much
+inductance, and R_bond joins the coil losses.
 
 The noise factor follows Shaeffer and Lee, "A 1.5-V, 1.5-GHz CMOS low noise
 amplifier" (section on the noise of the inductively degenerated stage), with
 the coil loss added::
 
-    F   = 1 + (R_Lg + R_Ls)/Rs + (gamma/alpha) gm Rs (w0/wT)\u00b2 chi
+    F   = 1 + (R_Lg + R_Ls + R_bond)/Rs + (gamma/alpha) gm Rs (w0/wT)\u00b2 chi
     chi = 1 + 2|c| Q_L sqrt(delta alpha\u00b2/(5 gamma)) + (delta alpha\u00b2/(5 gamma))(1 + Q_L\u00b2)
 
 Here Q_L = 1/(2 Rs w0 Cgs), delta = 2 gamma and the magnitude of the gate-drain
