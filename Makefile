@@ -2,14 +2,14 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sparam tran follower
 
-.PHONY: all typical check test signoff sizing clean
+.PHONY: all typical check test signoff sizing layout layout-plot crossings clean
 
 all: typical
 
 typical:
 	signoff sim signoff/lna.toml $(BENCHES) --corner tt --samples 0
 
-check: test signoff
+check: layout test signoff
 
 test:
 	tclsh tests/all.tcl
@@ -22,6 +22,24 @@ signoff:
 
 sizing:
 	tclsh sizing/size_input.tcl
+
+# The drawn core, from the kit's device generators; Magic writes each device's .mag beside the GDS.
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/lna_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/lna_core.tcl < /dev/null > lna_core.log 2>&1 || { tail -n 20 lna_core.log; exit 1; }
+	@! grep -i '^error' build/layout/lna_core.log || { echo "layout/lna_core.tcl stopped on an error" >&2; exit 1; }
+	@test -s build/layout/lna_core.gds || { tail -n 20 build/layout/lna_core.log; echo "Magic wrote no build/layout/lna_core.gds" >&2; exit 1; }
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/lna_core.gds doc/lna_core_layout.png
+
+# Crossing corners outside CI, recorded in doc/crossings.rst
+crossings:
+	tclsh crossings/run.tcl
 
 clean:
 	rm -rf build

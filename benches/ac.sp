@@ -32,13 +32,25 @@ alter vlevel dc=$&level_high
 ac lin 3 2.43g 2.45g
 meas ac out_hi_db find vdb(out) at=2.44g
 
+* and with the ground bonds set to zero too, for the share they take
+alter l.xlna.lgnd inductance=0
+alter r.xlna.rgnd resistance=0
+alter l.xlna.lgnd_out inductance=0
+alter r.xlna.rgnd_out resistance=0
+ac lin 3 2.43g 2.45g
+meas ac out_hn_db find vdb(out) at=2.44g
+alter vlevel dc=0
+ac lin 3 2.43g 2.45g
+meas ac out_ln_db find vdb(out) at=2.44g
+
 * gain is the load voltage over half the source EMF of 1 V
-* Each measure stays in its own plot, ac1 to ac4 in the order run.
+* Each measure stays in its own plot, ac1 to ac6 in the order run.
 let gain_hg_db = ac1.out_hg_db + 6.020599913
 let gain_lg_db = ac2.out_lg_db + 6.020599913
 let step_db = gain_hg_db - gain_lg_db
 let step_ideal_supply_db = ac4.out_hi_db - ac3.out_li_db
 let step_supply_error_db = abs(step_db - step_ideal_supply_db)
-print gain_hg_db gain_lg_db step_db step_ideal_supply_db step_supply_error_db
+let step_no_bonds_db = ac5.out_hn_db - ac6.out_ln_db
+print gain_hg_db gain_lg_db step_db step_ideal_supply_db step_supply_error_db step_no_bonds_db
 .endc
 .end

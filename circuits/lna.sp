@@ -18,15 +18,17 @@ XCin5 pad_gate rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCin6 pad_gate rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Lg and Ls as sizing/size_input.tcl chose; the input downbond adds 0.3 nH to Lg's loop
-XLg pad_gate gate_pad coil l=6.84n
-XLs source vss coil l=0.444n
+XLg pad_gate gate_pad coil l=5.99n
+XLs source vss coil l=0.526n
 
 * M1's gate resistance, as drawn: 70 poly fingers of 5 x 0.15 um at 48.2 ohm/sq,
 * each contacted at both ends through one 152 ohm licon, give
-* (152 / 2 + 48.2 * 5 / 0.15 / 12) / 70 = 3.0 ohm, and the li and metal1
-* straps along both rows of contacts add about 0.3 ohm. The kit's nfet has no
-* gate resistance and the extraction is capacitance only, so it is kept here.
-Rgate gate_pad gate 3.3
+* (152 / 2 + 48.2 * 5 / 0.15 / 12) / 70 = 3.0 ohm. The metal1 and metal2 straps
+* over both rows of heads (33.4 um by 1.04 um, tied by metal3) are fed from one
+* end, so they add about a third of their 1 ohm. The kit's nfet has no
+* gate resistance and the extraction is capacitance only, so it is kept here,
+* as 3.3 ohm of the kit's poly, so that it follows the poly corner and temperature.
+XRgate gate_pad gate sky130_fd_pr__res_generic_po w=14.6 l=1
 
 Xcore gate source tank gain ibias vbias_f vdd vss lna_core
 Xload tank vdd vss lna_load
@@ -66,7 +68,7 @@ XCd30 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCd31 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCd32 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCd33 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* 2 ohm of 48 ohm/sq poly with the bench's bonds gives Q 1.6 against 1.3 nH
+* 2 ohm of 48 ohm/sq poly with the bonds (0.6 ohm) gives Q 1.8 against 1 nH + 0.3 nH
 XRd damp vss_out sky130_fd_pr__res_generic_po w=24 l=1
 
 * wire loads between the core and the coils, pads and load, estimates

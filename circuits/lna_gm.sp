@@ -18,6 +18,6 @@ XMA tank ga x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12
 * An always-on copy of the drivers' pull-up and a third of their gate decap
 * give A's gate the same ripple from x and the tank as B and C see, so the
 * split stays exactly 1:3:3.
-XMPA ga vss vcas vcas sky130_fd_pr__pfet_01v8 w=26.7 l=0.15 nf=4 ad=3.87 as=5.81 pd=1.16 ps=15.09
+XMPA ga vss vcas vcas sky130_fd_pr__pfet_01v8 w=26.72 l=0.15 nf=4 ad=3.87 as=5.81 pd=1.16 ps=15.09
 XCga ga vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 .ends lna_gm

@@ -52,3 +52,23 @@ Operating point lost at the slow corners
 ----------------------------------------
 
 The first pin pull-down was a 0.42 um by 20 um nfet. With it, ngspice found no operating point at ss_hot or ss_cold (gmin and source stepping both failed), while tt and ff_cold ran. At 8 um long the same device converges at every corner, and it still draws at most 13 uA.
+
+Degeneration that changed with the mode
+---------------------------------------
+
+The package model gave each ground pin its own 0.3 nH downbond, and the first try followed the plan. Ls was cut to 0.144 nH so that the input's downbond made up the rest, the vdd decap moved to vss_out, and group C's dump node stayed decoupled to vss. In high gain the drain current then left through vdd, the vdd decap, vss_out, the board and the vss downbond, but in low gain the dumped current closed on chip. The downbond was part of Ls in one mode and not the other, so S11 at tt read −18.7 dB in high gain and −11.2 dB in low gain, and the step fell to 10.9 dB against 11.9 dB on an ideal supply (``signoff sim signoff/lna.toml ac`` and ``sparam`` at tt, schematic).
+
+Dump current through the supply network
+---------------------------------------
+
+The second try returned the dump decap to vdd, so that both modes' drain current crossed the supply network and the downbond stayed part of Ls. Rollett K then fell to 0.97 in high gain and 0.69 in low gain at ss_hot, near 10 GHz, where abs(S12) rose to −19.5 dB. The step on the bond wire also moved by up to 0.8 dB against the ideal supply (11.06 dB at ff_cold, 12.10 dB at ss_hot), because vdd ripple of the whole drain current reached the follower in both modes alike. The tank now returns to its own node, vdd_tank, fed through 20 ohm from vdd and decoupled by 40 pF to vss, the same as the dump node. Both modes' drain current closes on chip through such a node into vss and Ls, and the two feeds leak alike. The downbond then carries the gate current only, so it sits in Lg's loop, and the sizing script subtracts it from Lg. The step against the ideal supply is now within 0.17 dB at every corner, K is at least 2.2, and S11 is −18.3 dB or better.
+
+The ground bond costs 0.6 dB of step
+------------------------------------
+
+Even with both modes closing on chip, the step at tt reads 11.25 dB against 11.90 dB with the ground bonds set to zero (``signoff sim signoff/lna.toml ac --corner tt --at lbond_gnd=0``). The gate current crosses the vss downbond, and the drop it makes moves the whole chip against the board, where the mixer load returns. That drop is the same in both modes, so it weighs four times as much against the low-gain tank voltage. No fix is made, because the step stays inside 10 to 14 dB at every corner and over mismatch.
+
+Input resonance at 2.33 GHz
+---------------------------
+
+With the downbond in the gate loop and C_in at six 30 um units, Lg from the sizing script (7.27 nH) put the S11 minimum at 2.325 GHz. The script had left out the Miller share of M1's gate-drain overlap through node x, whose voltage gain from the gate is about 1.1. It now adds 40 fF, fitted to the testbench, to the capacitance that resonates with Lg (but not to gm Ls/Cgs). Lg is 6.84 nH and the S11 minimum sits near 2.40 GHz at tt. The tank, which peaked at 2.40 GHz once the tank node had its own supply, was brought to 2.45 GHz by C_tune units of 25 um.

@@ -14,7 +14,7 @@ set c_in        10.8e-12   ;# F, input coupling MIM, six 30 um units
 # in series with Lg, so Lg gives up its inductance and takes its loss.
 set l_bond      0.3e-9     ;# H
 set r_bond      0.1        ;# ohm
-set c_wire      30e-15     ;# F, gate wiring estimate added to cgg
+set c_wire      115e-15    ;# F, gate wiring: 85 fF extracted in the core and 30 fF to the pad
 # The Miller share of cgdo through node x and the gate pad's wiring tune the
 # input but do not enter gm Ls/Cgs. Fitted so that the whole LNA's S11
 # minimum sits at 2.44 GHz at tt in the ac testbench.

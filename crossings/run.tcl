@@ -1,0 +1,350 @@
+# run.tcl: the whole LNA at the crossing corners, recorded in doc/crossings.rst
+
+cd [file join [file dirname [info script]] ..]
+
+set config crossings/lna.toml
+set limits signoff/lna.limits.toml
+set out build/crossings
+set page doc/crossings.rst
+
+set crossings {ff_hot_1v62 ss_cold_rc_low ff_cold_rc_high}
+set skews {fs_cold sf_cold}
+set locked {tt ss_hot ss_cold ff_cold}
+set bond lbond_gnd=0.5n
+
+set figures {
+    ac {gain_hg_db gain_lg_db step_db step_supply_error_db step_no_bonds_db}
+    sparam {s11_hg_db s11_lg_db k_min_hg k_min_lg delta_max_hg delta_max_lg}
+    noise {nf_hg_db nf_lg_db}
+    tran {gain_hg_db gain_lg_db power_hg_mw settle_ns vcas_droop_mv x_margin_mv}
+    follower {a_f_db}
+}
+
+# [[NAME]] tables of a TOML file, as dicts of their plain keys
+proc read_tables {path name} {
+    set tables {}
+    set inside 0
+    set stream [open $path]
+    foreach line [split [read $stream] \n] {
+        if {[regexp {^\s*\[} $line]} {
+            if {$inside} {lappend tables $current}
+            set inside [expr {[string trim $line] eq "\[\[$name]]"}]
+            set current {}
+        } elseif {$inside && [regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
+            dict set current $key [string trim $value \"]
+        }
+    }
+    close $stream
+    if {$inside} {lappend tables $current}
+    return $tables
+}
+
+# rows of the locked limits
+set rowinfo [dict create]
+foreach row [read_tables $limits spec] {
+    dict set rowinfo [dict get $row name] $row
+}
+proc stretch {name} {
+    global rowinfo
+    expr {[dict exists $rowinfo $name stretch] && [dict get $rowinfo $name stretch] eq "true"}
+}
+proc typical_only {name} {
+    global rowinfo
+    expr {[dict exists $rowinfo $name corners] && [dict get $rowinfo $name corners] eq {["tt"]}}
+}
+
+# one signoff sim, its figures and its rows
+proc simulate {label bench corner args} {
+    global config out figures
+    set folder [file join $out $label]
+    set command [list signoff sim $config $bench --corner $corner --samples 0 -j 1 --out $folder {*}$args]
+    puts "crossings: $bench at $corner [join $args]"
+    set code 0
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind pid code
+        if {$kind ne "CHILDSTATUS"} {
+            set code -1
+        }
+    }
+    set log [open $folder.log w]
+    puts $log $output
+    close $log
+
+    set extracted [glob -nocomplain -type d -tails -directory [file join $folder cells] *]
+    set run [dict create bench $bench corner $corner code $code figures {} rows {} source "" schematic {} extracted $extracted problems {}]
+    foreach line [split $output \n] {
+        if {[regexp "^$bench $corner\\M\[^:\]*: (.*)$" $line -> summary]} {
+            foreach part [split $summary ,] {
+                if {[regexp {^\s*(\w+)=(\S+)$} $part -> name value]} {
+                    dict set run figures $name $value
+                }
+            }
+        } elseif {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> name status text]} {
+            dict lappend run rows [list $name $status $text]
+        } elseif {[regexp {^Not a sign-off\. (.*); runs in } $line -> source]} {
+            dict set run source $source
+            if {[regexp {^Schematic of (.*)$} $source -> cells]} {
+                dict set run schematic [split [string map {", " ,} $cells] ,]
+            }
+        }
+    }
+
+    # A run that printed no figure is a failure, while a missed row is only recorded.
+    set problems {}
+    foreach name [dict get $figures $bench] {
+        if {![dict exists $run figures $name] || ![string is double -strict [dict get $run figures $name]]} {
+            lappend problems "$name was not printed"
+        }
+    }
+    set missed 0
+    foreach row [dict get $run rows] {
+        lassign $row name status
+        if {[string match "not measured*" $status]} {
+            lappend problems "row $name was not measured"
+        } elseif {[string match "missed*" $status] && ![stretch $name]} {
+            set missed 1
+        }
+    }
+    if {$code ni {0 1} || ($code == 1 && !$missed)} {
+        lappend problems "signoff sim exited with $code"
+    }
+    dict set run problems $problems
+    dict set run log $folder.log
+    return $run
+}
+
+# runs
+file mkdir $out
+set started [clock seconds]
+set runs [dict create]
+foreach corner $crossings {
+    foreach bench {ac sparam noise tran follower} {
+        dict set runs $corner.$bench [simulate $corner.$bench $bench $corner]
+    }
+}
+foreach corner $skews {
+    dict set runs $corner.tran [simulate $corner.tran tran $corner]
+}
+foreach corner $locked {
+    foreach bench {sparam ac} {
+        set label $corner.$bench.[string map {= _} $bond]
+        dict set runs $label [simulate $label $bench $corner --at $bond]
+    }
+}
+set minutes [expr {([clock seconds] - $started) / 60.0}]
+
+# simple reStructuredText table
+proc table {header lines} {
+    set widths {}
+    foreach cell $header {lappend widths [string length $cell]}
+    foreach line $lines {
+        set index 0
+        foreach cell $line {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set text [list $rule]
+    foreach line [list $header {} {*}$lines] {
+        if {$line eq {}} {
+            lappend text $rule
+            continue
+        }
+        set cells {}
+        foreach cell $line width $widths {lappend cells [format %-*s $width $cell]}
+        lappend text [string trimright [join $cells "  "]]
+    }
+    lappend text $rule ""
+    return [join $text \n]
+}
+
+proc figure_table {bench corners} {
+    global runs figures
+    set lines {}
+    foreach name [dict get $figures $bench] {
+        set line [list "``$name``"]
+        foreach corner $corners {
+            set figures_here [dict get $runs $corner.$bench figures]
+            lappend line [expr {[dict exists $figures_here $name] ? [dict get $figures_here $name] : "none"}]
+        }
+        lappend lines $line
+    }
+    table [list Figure {*}$corners] $lines
+}
+
+proc corner_words {corner} {
+    set words "[dict get $corner process], [dict get $corner vdd] V, [dict get $corner temp] C"
+    if {[dict exists $corner res]} {
+        append words ", res [dict get $corner res], cap [dict get $corner cap]"
+    } else {
+        append words ", passives nominal"
+    }
+    return $words
+}
+
+# misses, failures and netlists over every run
+set misses {}
+set failures {}
+set sources {}
+set schematic {}
+set extracted {}
+dict for {label run} $runs {
+    foreach row [dict get $run rows] {
+        lassign $row name status text
+        if {![string match "missed*" $status]} continue
+        if {![regexp {^(.*?) \((.*)\) at } $text -> value limit]} {
+            lassign [list $text "its limit"] value limit
+        }
+        set words "``$name`` reads $value at [dict get $run corner]"
+        if {[string match *lbond* $label]} {
+            append words " with 0.5 nH ground bonds"
+        }
+        append words ", against $limit."
+        if {[stretch $name]} {
+            append words " It is a stretch row, so it gates nothing."
+        } elseif {[typical_only $name]} {
+            append words " The specification sets this row at tt alone, so this miss binds nothing."
+        }
+        lappend misses $words
+    }
+    if {[llength [dict get $run problems]]} {
+        lappend failures "[dict get $run bench] at [dict get $run corner] gave no figures, since [join [dict get $run problems] {, }] (log in [dict get $run log])."
+    }
+    if {[dict get $run source] ne ""} {
+        dict set sources [dict get $run source] 1
+    }
+    foreach key {schematic extracted} {
+        foreach cell [dict get $run $key] {
+            if {$cell ni [set $key]} {lappend $key $cell}
+        }
+    }
+}
+set sources [dict keys $sources]
+set origin {}
+if {[llength $extracted]} {
+    lappend origin "the extracted layout of [join [lsort $extracted] {, }]"
+}
+if {[llength $schematic]} {
+    lappend origin "the schematics of [join [lsort $schematic] {, }]"
+}
+set origin [expr {[llength $origin] ? [join $origin " and "] : "netlists that signoff sim did not name"}]
+
+set commit [exec git rev-parse --short HEAD]
+set changed [exec git status --porcelain -- circuits benches measure signoff]
+set tree "The working tree had no local changes in circuits/, benches/, measure/ or signoff/."
+if {$changed ne ""} {
+    set paths [lmap line [split $changed \n] {string range $line 3 end}]
+    set tree "The working tree had local changes in [join $paths {, }]."
+}
+
+set corners [dict create]
+foreach corner [concat [read_tables $limits corner] [read_tables $config corner]] {
+    dict set corners [dict get $corner name] $corner
+}
+
+# page
+set text {}
+lappend text ".. Generated by crossings/run.tcl. Rerun it with make crossings, and edit the script, not this page." ""
+lappend text "Crossing runs" "=============" ""
+lappend text [join [list \
+    "The locked limits judge mudlark-gain at tt and at three corners where the supply and the passives lean the same way as the process (ss_hot and ss_cold at 1.62 V with the passives high, ff_cold at 1.98 V with the passives low)." \
+    "The ranges also allow the crossings, where fast devices meet the low supply and the high temperature, and the passives go the other way from the transistors." \
+    "The MIM capacitors and poly resistors set the tank tuning, the input match and the bias, so crossing them against the devices can move gain and match in ways that the four corners do not show." \
+    "We run every testbench once at each crossing, outside CI, before the corners count as closed." \
+    "The gain toggle races the pfet pull-ups against the nfet pull-downs on the cascode gates (circuits/lna_steer.sp), so the skewed corners fs and sf run the transient testbench, which toggles the gain both ways." \
+    "The fixture's ground downbonds are 0.3 nH, and the four locked corners are run again with 0.5 nH to check that K stays above 1 in both gain modes and to see how far the step moves."]] ""
+""
+lappend text [join [list \
+    "Every figure here comes from $origin, as signoff sim reports (\"[join $sources {", "}]\")." \
+    "The run was ``make crossings`` on commit $commit, and took [format %.1f $minutes] minutes." \
+    $tree \
+    "It calls ``signoff sim crossings/lna.toml BENCH --corner CORNER --samples 0`` once for each bench and corner, and keeps the raw output in build/crossings/." \
+    "crossings/lna.toml includes signoff/lna.toml and the locked limits, so the cells, testbenches and rows are the sign-off ones."]] ""
+
+lappend text "Corners" "-------" ""
+set lines {}
+foreach name [concat $crossings $skews] {
+    lappend lines [list $name [corner_words [dict get $corners $name]]]
+}
+lappend text [table {Corner Conditions} $lines]
+
+lappend text "Figures" "-------" ""
+lappend text "Gain and gain step (ac)." "" [figure_table ac $crossings]
+lappend text "Input match and stability (sparam)." "" [figure_table sparam $crossings]
+lappend text "Noise figure (noise)." "" [figure_table noise $crossings]
+lappend text "Transient with both gain toggles (tran)." "" [figure_table tran [concat $crossings $skews]]
+lappend text "Follower loss into the mixer load (follower)." "" [figure_table follower $crossings]
+
+lappend text "Rows" "----" ""
+lappend text [join [list \
+    "signoff sim judges every row of a bench at the corner it is given." \
+    "Rows that the specification sets at tt alone ([join [lmap name [dict keys $rowinfo] {expr {[typical_only $name] ? $name : [continue]}}] {, }]) are judged here as well, and a miss of theirs binds nothing."]] ""
+set names {}
+dict for {label run} $runs {
+    if {[string match *lbond* $label]} continue
+    foreach row [dict get $run rows] {
+        set name [lindex $row 0]
+        if {$name ni $names} {lappend names $name}
+    }
+}
+set lines {}
+foreach name $names {
+    set line [list "``$name``"]
+    foreach corner [concat $crossings $skews] {
+        set cell ""
+        dict for {label run} $runs {
+            if {[dict get $run corner] ne $corner || [string match *lbond* $label]} continue
+            foreach row [dict get $run rows] {
+                if {[lindex $row 0] eq $name} {
+                    set cell [expr {[string match missed* [lindex $row 1]] ? "**missed**" : [lindex [lindex $row 1] 0]}]
+                }
+            }
+        }
+        lappend line $cell
+    }
+    lappend lines $line
+}
+lappend text [table [list Row {*}$crossings {*}$skews] $lines]
+
+lappend text "Ground bonds of 0.5 nH" "----------------------" ""
+lappend text "The sparam and ac testbenches at each locked corner, with ``--at $bond``." ""
+set lines {}
+foreach corner $locked {
+    set line [list $corner]
+    set missed {}
+    foreach {bench names} {sparam {k_min_hg k_min_lg delta_max_hg delta_max_lg} ac {step_db step_no_bonds_db}} {
+        set run [dict get $runs $corner.$bench.[string map {= _} $bond]]
+        set here [dict get $run figures]
+        foreach name $names {
+            lappend line [expr {[dict exists $here $name] ? [dict get $here $name] : "none"}]
+        }
+        lappend missed {*}[lmap row [dict get $run rows] {expr {[string match missed* [lindex $row 1]] ? "``[lindex $row 0]``" : [continue]}}]
+    }
+    lappend line [expr {[llength $missed] ? "**missed** [join $missed {, }]" : "all met"}]
+    lappend lines $line
+}
+lappend text [table {Corner k_min_hg k_min_lg delta_max_hg delta_max_lg step_db step_no_bonds_db Rows} $lines]
+
+lappend text "Misses" "------" ""
+if {[llength $misses]} {
+    foreach words $misses {lappend text "- $words"}
+} else {
+    lappend text "No row was missed."
+}
+lappend text ""
+if {[llength $failures]} {
+    lappend text "Failed runs" "-----------" ""
+    foreach words $failures {lappend text "- $words"}
+    lappend text ""
+}
+
+set stream [open $page w]
+puts -nonewline $stream [join $text \n]
+close $stream
+
+# summary
+puts "crossings: [format %.1f $minutes] minutes, $page written"
+foreach words $misses {puts "missed: $words"}
+foreach words $failures {puts "FAILED: $words"}
+exit [expr {[llength $failures] > 0}]
