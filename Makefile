@@ -6,7 +6,7 @@ BENCHES := ac noise sparam tran follower
 
 all: typical
 
-typical:
+typical: layout
 	signoff sim signoff/lna.toml $(BENCHES) --corner tt --samples 0
 
 check: layout test signoff

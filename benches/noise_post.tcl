@@ -5,6 +5,28 @@ set folder $env(SIGNOFF_DIR)
 set temp_c [rf::finite $env(SIGNOFF_TEMP) SIGNOFF_TEMP]
 set f0 2.44e9
 
+# An extracted core comes as numbered devices, so they are summed by kind and
+# nets (every finger of M1, for example, as nfet_01v8 gate gate, source and x).
+set extracted {}
+set cells [file join $folder cells.spice]
+if {[file exists $cells]} {
+    set channel [open $cells]
+    set inside 0
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\.subckt\s+(\S+)} $line -> cell]} {
+            set inside [expr {$cell eq "lna_core"}]
+        } elseif {$inside && [regexp -nocase {^(x\d+)\s+(.*?)\s*sky130_fd_pr__(\S+)} $line -> device nets model]} {
+            lassign $nets drain gate source
+            set label "core $model [lrange $nets 0 1]"
+            if {[string match *fet* $model]} {
+                set label "core $model gate $gate, [join [lsort [list $drain $source]] { and }]"
+            }
+            dict set extracted [string tolower $device] $label
+        }
+    }
+    close $channel
+}
+
 foreach mode {hg lg} {
     set table [rf::read_table [file join $folder noise_$mode.txt] 3]
     set freqs [rf::column $table frequency]
@@ -15,12 +37,23 @@ foreach mode {hg lg} {
     # Shares as parts of F - 1, with the source taken at 290 K as in the figure
     set reference [expr {$source ** 2 * 290.0 / ($temp_c + 273.15)}]
     set shares [rf::read_table [file join $folder shares_$mode.txt] 3]
-    set rows {}
+    set parts {}
+    set count {}
     dict for {name values} $shares {
         if {![regexp "^onoise\\.m\\.x$mode\\.(\\S+)\\.msky130_fd_pr__\[np\]fet_01v8$" $name -> device]
             && !([regexp "^onoise_r\\.x$mode\\.(\\S+)$" $name -> device] && ![regexp {_(1overf|thermal)$} $device])} continue
         set power [expr {[rf::at [rf::column $shares frequency] $values $f0] ** 2}]
-        lappend rows [list $device [expr {$power / $reference}]]
+        if {[regexp {^xdut\.xcore\.(x\d+)} $device -> number] && [dict exists $extracted $number]} {
+            set device [dict get $extracted $number]
+        }
+        dict incr count $device
+        if {![dict exists $parts $device]} {dict set parts $device 0.0}
+        dict set parts $device [expr {[dict get $parts $device] + $power / $reference}]
+    }
+    set rows {}
+    dict for {device part} $parts {
+        set times [dict get $count $device]
+        lappend rows [list [expr {$times > 1 ? "$device ($times)" : $device}] $part]
     }
     puts "noise shares at 2.44 GHz, $mode, as parts of F - 1:"
     set counted 0.0

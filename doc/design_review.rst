@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who worked concrete cases by hand against the requirements and the plan alone. The table keeps each finding with its failing case, its severity, the fix that went into the design and the test or run that covers it. A covering run named here is one that exists and runs in ``make check``, unless the row says otherwise. The figures quoted come from ``signoff run signoff/lna.toml`` on the schematic, with estimated wire loads, over the four locked corners.
+The plan was reviewed before any circuit existed, by reviewers who worked concrete cases by hand against the requirements and the plan alone. The table keeps each finding with its failing case, its severity, the fix that went into the design and the test or run that covers it. A covering run named here is one that exists and runs in ``make check``, unless the row says otherwise. The figures quoted in the first three sections come from ``signoff run signoff/lna.toml`` on the schematic, with estimated wire loads and an ideal ground, over the four locked corners. Those of the last two sections come from the same run with the package in the testbench and the core extracted from its layout.
 
 Review of the plan
 ------------------
@@ -114,7 +114,7 @@ A third reviewer, again with only the requirements and the plan with the change 
      - The low-to-high edge at fast nfet and slow pfet, −20 C, 1.98 V (a skew that none of the four corners covers). C's pull-down sees the whole pin swing, B's pull-up is weak, so C drops out before B is on and A carries twice its share for about 2 ns.
      - moderate
      - C's pull-down is now 1 um by 1.5 um, which the reviewer's decks showed holds A at 1.01 mA or less in every case.
-     - ``tran`` ``x_margin_mv`` at the four corners. The skew corner is not run yet; it belongs to the crossing runs in signoff/pending.
+     - ``tran`` ``x_margin_mv`` at the four corners, and the transient at fs and sf, −20 C, in ``make crossings`` (doc/crossings.rst).
    * - T2
      - Every corner. Ld of 1.0 nH at Q 8 gives at most 125 ohm, about 122 ohm loaded, not the plan's 150 ohm, so the gain sits about 1.8 dB under the plan's budget.
      - moderate
@@ -135,3 +135,78 @@ A third reviewer, again with only the requirements and the plan with the change 
      - minor
      - A 0.42 um by 8 um nfet pulls the pin low (13 uA at most, 13 mV across the testbench's 1 kohm), so a floating pin selects low gain.
      - Not covered by a testbench yet. One supply-ramp run at tt outside CI, with the pin left open, came up in low gain (gb at 0 V, gc at vcas).
+
+Review of the first circuit
+---------------------------
+
+The whole LNA as first built was reviewed against its netlists, testbenches and runs. The findings below changed the testbench, the pins, the capacitors and the core, and the core was then drawn. The figures in the last column come from ``signoff run signoff/lna.toml`` with the extracted core and the package model, and from ``signoff run signoff/lna_core.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The testbench ground was ideal. With a 0.3 nH ground bond on the one ground pin, K in high gain fell from 149 to 1.83 at tt and to 1.29 at ff_cold, and with 1 nH below 1.
+     - high
+     - The fixture gives vss and vss_out their own 0.3 nH, 0.1 ohm downbonds. The follower's sink and the vdd decap return to vss_out. Counting the input's downbond as part of Ls made the degeneration change with the mode, so the tank and the dump node each got a 20 ohm fed, 40 pF decoupled supply node and the downbond joined Lg's loop instead (doc/failures.rst). Lg, Ls, C_in and C_tune were re-centred on the extracted core.
+     - ``sparam`` and ``ac`` at every corner (K at least 2.34, S11 −19.9 dB or better). ``make crossings`` runs sparam and ac at the four corners with 0.5 nH ground bonds (K at least 1.6, doc/crossings.rst).
+   * - R11
+     - The kit's MIM generator clamps a side to 30 um, so the 95 um vcas decap would be drawn as a tenth of its value and the vcas droop at ss_cold would rise to 331 mV.
+     - high
+     - Every cap_mim_m3_1 in circuits/ is a unit of at most 30 um, repeated as separate instances: 50 units for vcas, 22 for the dump node, three 26 um units for each of B and C and one for A, and the same at the top level.
+     - LVS of the core in ``signoff run signoff/lna_core.toml`` (109 devices match). ``tran`` ``vcas_droop_mv`` at ss_cold (65 mV).
+   * - R12
+     - The kit's nfet has no gate resistance and the extraction is capacitance only, so M1's gate resistance was missing from the NF.
+     - medium
+     - circuits/lna.sp carries 3.3 ohm of the kit's poly between Lg and the core, computed in its comment from the drawn fingers, contacts and straps.
+     - ``noise`` prints its share at every corner (0.09 of F − 1 at ss_hot, where NF reads 3.56 dB).
+   * - R13
+     - The ac testbench read high gain and low gain from two copies, each with its own mismatch, so the mismatch row measured the spread between two dies.
+     - medium
+     - One copy is read in both modes, with the gain level altered between two runs, and the ideal-supply comparison sets the same copy's vdd bond to zero.
+     - ``gain_step_mismatch`` over 16 samples (11.39 to 11.60 dB).
+   * - R14
+     - A gradient across the row of seven cascode units shifts the 1:3:3 split by an amount that depends on the placement.
+     - medium
+     - The units are drawn as 42 pieces of two fingers in one row, mirrored about its centre so that the centroids of A, B and C coincide, all in one orientation, with dummies at both ends. M1 and its mirror slice share one row with dummies, the vcas pfets have their own n-well, and guard rings surround both rows.
+     - ``core_step`` in signoff/lna_core.toml (11.51 to 11.80 dB) and ``gain_step_mismatch`` on the extracted core.
+   * - R15
+     - After each toggle vcas droops and recovers with a time constant near 100 ns, so the gain creeps the last 0.3 dB over about 70 ns.
+     - moderate
+     - None required now.
+     - ``tran`` prints ``settle_ns`` at every corner (93 ns at most, at ff_cold).
+
+Review of the package change
+----------------------------
+
+The changes above (the tank's own supply node, the downbond in Lg's loop, the fitted input tuning, the gate resistor and the capacitor units) changed the architecture, so one reviewer who had no part in them, given only the requirements and the plan with the changes written in, reviewed them with small decks of its own on the kit's models. It found nothing high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The model's block runs, tt, high gain. Gm taken with the tank held to the board ground is 87 mS, but 102 mS with it held to vss or vdd_tank, and the tank impedance differs the same way (144 ohm against 120 ohm). Read literally, the plan's Gm and Z_tank runs use different grounds, and a1 comes out 1.5 dB from the whole LNA's gain.
+     - moderate
+     - The model's block runs will take Gm, k, Z_tank and the noise with the package in place and one reference, the tank held to vdd_tank and driven between vdd_tank and the tank, and check that their product matches the whole LNA's AC gain.
+     - Not covered yet: the model and its bench stand in signoff/pending (``model_gain_hg``, ``model_gain_lg``).
+   * - U2
+     - tt, step. Setting the vdd bond to zero moves the step by 0.07 dB, but the ground bonds take 0.4 dB of it (0.7 dB at 0.5 nH), because the gate current's drop on the vss downbond weighs four times as much in low gain. The ideal-supply comparison cannot see that.
+     - minor
+     - The ac testbench also prints ``step_no_bonds_db``, with every bond set to zero (12.04 to 12.10 dB against 11.51 to 11.80 dB on the package), and the crossing runs record the step with 0.5 nH ground bonds. The step keeps over 1.3 dB to its lower limit.
+     - ``ac`` at every corner, and doc/crossings.rst.
+   * - U3
+     - ss_hot, noise. A fixed 3.3 ohm gate resistor does not follow the poly corner or the temperature, and the tank and dump feeds and the vdd damping resistor add noise that the budget leaves out.
+     - minor
+     - The gate resistor is the kit's res_generic_po, so it follows the corner and temperature (0.09 of F − 1 at ss_hot). The README's budget table gains a line for the feed resistors (0.03).
+     - ``noise`` shares at ss_hot against the README's budget table.

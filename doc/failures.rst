@@ -72,3 +72,13 @@ Input resonance at 2.33 GHz
 ---------------------------
 
 With the downbond in the gate loop and C_in at six 30 um units, Lg from the sizing script (7.27 nH) put the S11 minimum at 2.325 GHz. The script had left out the Miller share of M1's gate-drain overlap through node x, whose voltage gain from the gate is about 1.1. It now adds 40 fF, fitted to the testbench, to the capacitance that resonates with Lg (but not to gm Ls/Cgs). Lg is 6.84 nH and the S11 minimum sits near 2.40 GHz at tt. The tank, which peaked at 2.40 GHz once the tank node had its own supply, was brought to 2.45 GHz by C_tune units of 25 um.
+
+Input and gain moved by the extracted core
+------------------------------------------
+
+The first run on the extracted core read S11 as −10.5 dB at ff_cold, with the input resonance at 2.25 GHz, and 1.3 dB less high gain. The drawn core adds 85 fF of wiring to the gate, 99 fF to M1's source and 183 fF to node x, where the schematic had estimated 30, 20 and 30 fF. The sizing script now takes the extracted gate wiring and 30 fF more to the pad, which gives Ls 0.526 nH and Lg 5.99 nH. S11 is now −19.9 dB or better at every corner. The gain lost on node x was not bought back, because the high gain still reads 15.5 dB at ss_hot.
+
+Steering fault blind to the drawn core
+--------------------------------------
+
+The planted steering fault swapped the drivers' inputs in circuits/lna_steer.sp alone. Once the core was simulated from its layout, the patched schematic no longer matched the drawing and the run stopped at the operating point, which is no catch. The patch now swaps the drivers in the schematic and in layout/lna_core.tcl alike, and its fault entry redraws the core, so LVS still matches and function_typical fails (7.4 dB at tt).

@@ -16,8 +16,8 @@ set l_bond      0.3e-9     ;# H
 set r_bond      0.1        ;# ohm
 set c_wire      115e-15    ;# F, gate wiring: 85 fF extracted in the core and 30 fF to the pad
 # The Miller share of cgdo through node x and the gate pad's wiring tune the
-# input but do not enter gm Ls/Cgs. Fitted so that the whole LNA's S11
-# minimum sits at 2.44 GHz at tt in the ac testbench.
+# input but do not enter gm Ls/Cgs. Fitted against the sparam testbench,
+# where the whole LNA's S11 minimum then sits near 2.40 GHz at tt.
 set c_tune_extra 40e-15    ;# F
 set vds         0.5        ;# V, M1 drain (node x)
 set length_um   0.15
@@ -564,8 +564,11 @@ testbench. Then
 * R_Lg = w0 Lg_eff/$coil_q and R_Ls = w0 Ls_eff/$coil_q.
 
 C_x ([fmt %g [expr {$c_tune_extra*1e15}]] fF) is the Miller share of cgdo through node x and the
-pad's wiring. It tunes the input without entering gm Ls/Cgs, and its value
-is fitted so that the whole LNA's S11 minimum sits at f0 at tt.
+pad's wiring. It tunes the input without entering gm Ls/Cgs. Its value is
+fitted against the whole LNA's sparam testbench, where the S11 minimum then
+sits near 2.40 GHz at tt and S11 stays under -19 dB over the band at every
+corner with the extracted core. The gate wiring is the extracted core's
+85 fF and 30 fF more to the pad.
 
 The input stage's ground downbond (L_bond = [fmt %g [expr {$l_bond*1e9}]] nH, R_bond = [fmt %g $r_bond] ohm)
 is in series with the gate loop, not with Ls, because the drain current of

@@ -4,59 +4,66 @@ mudlark-gain is a single-ended 2.44 GHz low-noise amplifier with two gain modes 
 
 The gain step is made by steering the signal current at the cascode node x between equal unit cascodes. Group A (one unit) always feeds the tank, group B (three units) joins it in high gain, and group C (three units) takes B's place in low gain and dumps its share into a locally decoupled node. Node x and the tank see the same seven units in both modes, so the input match and the tank tuning hold still when the mode changes, and the step is set by a width ratio. Every unit's gate sits behind the same network (a pull-up from vcas and a decap, a third of a group's for A), so the ripple that node x and the tank put on the gates costs every unit alike.
 
+The tank and the dump node each hang on their own supply node, fed through 20 ohm from vdd and decoupled by 40 pF to vss. The drain current of either mode therefore closes on chip, through such a node, vss and Ls, and never crosses the package. The input stage's ground downbond carries the gate current only, so it sits in series with Lg. The follower's sink and the vdd decap return to a second ground pin, vss_out, so the output current never crosses the input stage's ground either.
+
 ```
- vdd pin ─┬─ 60 pF decap, damped by 2 ohm ── vss
+ vdd pin ─┬─ 60 pF decap, damped by 2 ohm ── vss_out
           │
-          ├──────── Ld ∥ C_tune (MIM) ─────────┐ tank
-          │                                    │
-          │        ┌───────────────────────────┴─┐
-          ├─ 20 ───┤ dump  C (3)   A (1)   B (3) │ ◄── gain, drivers on vcas
-          │   ohm  └──┬─────────────┬────────────┘
-          │         40 pF           x
-          │          vss  rf_in ─ C_in ─ Lg ─ gate ─ M1 ─ Ls ─ vss
-          │                               │
+          ├─ 20 ohm ── vdd_tank ── Ld ∥ C_tune (MIM) ───┐ tank
+          │              40 pF                          │
+          │               vss   ┌───────────────────────┴─┐
+          ├─ 20 ohm ── dump ────┤ C (3)   A (1)   B (3)   │ ◄── gain, drivers on vcas
+          │            40 pF    └────────────┬────────────┘
+          │             vss                  x
+          │  rf_in ─ C_in ─ Lg ─ R_gate ─ gate ─ M1 ─ Ls ─ vss
+          │                                │
           │                         R_B (res_high_po) ◄─ bias ◄─ ibias
           │
-          └── follower (gate on tank) ── C_out ── rf_out   (500 ohm ∥ 300 fF in the testbench)
+          └── follower (gate on tank, sink on vss_out) ── C_out ── rf_out   (500 ohm ∥ 300 fF in the testbench)
 ```
+
+The core (the bias mirror, M1, the seven cascode units and the steering drivers, with their decaps) is drawn in Magic from the kit's device generators by layout/lna_core.tcl. M1 and its mirror slice share one row with dummies at both ends. The cascode units are split into pieces of two fingers and interleaved in one row, mirrored about its centre so that the centroids of A, B and C coincide, again with dummies. The pfets whose n-well sits at vcas have their own well, and guard rings surround both rows. The core measures 533.6 by 213.6 um (114,000 um², mostly its 81 MIM units) and carries 7.73 pF of extracted wiring capacitance, most of it on the decap nets. The coils, C_in, the tank, the follower and the vdd decap stay schematics, with estimated wire loads.
+
+![Drawn core](doc/lna_core_layout.png)
 
 ## Results
 
-The figures below come from `signoff run signoff/lna.toml` on the schematic, with estimated wire loads on the RF nodes. The tt column is the typical corner (1.8 V, 27 C), and the last column is the worst of the four corners that the locked limits name (tt, ss_hot, ss_cold and ff_cold). No layout has been extracted yet, and the model does not exist yet. The run ends SIGNOFF OPEN, and every open item stands in signoff/pending.
+The figures below come from `signoff run signoff/lna.toml`, in which the core is extracted from its layout (capacitance only) and placed back between the lumped coils, the schematic load and follower, and the package. signoff labels these rows "schematic" because the load and follower are not drawn. The tt column is the typical corner (1.8 V, 27 C), and the last column is the worst of the four corners that the locked limits name (tt, ss_hot, ss_cold and ff_cold). The run ends SIGNOFF OPEN, because the model rows wait for the model, and every open item stands in signoff/pending. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (109 devices, 8 ports), core_step of 11.51 to 11.80 dB over the corners, and the layout fault caught.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| High-gain gain (AC) | at least 11 dB | 20.5 dB | 16.9 dB (ss_hot) |
-| Transient high-gain gain of a −40 dBm tone | at least 11 dB | 20.5 dB | 16.8 dB (ss_hot) |
-| Gain step | 10 to 14 dB | 11.9 dB | 11.8 dB (ss_hot) |
-| Gain step, 16 mismatch samples at tt | 10 to 14 dB | 11.31 to 12.50 dB | |
-| High-gain NF | at most 4.5 dB | 2.47 dB | 3.14 dB (ss_hot) |
-| S11 over 2.40 to 2.48 GHz, high gain | at most −7 dB | −15.2 dB | −15.2 dB (tt) |
-| S11 over 2.40 to 2.48 GHz, low gain | at most −7 dB | −16.0 dB | −16.0 dB (tt) |
-| Least Rollett K, 0.1 to 10 GHz, both modes | above 1 | 149 | 114 (ff_cold) |
-| Greatest abs(delta), 0.1 to 10 GHz, both modes | below 1 | 0.858 | 0.912 (ff_cold) |
-| High-gain power | at most 15 mW | 12.4 mW | |
+| High-gain gain (AC) | at least 11 dB | 19.0 dB | 15.5 dB (ss_hot) |
+| Transient high-gain gain of a −40 dBm tone | at least 11 dB | 19.0 dB | 15.5 dB (ss_hot) |
+| Gain step | 10 to 14 dB | 11.52 dB | 11.51 dB (ss_cold), highest 11.80 dB (ff_cold) |
+| Gain step, 16 mismatch samples of one die at tt | 10 to 14 dB | 11.39 to 11.60 dB | |
+| High-gain NF | at most 4.5 dB | 2.73 dB | 3.56 dB (ss_hot) |
+| S11 over 2.40 to 2.48 GHz, high gain | at most −7 dB | −22.6 dB | −21.9 dB (ff_cold) |
+| S11 over 2.40 to 2.48 GHz, low gain | at most −7 dB | −22.9 dB | −19.9 dB (ff_cold) |
+| Least Rollett K, 0.1 to 10 GHz, both modes | above 1 | 3.69 | 2.34 (ff_cold) |
+| Greatest abs(delta), 0.1 to 10 GHz, both modes | below 1 | 0.840 | 0.901 (ff_cold) |
+| High-gain power | at most 15 mW | 12.3 mW | |
 | High-gain IIP3 (model) | at least −15 dBm | not measured | |
 | Model gain error, each mode | at most 0.5 dB | not measured | |
 
-The same run prints figures that no row judges. At tt the low-gain NF is 6.8 dB, and the gain step on an ideal supply differs from the step on the bond wire by 0.012 dB (0.06 dB at worst, ff_cold). After each gain toggle the tone settles to 0.1 dB within 71 ns, vcas droops by 64 mV, and M1 keeps at least 377 mV above its saturation voltage. A floating gain pin is pulled low and selects low gain. The follower testbench, which `make` runs, reads a follower loss of 1.9 dB into the mixer load at tt.
+The same run prints figures that no row judges. At tt the low-gain NF is 7.6 dB. The step on the package differs from the step with the vdd bond set to zero by 0.14 dB at most, and with every bond set to zero the step reads 12.04 to 12.10 dB, so the ground downbonds take 0.2 to 0.6 dB of it (doc/failures.rst). After each gain toggle the tone settles to 0.1 dB within 93 ns (ff_cold), vcas droops by 70 mV at most, and M1 keeps at least 314 mV above its saturation voltage (ss_cold). The crossing runs (`make crossings`, outside CI) are recorded in doc/crossings.rst, together with a run of every locked corner with both ground downbonds at 0.5 nH.
 
 ### Noise budget at ss_hot
 
-The noise testbench prints each device's share of F − 1 at 2.44 GHz. Here the run above is set against the plan's budget at ss_hot (1.62 V, 85 C, MIM high), where the schematic reads 3.14 dB. Wiring is estimated by capacitors only, so its noise is not in the schematic figure.
+The noise testbench prints each device's share of F − 1 at 2.44 GHz, summing the extracted core's fingers by their nets. Here the run above is set against the plan's budget at ss_hot (1.62 V, 85 C, passives high), where the extracted core reads 3.56 dB.
 
-| Contributor | Budget | Schematic, ss_hot |
+| Contributor | Budget | Extracted core, ss_hot |
 |---|---|---|
-| Lg series loss | 0.41 | 0.44 |
-| Ls and C_in loss | 0.04 | 0.01 |
-| M1 channel and induced gate noise | 0.60 | 0.24 |
-| M1 gate resistance | 0.05 | not modelled |
-| R_B | 0.03 | 0.02 |
-| Cascodes, tank loss, follower and its sink | 0.30 | 0.35 |
-| Wiring after extraction | 0.10 | not yet |
-| Total | 1.53 | 1.06 |
+| Lg series loss | 0.41 | 0.32 |
+| Ls, C_in and downbond loss | 0.04 | 0.02 |
+| M1 channel and induced gate noise | 0.60 | 0.31 |
+| M1 gate resistance (3.3 ohm of poly at tt) | 0.05 | 0.09 |
+| R_B | 0.03 | 0.01 |
+| Cascodes, tank loss, follower and its sink | 0.30 | 0.49 |
+| Tank, dump and vdd feed resistors | | 0.03 |
+| Wiring after extraction | 0.10 | in the lines above |
+| Total | 1.53 | 1.27 |
 
-The kit's nfet model has no gate resistance (rgatemod is 0), so that line waits for the drawn core.
+The cascodes take 0.21 of that, more than planned, because the extracted node x carries 183 fF. The kit's nfet model has no gate resistance and the extraction is capacitance only, so M1's gate resistance is an explicit poly resistor at the top level, computed in circuits/lna.sp from the drawn fingers, contacts and straps.
 
 ## Pins
 
@@ -66,29 +73,34 @@ The kit's nfet model has no gate resistance (rgatemod is 0), so that line waits 
 | rf_out | to the passive-mixer input, DC blocked by C_out |
 | gain | high (vdd) selects high gain, low selects low gain |
 | ibias | 100 uA reference current into the pin |
-| vdd, vss | 1.62 to 1.98 V supply and ground |
+| vdd | 1.62 to 1.98 V supply |
+| vss | ground of the input stage, the bias and the core; Ls returns here |
+| vss_out | ground of the follower's sink and the vdd decap |
 
 ## Design files
 
 | Path | Contents |
 |---|---|
 | circuits/ | one hand-written subcircuit a file: coil, lna_bias, lna_gm, lna_steer, lna_load, lna_follower, lna_core, lna |
+| layout/lna_core.tcl | Magic script that draws lna_core from the kit's device generators (`make layout`, written to build/layout/) |
+| layout/plot.py | picture of the drawn core, doc/lna_core_layout.png (`make layout-plot`) |
+| crossings/ | configuration and script of the crossing runs outside CI (`make crossings`, written to doc/crossings.rst) |
 | sizing/size_input.tcl | gm/ID sweep of nfet_01v8 and the choice of M1, Ls and Lg (writes doc/sizing.rst and sizing/choice.tcl) |
 | benches/ | ngspice testbenches (ac, noise, sparam, tran, follower), their shared fixture and Tcl post scripts |
 | measure/rf.tcl | noise figure, Rollett K and delta, band worst cases, tone amplitude and settling, cubic fit for IIP3 |
-| tests/ | tcltest cases of the measurement package and of the netlists against the sizing choice, inputs in tests/cases/, the planted steering fault in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | the design review table, the design failures met so far and the generated sizing page |
+| tests/ | tcltest cases of the measurement package and of the netlists against the sizing choice, inputs in tests/cases/, the planted steering and layout faults in tests/faults/ |
+| signoff/ | the sign-off configurations (the whole LNA, and the drawn core of kind analog), the locked limits and the list of open items |
+| doc/ | the design review table, the design failures met so far, the generated sizing and crossing pages and the picture of the drawn core |
 
 ## Running it
 
-The project needs `signoff`, the sign-off tool that judges every row, together with ngspice, tclsh and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, which is where the design stands today.
+The project needs `signoff`, the sign-off tool that judges every row, together with ngspice, tclsh, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, which is where the design stands today.
 
 On a fresh machine, two commands do everything:
 
 ```
-bash .ci/install && make     # installs what is missing, then runs the whole LNA at tt and prints its figures
-make check                   # runs the tcltest suite and signoff run on every configuration
+bash .ci/install && make     # installs what is missing, draws the core, then runs the whole LNA at tt
+make check                   # draws the core, runs the tcltest suite and signoff run on every configuration
 ```
 
 `make sizing` reruns the gm/ID sizing and rewrites doc/sizing.rst. While designing, one testbench at one corner is run with `signoff sim signoff/lna.toml BENCH --corner tt`.
