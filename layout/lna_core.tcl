@@ -360,38 +360,44 @@ proc dev {name model w l nf g s d {swap 0}} {
     set x [next [expr {($nf * $p + 0.29) / 2.0}]]
     mos_wire [mos $name $model $w $l $nf $x $::yd] $g $s $d $swap
 }
+# One ring of devices side by side, its taps tied to one net; returns the ring's right side.
+proc group {kind tie devices} {
+    set x0 $::cursor
+    set ::cursor [expr {$::cursor + 2.0}]
+    foreach line [split [string trim $devices] \n] { dev {*}$line }
+    set x1 [expr {$::cursor - 0.6}]
+    ring $kind $x0 [expr {$::yd-5.5}] $x1 [expr {$::yd+5.5}]
+    drop $tie [expr {$x0+0.3}] [expr {$::yd+5.5}] m1
+    set ::cursor [expr {$x1 + 4.0}]
+    return $x1
+}
+
 # nfets on vss
-set x0 $cursor; set cursor [expr {$cursor + 2.0}]
-dev XMcr   nfet_01v8 7    0.25 1 vcasq   xr    ibias
-dev XMn1   nfet_01v8 10   0.15 2 ibias   vss   pb
-dev XMvc   nfet_01v8 21   0.25 3 vcas    vx    vcas
-dev XMfb   nfet_01v8 4    0.5  1 vbias_f vss   vbias_f
-dev XMNI   nfet_01v8 1    0.15 1 gain    vss   gainb
-dev XMNB   nfet_01v8 1    0.5  1 gainb   vss   gb
-dev XMNC   nfet_01v8 1    1.5  1 gain    vss   gc
-dev XMNpin nfet_01v8 0.42 8    1 vdd     vss   gain
-set x1 [expr {$cursor - 0.6}]
-ring p $x0 [expr {$yd-5.5}] $x1 [expr {$yd+5.5}]
-drop vss [expr {$x0+0.3}] [expr {$yd+5.5}] m1
-set cursor [expr {$x1 + 4.0}]
+group p vss {
+    XMcr   nfet_01v8 7    0.25 1 vcasq   xr    ibias
+    XMn1   nfet_01v8 10   0.15 2 ibias   vss   pb
+    XMvc   nfet_01v8 21   0.25 3 vcas    vx    vcas
+    XMfb   nfet_01v8 4    0.5  1 vbias_f vss   vbias_f
+    XMNI   nfet_01v8 1    0.15 1 gain    vss   gainb
+    XMNB   nfet_01v8 1    0.5  1 gainb   vss   gb
+    XMNC   nfet_01v8 1    1.5  1 gain    vss   gc
+    XMNpin nfet_01v8 0.42 8    1 vdd     vss   gain
+}
+
 # pfets with their n-well on vcas
-set x0 $cursor; set cursor [expr {$cursor + 2.0}]
-dev XMPA pfet_01v8 26.7 0.15 4  vss   vcas ga
-dev XMPI pfet_01v8 2    0.15 1  gain  vcas gainb
-dev XMPB pfet_01v8 80   0.15 16 gainb vcas gb
-dev XMPC pfet_01v8 80   0.15 16 gain  vcas gc
-set x1 [expr {$cursor - 0.6}]
-ring n $x0 [expr {$yd-5.5}] $x1 [expr {$yd+5.5}]
-drop vcas [expr {$x0+0.3}] [expr {$yd+5.5}] m1
-set cursor [expr {$x1 + 4.0}]
+group n vcas {
+    XMPA pfet_01v8 26.72 0.15 4  vss   vcas ga
+    XMPI pfet_01v8 2     0.15 1  gain  vcas gainb
+    XMPB pfet_01v8 80    0.15 16 gainb vcas gb
+    XMPC pfet_01v8 80    0.15 16 gain  vcas gc
+}
+
 # pfets with their n-well on vdd
-set x0 $cursor; set cursor [expr {$cursor + 2.0}]
-dev XMp0 pfet_01v8 80  0.5 16 pb vdd pb
-dev XMp1 pfet_01v8 240 0.5 48 pb vdd vcas
-dev XMp2 pfet_01v8 80  0.5 16 pb vdd vbias_f
-set x1 [expr {$cursor - 0.6}]
-ring n $x0 [expr {$yd-5.5}] $x1 [expr {$yd+5.5}]
-drop vdd [expr {$x0+0.3}] [expr {$yd+5.5}] m1
+set x1 [group n vdd {
+    XMp0 pfet_01v8 80  0.5 16 pb vdd pb
+    XMp1 pfet_01v8 240 0.5 48 pb vdd vcas
+    XMp2 pfet_01v8 80  0.5 16 pb vdd vbias_f
+}]
 set devices_end [expr {$x1 + 2.0}]
 
 # ================================================================ resistors, above the channel on the left
