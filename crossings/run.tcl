@@ -254,7 +254,6 @@ lappend text [join [list \
     "We run every testbench once at each crossing, outside CI, before the corners count as closed." \
     "The gain toggle races the pfet pull-ups against the nfet pull-downs on the cascode gates (circuits/lna_steer.sp), so the skewed corners fs and sf run the transient testbench, which toggles the gain both ways." \
     "The fixture's ground downbonds are 0.3 nH, and the four locked corners are run again with 0.5 nH to check that K stays above 1 in both gain modes and to see how far the step moves."]] ""
-""
 lappend text [join [list \
     "Every figure here comes from $origin, as signoff sim reports (\"[join $sources {", "}]\")." \
     "The run was ``make crossings`` on commit $commit, and took [format %.1f $minutes] minutes." \
