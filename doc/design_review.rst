@@ -154,7 +154,7 @@ The whole LNA as first built was reviewed against its netlists, testbenches and 
      - The testbench ground was ideal. With a 0.3 nH ground bond on the one ground pin, K in high gain fell from 149 to 1.83 at tt and to 1.29 at ff_cold, and with 1 nH below 1.
      - high
      - The fixture gives vss and vss_out their own 0.3 nH, 0.1 ohm downbonds. The follower's sink and the vdd decap return to vss_out. Counting the input's downbond as part of Ls made the degeneration change with the mode, so the tank and the dump node each got a 20 ohm fed, 40 pF decoupled supply node and the downbond joined Lg's loop instead (doc/failures.rst). Lg, Ls, C_in and C_tune were re-centred on the extracted core.
-     - ``sparam`` and ``ac`` at every corner (K at least 2.34, S11 −19.9 dB or better). ``make crossings`` runs sparam and ac at the four corners with 0.5 nH ground bonds (K at least 1.6, doc/crossings.rst).
+     - ``sparam`` and ``ac`` at every corner (K at least 2.34, S11 −19.9 dB or better). ``make crossings`` runs sparam and ac at the four corners with 0.5 nH ground bonds (K at least 1.71, step 11.19 to 11.61 dB, doc/crossings.rst).
    * - R11
      - The kit's MIM generator clamps a side to 30 um, so the 95 um vcas decap would be drawn as a tenth of its value and the vcas droop at ss_cold would rise to 331 mV.
      - high

@@ -45,7 +45,7 @@ The figures below come from `signoff run signoff/lna.toml`, in which the core is
 | High-gain IIP3 (model) | at least −15 dBm | not measured | |
 | Model gain error, each mode | at most 0.5 dB | not measured | |
 
-The same run prints figures that no row judges. At tt the low-gain NF is 7.6 dB. The step on the package differs from the step with the vdd bond set to zero by 0.14 dB at most, and with every bond set to zero the step reads 12.04 to 12.10 dB, so the ground downbonds take 0.2 to 0.6 dB of it (doc/failures.rst). After each gain toggle the tone settles to 0.1 dB within 93 ns (ff_cold), vcas droops by 70 mV at most, and M1 keeps at least 314 mV above its saturation voltage (ss_cold). The crossing runs (`make crossings`, outside CI) are recorded in doc/crossings.rst, together with a run of every locked corner with both ground downbonds at 0.5 nH.
+The same run prints figures that no row judges. At tt the low-gain NF is 7.6 dB. The step on the package differs from the step with the vdd bond set to zero by 0.14 dB at most, and with every bond set to zero the step reads 12.04 to 12.10 dB, so the ground downbonds take 0.2 to 0.6 dB of it (doc/failures.rst). After each gain toggle the tone settles to 0.1 dB within 93 ns (ff_cold), vcas droops by 70 mV at most, and M1 keeps at least 314 mV above its saturation voltage (ss_cold). The crossing runs (`make crossings`, outside CI) are recorded in doc/crossings.rst, together with a run of every locked corner with both ground downbonds at 0.5 nH (K at least 1.71, step 11.19 to 11.61 dB). No row is missed at any crossing.
 
 ### Noise budget at ss_hot
 
