@@ -23,7 +23,7 @@ ac lin 3 2.43g 2.45g
 meas ac out_lg_db find vdb(out) at=2.44g
 
 * the same copy on an ideal supply, its vdd bond set to zero; the ground
-* bonds stay, because the input stage's downbond is part of Ls
+* bonds stay, because the input stage's downbond is part of the input loop
 alter l.xlna.lbond inductance=0
 alter r.xlna.rbond resistance=0
 ac lin 3 2.43g 2.45g
