@@ -7,7 +7,9 @@
 * vss is the ground of the input stage, the bias and the core, and Ls returns
 * there. vss_out takes the follower's sink and the vdd decap, so the output
 * current never crosses the input stage's downbond.
-.subckt lna rf_in rf_out gain ibias vdd vss vss_out
+* Lg, Ls, the follower's sink width and the tank's C_tune unit are parameters, so the
+* halves of the differential version re-centre them. The defaults are the single-ended design.
+.subckt lna rf_in rf_out gain ibias vdd vss vss_out lg=5.99n ls=0.526n sink_w=100 tune=25
 
 * C_in, 10.8 pF in six units, in series with the input resonance
 XCin1 pad_gate rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -17,9 +19,9 @@ XCin4 pad_gate rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCin5 pad_gate rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCin6 pad_gate rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* Lg and Ls as sizing/size_input.tcl chose; the input downbond adds 0.3 nH to Lg's loop
-XLg pad_gate gate_pad coil l=5.99n
-XLs source vss coil l=0.526n
+* Lg and Ls by default as sizing/size_input.tcl chose; the input downbond adds 0.3 nH to Lg's loop
+XLg pad_gate gate_pad coil l={lg}
+XLs source vss coil l={ls}
 
 * M1's gate resistance, as drawn: 70 poly fingers of 5 x 0.15 um at 48.2 ohm/sq,
 * each contacted at both ends through one 152 ohm licon, give
@@ -31,8 +33,8 @@ XLs source vss coil l=0.526n
 XRgate gate_pad gate sky130_fd_pr__res_generic_po w=14.6 l=1
 
 Xcore gate source tank gain ibias vbias_f vdd vss lna_core
-Xload tank vdd vss lna_load
-Xfollower tank rf_out vbias_f vdd vss_out lna_follower
+Xload tank vdd vss lna_load tune={tune}
+Xfollower tank rf_out vbias_f vdd vss_out lna_follower sink_w={sink_w}
 
 * vdd decap, 60 pF in 33 units, damped so the bond wire resonance has a Q under 2
 XCd1 vdd damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30

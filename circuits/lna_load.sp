@@ -6,16 +6,16 @@
 * signal current of either mode then closes on chip through such a node and
 * Ls, and the two feeds leak alike to vdd, so the match holds with the mode
 * and the drain current stays off the ground bonds.
-.subckt lna_load tank vdd vss
+.subckt lna_load tank vdd vss tune=25
 
 * Ld for about 120 ohm loaded at 2.44 GHz, which sets the gain near 19 dB
 XLd tank vdd_tank coil l=1.0n
 
-* C_tune, 3.75 pF with top plates on the tank, peaks the tank near 2.45 GHz at tt
-* with the extracted drains and the follower gate
-XCtune1 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCtune2 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCtune3 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* C_tune, 3.75 pF with top plates on the tank at the default unit of 25 um, peaks the
+* tank near 2.45 GHz at tt with the extracted drains and the follower gate
+XCtune1 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w={tune} l={tune}
+XCtune2 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w={tune} l={tune}
+XCtune3 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w={tune} l={tune}
 
 * tank supply feed, 20 ohm of 48 ohm/sq poly, 70 mV at 3.5 mA, the same as the dump feed
 XRfeed vdd vdd_tank sky130_fd_pr__res_generic_po w=24 l=10

@@ -43,8 +43,18 @@ test sizing-2 {the mirror slice has the chosen fingers of the same width} -body 
     list [value $line nf] [value $line w]
 } -result [list [chosen ref_fingers] [format %g [expr {[chosen ref_fingers] * [chosen m1_finger_w_um]}]]]
 
-test sizing-3 {Lg and Ls carry the chosen nominal inductances} -body {
-    list [value [device lna.sp XLg] l] [value [device lna.sp XLs] l]
+# The coils take their inductance from the lna subcircuit's parameters, whose
+# defaults are the single-ended design.
+proc coil_default {instance} {
+    set line [device lna.sp $instance]
+    if {![regexp {\sl=\{(\w+)\}} $line -> parameter]} {
+        error "$instance does not take l from a parameter: $line"
+    }
+    value [device lna.sp {\.subckt lna}] $parameter
+}
+
+test sizing-3 {Lg and Ls default to the chosen nominal inductances} -body {
+    list [coil_default XLg] [coil_default XLs]
 } -result [list [format %.3g [chosen lg_nh]] [format %.3g [chosen ls_nh]]]
 
 cleanupTests
