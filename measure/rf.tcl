@@ -621,6 +621,123 @@ proc rf::mean {times values t0 t1} {
     return [expr {$sum / ($t1 - $t0)}]
 }
 
+# Model runs
+
+namespace eval rf {
+    namespace export fit_residual read_tones two_tone_iip3 model_noise_figure
+}
+
+# Largest relative deviation of the points from a fit of rf::fit_cubic
+proc rf::fit_residual {fit amplitudes fundamentals} {
+    SameLength $amplitudes $fundamentals
+    set a1 [finite [dict get $fit a1] a1]
+    set a3 [finite [dict get $fit a3] a3]
+    set worst 0.0
+    foreach a [FiniteList $amplitudes amplitudes] y [FiniteList $fundamentals fundamentals] {
+        set model [expr {$a1 * $a + 0.75 * $a3 * $a * $a * $a}]
+        if {$model == 0} {
+            error "rf: the fit is zero at amplitude $a"
+        }
+        set worst [expr {max($worst, abs($y / $model - 1.0))}]
+    }
+    return $worst
+}
+
+# Two-tone table written by model/lna_tb.sv, one row per input level. The
+# levels must be exactly those asked for, so a file left by another run fails.
+proc rf::read_tones {path levels} {
+    set wanted [FiniteList $levels levels]
+    set table [read_table $path [llength $wanted]]
+    foreach name {level_dbm in_2440 out_2400 out_2440 out_2480 out_2520} {
+        column $table $name
+    }
+    set row 0
+    foreach want $wanted got [column $table level_dbm] {
+        if {abs($got - $want) > 1e-3} {
+            error "rf: $path row $row is at $got dBm, expected $want dBm"
+        }
+        incr row
+    }
+    return $table
+}
+
+# Third-order intercept from a two-tone sweep: input levels in dBm per tone,
+# and the fundamental and third-order product amplitudes at the output.
+# Each level gives Pin + (P_fund - P_im3) / 2. A level counts only when
+# every step of the sweep that touches it has the product rising 3 dB per dB
+# and the fundamental 1 dB per dB, within tolerance, and the least intercept
+# over those levels is returned with its level. The top level never counts,
+# because no step above it can show its own compression.
+proc rf::two_tone_iip3 {levels fundamentals products {tolerance 0.05}} {
+    SameLength $levels $fundamentals
+    SameLength $levels $products
+    set levels [Scale $levels]
+    set tolerance [finite $tolerance "slope tolerance"]
+    set count [llength $levels]
+    if {$count < 3} {
+        error "rf: two-tone sweep needs at least 3 levels, got $count"
+    }
+    set fund_db [lmap value [FiniteList $fundamentals fundamentals] {db20 $value}]
+    set im3_db [lmap value [FiniteList $products products] {db20 $value}]
+
+    # Slopes of each step
+    set passes {}
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set rise [expr {[lindex $levels $i+1] - [lindex $levels $i]}]
+        set fund_slope [expr {([lindex $fund_db $i+1] - [lindex $fund_db $i]) / $rise}]
+        set im3_slope [expr {([lindex $im3_db $i+1] - [lindex $im3_db $i]) / $rise}]
+        lappend passes [expr {abs($fund_slope - 1.0) <= $tolerance
+                              && abs($im3_slope - 3.0) <= $tolerance}]
+    }
+
+    # Levels whose steps both pass
+    set best {}
+    set kept {}
+    for {set i 0} {$i < $count - 1} {incr i} {
+        if {![lindex $passes $i] || ($i > 0 && ![lindex $passes $i-1])} continue
+        set level [lindex $levels $i]
+        set intercept [expr {$level + ([lindex $fund_db $i] - [lindex $im3_db $i]) / 2.0}]
+        lappend kept $level
+        if {$best eq "" || $intercept < [lindex $best 0]} {
+            set best [list $intercept $level]
+        }
+    }
+    if {$best eq ""} {
+        error "rf: no level of the two-tone sweep shows a 3:1 slope within\
+            $tolerance dB/dB"
+    }
+    return [dict create iip3_dbm [lindex $best 0] level_dbm [lindex $best 1] \
+        levels $kept]
+}
+
+# Noise figure of the model from its mean-square output with no input. The
+# added noise is white over the sampled band of sample_rate / 2, so its
+# density referred to the input through a1 is set against k * 290 K * r0,
+# the available noise density of the source.
+proc rf::model_noise_figure {powers a1 sample_rate {r0 50.0}} {
+    if {[llength $powers] == 0} {
+        error "rf: model noise figure of an empty list"
+    }
+    set a1 [finite $a1 a1]
+    set sample_rate [finite $sample_rate "sample rate"]
+    set r0 [finite $r0 "port resistance"]
+    if {$a1 == 0 || $sample_rate <= 0 || $r0 <= 0} {
+        error "rf: model noise figure needs a non-zero a1 and a positive\
+            sample rate and port resistance"
+    }
+    set sum 0.0
+    foreach power [FiniteList $powers "output powers"] {
+        if {$power < 0} {
+            error "rf: output power must not be negative, got $power"
+        }
+        set sum [expr {$sum + $power}]
+    }
+    set mean [expr {$sum / [llength $powers]}]
+    set density [expr {$mean / ($a1 * $a1) / ($sample_rate / 2.0)}]
+    set source [expr {1.380649e-23 * 290.0 * $r0}]
+    return [db10 [expr {1.0 + $density / $source}]]
+}
+
 # Report line for sign-off
 proc rf::emit {name value} {
     if {![regexp {^[^\s=]+$} $name]} {

@@ -1,0 +1,246 @@
+# Tests for the LNA model, its Icarus runs and the model bench's measurements
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+source [file join $here .. measure rf.tcl]
+source [file join $here .. model run.tcl]
+
+proc near {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach pair $expected a $actual {
+        lassign $pair want tol
+        if {![string is double -strict $a] || !(abs($a - $want) <= $tol)} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+# a3 that puts the intercept of y = a1*x + a3*x^3 at iip3_dbm, from
+# A^2 = (4/3) * |a1 / a3| and P = A^2 / (2 * 50 ohm)
+proc cubic_a3 {a1 iip3_dbm} {
+    set a2 [expr {2.0 * 50.0 * 1e-3 * 10.0 ** ($iip3_dbm / 10.0)}]
+    return [expr {-4.0 / 3.0 * $a1 / $a2}]
+}
+
+# One build folder for the Icarus runs
+set work [file join [temporaryDirectory] model-[pid]]
+file mkdir $work
+set levels {-70 -65 -60 -55 -50 -45 -40 -35 -30}
+
+# a1 = 5 with the intercept at -15 dBm in high gain, and a1 = 1.25 with the
+# intercept at -5 dBm in low gain, F = 2 (3.01 dB) and F = 4 (6.02 dB)
+set program [model::build $work [dict create \
+    A1_HIGH 5.0 A3_HIGH [cubic_a3 5.0 -15.0] F_HIGH 2.0 \
+    A1_LOW 1.25 A3_LOW [cubic_a3 1.25 -5.0] F_LOW 4.0 \
+    SAMPLE_RATE 40e9 SEED 1]]
+
+proc model_iip3 {program name high} {
+    set tones [rf::read_tones [model::tones $program $name $high $::levels] $::levels]
+    rf::two_tone_iip3 [rf::column $tones level_dbm] [rf::column $tones out_2440] \
+        [rf::column $tones out_2400]
+}
+
+# Known cubic through the model
+
+test model-path-1 {known cubic gives its IIP3 within 0.1 dB, high gain} -body {
+    dict get [model_iip3 $program path_hg 1] iip3_dbm
+} -match near -result {{-15.0 0.1}}
+
+test model-path-2 {low gain takes its own a1 and a3} -body {
+    set tones [rf::read_tones [model::tones $program path_lg 0 $levels] $levels]
+    set gain [rf::db20 [expr {[lindex [rf::column $tones out_2440] 0]
+        / [lindex [rf::column $tones in_2440] 0]}]]
+    list $gain [dict get [model_iip3 $program path_lg2 0] iip3_dbm]
+} -match near -result {{1.9382 0.001} {-5.0 0.1}}
+
+test model-path-3 {the tones sit on their bins and the products are equal} -body {
+    set tones [rf::read_tones [model::tones $program path_bins 1 $levels] $levels]
+    list [lindex [rf::column $tones in_2440] 0] \
+        [expr {[lindex [rf::column $tones out_2520] 0] / [lindex [rf::column $tones out_2400] 0]}] \
+        [expr {[lindex [rf::column $tones out_2480] 0] / [lindex [rf::column $tones out_2440] 0]}]
+} -match near -result {{1e-4 1e-12} {1.0 1e-6} {1.0 1e-6}}
+
+test model-path-4 {the model's own noise reads its F in each mode} -body {
+    set high [rf::read_table [model::noise $program noise_hg 1 100] 100]
+    set low [rf::read_table [model::noise $program noise_lg 0 100] 100]
+    list [rf::model_noise_figure [rf::column $high out_power] 5.0 40e9] \
+        [rf::model_noise_figure [rf::column $low out_power] 1.25 40e9]
+} -match near -result {{3.0103 0.05} {6.0206 0.05}}
+
+test model-path-5 {a fixed seed repeats the noise exactly} -body {
+    set first [rf::read_table [model::noise $program noise_a 1 3] 3]
+    set second [rf::read_table [model::noise $program noise_b 1 3] 3]
+    expr {[rf::column $first out_power] eq [rf::column $second out_power]}
+} -result 1
+
+test model-path-6 {noise stays off in the two-tone run} -body {
+    set tones [rf::read_tones [model::tones $program path_quiet 1 $levels] $levels]
+    expr {[lindex [rf::column $tones out_2400] 0] / (0.75 * abs([cubic_a3 5.0 -15.0]) * 1e-12)}
+} -match near -result {{1.0 1e-6}}
+
+test model-path-7 {an unknown parameter fails} -body {
+    model::build $work [dict create A1_MID 3.0]
+} -returnCodes error -result {model: unknown parameter A1_MID}
+
+test model-path-8 {a testbench that cannot write its table fails} -body {
+    model::run $program nowhere/tones [list +run=tones]
+} -returnCodes error -match glob -result {model: vvp failed for nowhere/tones*}
+
+test model-path-9 {a run with no mode fails} -body {
+    model::run $program bare {}
+} -returnCodes error -match glob -result {model: vvp failed for bare*}
+
+test model-path-10 {a noise factor below 1 stops the run} -body {
+    set low [model::build [file join $work low] [dict create F_HIGH 0.9]]
+    model::noise $low noise_low 1 2
+} -setup {
+    file mkdir [file join $work low]
+} -returnCodes error -match glob -result {model: vvp failed for noise_low*}
+
+# Reading the Icarus table
+
+test model-read-1 {reads a two-tone table} -body {
+    set table [rf::read_tones [case tones_good.txt] {-60 -50 -40}]
+    list {*}[rf::column $table level_dbm] [lindex [rf::column $table out_2400] 1]
+} -match near -result {{-60 0} {-50 0} {-40 0} {1.580999999961e-06 1e-18}}
+
+test model-read-2 {missing output fails} -body {
+    rf::read_tones [case no_such_tones.txt] {-60 -50 -40}
+} -returnCodes error -match glob -result {rf: no such file: *no_such_tones.txt}
+
+test model-read-3 {garbled number fails} -body {
+    rf::read_tones [case tones_garbled.txt] {-60 -50 -40}
+} -returnCodes error -match glob -result {rf: *line 3 column out_2400 is not a finite number*}
+
+test model-read-4 {output cut short fails} -body {
+    rf::read_tones [case tones_cut.txt] {-60 -50 -40}
+} -returnCodes error -match glob -result {rf: *line 4 has 4 fields, header has 6*}
+
+test model-read-5 {nan fails} -body {
+    rf::read_tones [case tones_nan.txt] {-60 -50 -40}
+} -returnCodes error -match glob -result {rf: *column out_2400 is not a finite number*}
+
+test model-read-6 {levels other than those asked for fail} -body {
+    rf::read_tones [case tones_good.txt] {-60 -55 -40}
+} -returnCodes error -match glob -result {rf: *row 1 is at -50.0 dBm, expected -55.0 dBm}
+
+test model-read-7 {a missing row fails} -body {
+    rf::read_tones [case tones_good.txt] {-60 -50 -40 -30}
+} -returnCodes error -match glob -result {rf: *has 3 data rows, expected 4}
+
+# Intercept from tone amplitudes
+
+# Amplitudes whose fundamental rises fund_slope dB per dB from level_0 + 20 dB
+# and whose product rises im3_slope dB per dB from 3 * level_0 + 50 dB, so
+# that the intercept at the first level is (20 - 50) / 2 - level_0 + level_0 = -15 dBm.
+proc sweep {levels fund_slope im3_slope} {
+    set start [lindex $levels 0]
+    set fundamentals {}
+    set products {}
+    foreach level $levels {
+        set rise [expr {$level - $start}]
+        lappend fundamentals [expr {10.0 ** (($start + 20.0 + $fund_slope * $rise) / 20.0)}]
+        lappend products [expr {10.0 ** ((3.0 * $start + 50.0 + $im3_slope * $rise) / 20.0)}]
+    }
+    list $fundamentals $products
+}
+set steps {-60 -50 -40 -30}
+
+test model-iip3-1 {an ideal 3:1 sweep gives its intercept at every level} -body {
+    lassign [sweep $steps 1.0 3.0] fundamentals products
+    set result [rf::two_tone_iip3 $steps $fundamentals $products]
+    list [dict get $result iip3_dbm] {*}[dict get $result levels]
+} -match near -result {{-15.0 1e-9} {-60 0} {-50 0} {-40 0}}
+
+test model-iip3-2 {least intercept when it lies at the lowest level} -body {
+    lassign [sweep $steps 1.02 3.0] fundamentals products
+    set result [rf::two_tone_iip3 $steps $fundamentals $products]
+    list [dict get $result iip3_dbm] [dict get $result level_dbm]
+} -match near -result {{-15.0 1e-9} {-60.0 0}}
+
+test model-iip3-3 {least intercept when it lies at the highest counted level} -body {
+    lassign [sweep $steps 0.98 3.0] fundamentals products
+    set result [rf::two_tone_iip3 $steps $fundamentals $products]
+    list [dict get $result iip3_dbm] [dict get $result level_dbm]
+} -match near -result {{-15.2 1e-9} {-40.0 0}}
+
+test model-iip3-4 {a compressed top and a product at its floor are left out} -body {
+    set levels {-80 -70 -60 -50 -40 -30}
+    lassign [sweep $levels 1.0 3.0] fundamentals products
+    # the product at -80 dBm sits on a floor, and the fundamental at -30 dBm is 1 dB down
+    lset products 0 [lindex $products 1]
+    lset fundamentals end [expr {[lindex $fundamentals end] / 10.0 ** (1.0 / 20.0)}]
+    set result [rf::two_tone_iip3 $levels $fundamentals $products]
+    list {*}[dict get $result levels] [dict get $result iip3_dbm]
+} -match near -result {{-60 0} {-50 0} {-15.0 1e-9}}
+
+test model-iip3-5 {no 3:1 step fails} -body {
+    lassign [sweep $steps 1.0 2.0] fundamentals products
+    rf::two_tone_iip3 $steps $fundamentals $products
+} -returnCodes error -match glob -result {rf: no level of the two-tone sweep shows a 3:1 slope*}
+
+test model-iip3-6 {levels out of order fail} -body {
+    lassign [sweep $steps 1.0 3.0] fundamentals products
+    rf::two_tone_iip3 {-60 -40 -50 -30} $fundamentals $products
+} -returnCodes error -match glob -result {rf: scale is not strictly increasing*}
+
+test model-iip3-7 {nan at the first and at the last product fails} -body {
+    lassign [sweep $steps 1.0 3.0] fundamentals products
+    list [catch {rf::two_tone_iip3 $steps $fundamentals [lreplace $products 0 0 nan]} m1] $m1 \
+        [catch {rf::two_tone_iip3 $steps $fundamentals [lreplace $products end end NaN]} m2] $m2
+} -match glob -result {1 {rf: products element 0 is not a finite*} 1 {rf: products element 3 is not a finite*}}
+
+test model-iip3-8 {unequal lengths and short sweeps fail} -body {
+    lassign [sweep $steps 1.0 3.0] fundamentals products
+    list [catch {rf::two_tone_iip3 $steps [lrange $fundamentals 1 end] $products} m1] $m1 \
+        [catch {rf::two_tone_iip3 {-60 -50} {1 2} {1 2}} m2] $m2
+} -match glob -result {1 {rf: scale has 4 points but values have 3} 1 {rf: two-tone sweep needs at least 3 levels, got 2}}
+
+# Cubic fit residual
+
+test model-fit-1 {an exact cubic has no residual} -body {
+    set amplitudes {0.01 0.02 0.03 0.05}
+    set fundamentals [lmap a $amplitudes {expr {5.0 * $a - 0.75 * 40.0 * $a ** 3}}]
+    rf::fit_residual [rf::fit_cubic $amplitudes $fundamentals] $amplitudes $fundamentals
+} -match near -result {{0.0 1e-12}}
+
+test model-fit-2 {residual against a given fit, largest point wins} -body {
+    rf::fit_residual {a1 10.0 a3 0.0} {0.1 0.2 0.3} {1.01 1.98 3.0}
+} -match near -result {{0.01 1e-12}}
+
+test model-fit-3 {residual with the largest point last} -body {
+    rf::fit_residual {a1 10.0 a3 0.0} {0.1 0.2 0.3} {1.0 1.99 3.06}
+} -match near -result {{0.02 1e-12}}
+
+# Noise figure of the model
+
+# F = 2 at a1 = 4 and 40 GHz: power = 16 * 1 * k * 290 * 50 * 20e9
+test model-noise-1 {known added noise reads 3.01 dB} -body {
+    set power [expr {16.0 * 1.380649e-23 * 290.0 * 50.0 * 20e9}]
+    rf::model_noise_figure [list $power $power] 4.0 40e9
+} -match near -result {{3.0103 1e-6}}
+
+test model-noise-2 {negative, nan and empty powers fail} -body {
+    list [catch {rf::model_noise_figure {1e-9 -1e-9} 4.0 40e9} m1] $m1 \
+        [catch {rf::model_noise_figure {1e-9 nan} 4.0 40e9} m2] $m2 \
+        [catch {rf::model_noise_figure {} 4.0 40e9} m3] $m3
+} -match glob -result {1 {rf: output power must not be negative*} 1 {rf: output powers element 1 is not a finite*} 1 {rf: model noise figure of an empty list}}
+
+test model-noise-3 {zero a1 fails} -body {
+    rf::model_noise_figure {1e-9} 0 40e9
+} -returnCodes error -match glob -result {rf: model noise figure needs a non-zero a1*}
+
+file delete -force $work
+cleanupTests
