@@ -33,8 +33,8 @@ Review of the plan
    * - R4
      - A tank impedance taken from the load block alone misses 4 % of the tank's capacitance and reads about 1.4 dB high, which spends the model's 0.5 dB.
      - moderate
-     - Each block run of the model will carry its real neighbours.
-     - Not covered yet: the model bench does not exist, and ``model_gain_hg`` and ``model_gain_lg`` stand in signoff/pending.
+     - Each block run of the model carries its real neighbours. Gm and k come from the whole packaged LNA with the tank held to its own supply node, Z_tank from a current injected there with the input terminated, and A_f from the same injection run with the mixer load in place.
+     - ``model`` at every corner, ``gain_error_hg_db`` and ``gain_error_lg_db``: 0.035 to 0.135 dB and 0.123 to 0.241 dB (``signoff run signoff/lna.toml``, against the whole LNA with the extracted core).
    * - R5
      - At ss_hot the tank detunes and the post-tank noise grows, and a follower sink at M1's current density pushes the NF to 4.53 dB.
      - moderate
@@ -44,7 +44,7 @@ Review of the plan
      - A follower with its body at vss loses 3.8 dB into the mixer load.
      - moderate
      - The follower is 300 um wide, and C_out is 15 pF.
-     - ``follower`` prints ``a_f_db`` in place in the whole LNA (−1.6 to −2.1 dB over the corners, from ``signoff sim signoff/lna.toml follower``). No row uses it, so it runs under ``make``, not under ``signoff run``.
+     - ``model`` prints ``a_f_db`` and ``a_f_lg_db`` at every corner under ``signoff run`` (−1.56 to −2.06 dB). ``follower`` prints the same figure in the source-driven LNA (−1.6 to −2.1 dB, from ``signoff sim signoff/lna.toml follower``). No row uses it, so it runs under ``make``, not under ``signoff run``.
    * - R7
      - Lg's effective series resistance is R/a², not R, so S11 at ff_cold's band edge has 2.5 dB of margin, not 11 dB.
      - minor
@@ -54,7 +54,7 @@ Review of the plan
      - Steering acts after M1, so in low gain M1 sees the same swing as in high gain and the low-gain IIP3 stays near the high-gain figure.
      - minor
      - No fix inside the architecture. The stretch row is printed unmet with its best figure if so.
-     - Not covered yet: ``model.iip3_lg_dbm`` waits for the model.
+     - ``model`` at every corner. The low-gain IIP3 of the model reads −2.1 dBm at ff_cold, where it sits near the high-gain −2.9 dBm as predicted, and 2.3 dBm at ss_hot, so the stretch row is met.
    * - R9
      - In tclsh 8.6 a NaN compares false both ways, so a worst-case picker written with ``<`` skips a broken run.
      - minor
@@ -198,8 +198,8 @@ The changes above (the tank's own supply node, the downbond in Lg's loop, the fi
    * - U1
      - The model's block runs, tt, high gain. Gm taken with the tank held to the board ground is 87 mS, but 102 mS with it held to vss or vdd_tank, and the tank impedance differs the same way (144 ohm against 120 ohm). Read literally, the plan's Gm and Z_tank runs use different grounds, and a1 comes out 1.5 dB from the whole LNA's gain.
      - moderate
-     - The model's block runs will take Gm, k, Z_tank and the noise with the package in place and one reference, the tank held to vdd_tank and driven between vdd_tank and the tank, and check that their product matches the whole LNA's AC gain.
-     - Not covered yet: the model and its bench stand in signoff/pending (``model_gain_hg``, ``model_gain_lg``).
+     - The model's block runs take Gm, k, Z_tank and A_f with the package in place and one reference, the tank held to vdd_tank and driven between vdd_tank and the tank. At tt, Gm is 89.8 mS, Z_tank 121 ohm and A_f −1.81 dB, and their product lands 0.06 dB from the whole LNA's AC gain.
+     - ``model`` at every corner (``gain_error_hg_db``, ``gain_error_lg_db``).
    * - U2
      - tt, step. Setting the vdd bond to zero moves the step by 0.07 dB, but the ground bonds take 0.4 dB of it (0.7 dB at 0.5 nH), because the gate current's drop on the vss downbond weighs four times as much in low gain. The ideal-supply comparison cannot see that.
      - minor
@@ -210,3 +210,43 @@ The changes above (the tank's own supply node, the downbond in Lg's loop, the fi
      - minor
      - The gate resistor is the kit's res_generic_po, so it follows the corner and temperature (0.09 of F − 1 at ss_hot). The README's budget table gains a line for the feed resistors (0.03).
      - ``noise`` shares at ss_hot against the README's budget table.
+
+Review of the differential version
+----------------------------------
+
+The differential version (doc/differential.rst) is an architecture change, so its plan went to one reviewer who had no part in it, with only the requirements, the locked limits of the differential version and the plan. The reviewer worked the numbers on schematic halves and a balun of the coil model in decks of its own, at nominal resistor and capacitor corners. The plan as it stands in doc/differential.rst already carries the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - nf_hg, ss_hot. Halving each half's reference halves M1's current (gm 45.2 to 26.7 mS at tt), and M1's noise and everything after it grow with it. A re-matched half reads 3.64 dB at tt and 4.50 dB at ss_hot against 2.59 and 3.20 dB for the single-ended LNA in the same deck, and the whole differential circuit 4.57 dB at tt and 5.51 dB at ss_hot, so near 5.9 dB once extracted.
+     - major
+     - Each core runs at 80 uA (M1 near 2.8 mA), and the current comes out of the followers, which sink about 0.5 mA each. A half with M1 at 2.7 mA and a 0.78 mA follower read 2.99 dB at tt and 3.71 dB at ss_hot in the reviewer's deck, so the row stays at risk. It is closed on the whole circuit at ss_hot or kept open with its figure after three recorded attempts.
+     - ``noise`` of signoff/lna_diff.toml at every corner. The row is missed at ss_hot (5.58 dB) after three attempts recorded in doc/failures.rst, and stands in signoff/pending.
+   * - V2
+     - Every corner, nf_hg and gain_hg. The lattice balun with Q 8 coils loses 0.72 dB, not 0.35 dB, and adds 0.87 dB of noise figure at 85 C. The series coil's 8.8 ohm takes about 21 % of its arm's power. The loss hardly moves with the load ratio (0.76, 0.72 and 0.76 dB at 50, 100 and 200 ohm a side), and a MIM corner of ±11.5 % brings up to ±1.3 dB of imbalance.
+     - moderate
+     - The budgets carry 0.72 dB of loss, and the ac testbench prints the balun's loss and its amplitude and phase imbalance.
+     - ``ac`` of signoff/lna_diff.toml at every corner.
+   * - V3
+     - power_hg, tt. At a 50 uA reference the follower still draws 1.91 mA, not 1.25 mA, because node x and the reference drain fall with the reference while the follower's mirror copies 37 to 42 % high. The pair draws 14.4 mW before the splitter.
+     - moderate
+     - The follower's current is set by its own sink width, the saved current goes to M1, the splitter's mirrors are at L 0.5 um or more, and the transient prints the power.
+     - ``tran`` of signoff/lna_diff.toml at tt (``power_hg``).
+   * - V4
+     - M1's margin at node x, ss_cold. With the reference halved, node x sits at 0.29 V and M1 keeps 217 mV over its saturation voltage, about 150 mV after a gain toggle's vcas droop.
+     - minor
+     - The cores run at 80 uA, which keeps node x near its single-ended voltage, and the transient prints ``x_margin_mv``.
+     - ``tran`` of signoff/lna_diff.toml at every corner.
+   * - V5
+     - delta_hg and delta_lg, ff_cold, and the function rows. abs(delta) depends on the port reference. At 0.1 GHz it is 0.838 on the raw mixed-mode port (100 ohm) and 0.900 at 50 ohm, so leaving out the renormalisation reads 0.06 low on the row with the least margin. A transient post script that reads one output column reads 6 dB low.
+     - minor
+     - The mixed-mode conversion and the renormalisation to 50 ohm are measurement code with tcltest cases (a hand-computed 3-port and its copy with P and N swapped), and the transient reads v(out_p) − v(out_n).
+     - ``sparam`` and ``tran`` of signoff/lna_diff.toml, and the tcltest cases.

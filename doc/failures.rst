@@ -82,3 +82,23 @@ Steering fault blind to the drawn core
 --------------------------------------
 
 The planted steering fault swapped the drivers' inputs in circuits/lna_steer.sp alone. Once the core was simulated from its layout, the patched schematic no longer matched the drawing and the run stopped at the operating point, which is no catch. The patch now swaps the drivers in the schematic and in layout/lna_core.tcl alike, and its fault entry redraws the core, so LVS still matches and function_typical fails (7.4 dB at tt).
+
+Differential version
+--------------------
+
+The figures below come from ``signoff sim signoff/lna_diff.toml noise`` and ``tran`` runs on the extracted core with the schematic balun, load, follower and splitter. The noise figure of high gain at ss_hot stays above the specification's 4.5 dB after three attempts, so the row is open.
+
+Follower sink of short fingers
+------------------------------
+
+The first cut followed the plan. Each core ran at 80 uA, Lg and Ls kept their single-ended values, and each follower sank through 20 um made of the same 20 fingers as the single-ended sink, each 1 um wide. The high-gain noise figure read 4.18 dB at tt and 5.98 dB at ss_hot, with 13.2 mW at tt. The two followers and their sinks took 1.02 of F − 1 at ss_hot against 0.23 at tt, because the short fingers lose most of their current at the slow corner. The sink now keeps 5 um fingers, and its width moves in steps of 10 um.
+
+Follower at 30 um
+-----------------
+
+With a 30 um sink of six 5 um fingers the noise figure read 4.04 dB at tt and 5.58 dB at ss_hot, with 14.3 mW at tt. At ss_hot the followers and sinks still took 0.66 of F − 1, Lg 0.47, the balun 0.23, Ld 0.19 and the gate resistors 0.13, so the total is near 2.6 against the 1.82 that 4.5 dB allows. This is the design as it stands.
+
+Current moved from the cores to the followers
+---------------------------------------------
+
+With 75 uA into each core and a 40 um sink the noise figure read 5.59 dB at ss_hot with 14.4 mW at tt. The followers gained what the cores lost, so the figure did not move. The balun alone costs 0.87 dB at 85 C, and at 15 mW neither half can match the single-ended LNA, which reads 3.56 dB at ss_hot on its full current. The row stays open at 5.58 dB.

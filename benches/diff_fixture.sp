@@ -1,0 +1,32 @@
+* diff_fixture: package, bench supply, reference current and gain drive around one lna_diff
+
+* One vdd bond (1 nH, 0.5 ohm) and one downbond each for vss and vss_out
+* (0.3 nH, 0.1 ohm) serve both halves. The reference current is drawn from
+* the same source, so its current is the whole power.
+.param lbond_vdd=1n rbond_vdd=0.5 lbond_gnd=0.3n rbond_gnd=0.1
+.subckt lna_diff_bench rf_in out_p out_n level
+Vsupply supply 0 {vdd}
+Lbond supply bond {lbond_vdd}
+Rbond bond vdd {rbond_vdd}
+Lgnd vss gnd_in {lbond_gnd}
+Rgnd gnd_in 0 {rbond_gnd}
+Lgnd_out vss_out gnd_out {lbond_gnd}
+Rgnd_out gnd_out 0 {rbond_gnd}
+Iref supply ibias 100u
+Rgain level gain 1k
+Xdut rf_in out_p out_n gain ibias vdd vss vss_out lna_diff
+.ends lna_diff_bench
+
+* The same package around the pair alone, for the common-mode two-port
+.subckt lna_pair_bench in out level
+Vsupply supply 0 {vdd}
+Lbond supply bond {lbond_vdd}
+Rbond bond vdd {rbond_vdd}
+Lgnd vss gnd_in {lbond_gnd}
+Rgnd gnd_in 0 {rbond_gnd}
+Lgnd_out vss_out gnd_out {lbond_gnd}
+Rgnd_out gnd_out 0 {rbond_gnd}
+Iref supply ibias 100u
+Rgain level gain 1k
+Xdut in in out out gain ibias vdd vss vss_out lna_pair
+.ends lna_pair_bench
