@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sparam tran follower
 
-.PHONY: all typical check test signoff sizing layout layout-plot crossings clean
+.PHONY: all typical check test signoff sizing layout layout-plot crossings two-tone plots clean
 
 all: typical
 
@@ -40,6 +40,16 @@ layout-plot: layout
 # Crossing corners outside CI, recorded in doc/crossings.rst
 crossings:
 	tclsh crossings/run.tcl
+
+# Extracted two-tone run at tt outside CI, recorded in doc/two_tone.rst
+two-tone: layout
+	tclsh records/two_tone.tcl
+
+# Datasheet plots of the extracted core at tt, drawn by gnuplot into doc/
+plots: layout-plot
+	@command -v gnuplot > /dev/null || if [ "$$(id -u)" = 0 ]; then apt-get install -y gnuplot-nox; \
+		else sudo apt-get install -y gnuplot-nox; fi
+	tclsh records/plots.tcl
 
 clean:
 	rm -rf build
