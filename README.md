@@ -28,7 +28,7 @@ The core (the bias mirror, M1, the seven cascode units and the steering drivers,
 
 ## Results
 
-The figures below come from `signoff run signoff/lna.toml`, in which the core is extracted from its layout (capacitance only) and placed back between the lumped coils, the schematic load and follower, and the package. signoff labels these rows "schematic" because the load and follower are not drawn. The tt column is the typical corner (1.8 V, 27 C), and the last column is the worst of the four corners that the locked limits name (tt, ss_hot, ss_cold and ff_cold). The run ends SIGNOFF OPEN, because the model rows wait for the model, and every open item stands in signoff/pending. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (109 devices, 8 ports), core_step of 11.51 to 11.80 dB over the corners, and the layout fault caught.
+The figures below come from `signoff run signoff/lna.toml`, in which the core is extracted from its layout (capacitance only) and placed back between the lumped coils, the schematic load and follower, and the package. signoff labels these rows "schematic" because the load and follower are not drawn. The tt column is the typical corner (1.8 V, 27 C), and the last column is the worst of the four corners that the locked limits name (tt, ss_hot, ss_cold and ff_cold). The model rows come from the real-number model, whose parameters come from block runs of the same netlist at the same corner. The run ends SIGNOFF PASS. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (109 devices, 8 ports), core_step of 11.51 to 11.80 dB over the corners, and the layout fault caught.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -39,13 +39,38 @@ The figures below come from `signoff run signoff/lna.toml`, in which the core is
 | High-gain NF | at most 4.5 dB | 2.73 dB | 3.56 dB (ss_hot) |
 | S11 over 2.40 to 2.48 GHz, high gain | at most −7 dB | −22.6 dB | −21.9 dB (ff_cold) |
 | S11 over 2.40 to 2.48 GHz, low gain | at most −7 dB | −22.9 dB | −19.9 dB (ff_cold) |
-| Least Rollett K, 0.1 to 10 GHz, both modes | above 1 | 3.69 | 2.34 (ff_cold) |
-| Greatest abs(delta), 0.1 to 10 GHz, both modes | below 1 | 0.840 | 0.901 (ff_cold) |
+| Least Rollett K, 0.1 to 10 GHz, both modes | above 1 | 3.69 | 2.35 (ff_cold) |
+| Greatest abs(delta), 0.1 to 10 GHz, both modes | below 1 | 0.840 | 0.900 (ff_cold) |
 | High-gain power | at most 15 mW | 12.3 mW | |
-| High-gain IIP3 (model) | at least −15 dBm | not measured | |
-| Model gain error, each mode | at most 0.5 dB | not measured | |
+| High-gain IIP3 (model) | at least −15 dBm | −1.7 dBm | −4.0 dBm (ss_cold) |
+| Low-gain IIP3 (model, stretch) | at least −10 dBm | 2.2 dBm | −2.1 dBm (ff_cold) |
+| Model gain error, high gain | at most 0.5 dB | 0.06 dB | 0.13 dB (ss_hot) |
+| Model gain error, low gain | at most 0.5 dB | 0.21 dB | 0.24 dB (ss_hot) |
 
 The same run prints figures that no row judges. At tt the low-gain NF is 7.6 dB. The step on the package differs from the step with the vdd bond set to zero by 0.14 dB at most, and with every bond set to zero the step reads 12.04 to 12.10 dB, so the ground downbonds take 0.2 to 0.6 dB of it (doc/failures.rst). After each gain toggle the tone settles to 0.1 dB within 93 ns (ff_cold), vcas droops by 70 mV at most, and M1 keeps at least 314 mV above its saturation voltage (ss_cold). The crossing runs (`make crossings`, outside CI) are recorded in doc/crossings.rst, together with a run of every locked corner with both ground downbonds at 0.5 nH (K at least 1.71, step 11.19 to 11.61 dB). No row is missed at any crossing.
+
+The datasheet (doc/datasheet.rst) gathers these figures with the pins, the operating conditions and the curves.
+
+### Model and linearity
+
+model/lna.sv is a real-number SystemVerilog model of both modes: y = a1·x + a3·x³ with an input-referred noise source, where x is the source's available voltage and y the voltage across the mixer load. The command testbench `model` (benches/model.tcl) takes its parameters at each corner from block runs of the netlist that signoff simulates. a1 is the product of Gm (the core into the tank, held at AC to its own supply node), the steering share k, Z_tank (driven between that node and the tank, with the core, follower, mixer load and package attached) and the follower's gain. a3 is fitted with rf::fit_cubic to a single-tone compression sweep of the whole LNA, and the noise factor comes from .noise. The model then runs in Icarus, and its IIP3 is read from its own two-tone run at 2.40 GHz. At tt, Gm is 89.8 mS, k 0.251, Z_tank 121 ohm and the follower −1.81 dB.
+
+The extracted two-tone run at tt (`make two-tone`, doc/two_tone.rst) reads −3.2 dBm in high gain and 1.6 dBm in low gain. The model reads 1.5 dB higher in high gain, because a real cubic fitted to one tone's compression leaves out the part of the third-order term in quadrature with the gain. Under the planted follower fault (its sink at L 5 instead of 0.5), the fault run of `signoff run signoff/lna.toml` reads the model's high-gain IIP3 at −17.7 dBm at tt and below −15 dBm at three of the four corners.
+
+### Differential version
+
+A lumped LC lattice balun drives two lna halves around the same drawn core, each at 80 uA of reference and with a lighter follower, so that the two mixer inputs get a balanced signal within 15 mW (doc/differential.rst). `signoff run signoff/lna_diff.toml` ends SIGNOFF OPEN. Every row is met at every corner except the high-gain noise figure at ss_hot, which reads 5.58 dB against 4.5 dB (4.04 dB at tt). The balun alone adds 0.87 dB at 85 C, and each half runs on less than half the single-ended current. The three attempts are in doc/failures.rst, and the row stands in signoff/pending.
+
+| Row | Limit | tt | Worst corner |
+|---|---|---|---|
+| High-gain gain (AC) | at least 11 dB | 19.3 dB | 14.6 dB (ss_hot) |
+| Gain step | 10 to 14 dB | 12.10 dB | 11.99 dB (ff_cold) |
+| Gain step, 16 mismatch samples at tt | 10 to 14 dB | 12.04 to 12.16 dB | |
+| High-gain NF | at most 4.5 dB | 4.04 dB | 5.58 dB (ss_hot), missed |
+| S11 over 2.40 to 2.48 GHz, both modes | at most −7 dB | −19.5 dB | −16.1 dB (ff_cold) |
+| Least Rollett K, differential port, both modes | above 1 | 141 | 93 (ff_cold) |
+| Greatest abs(delta), differential port, both modes | below 1 | 0.797 | 0.863 (ff_cold) |
+| High-gain power | at most 15 mW | 14.3 mW | |
 
 ### Noise budget at ss_hot
 
@@ -81,20 +106,23 @@ The cascodes take 0.21 of that, more than planned, because the extracted node x 
 
 | Path | Contents |
 |---|---|
-| circuits/ | one hand-written subcircuit a file: coil, lna_bias, lna_gm, lna_steer, lna_load, lna_follower, lna_core, lna |
+| circuits/ | one hand-written subcircuit a file: coil, lna_bias, lna_gm, lna_steer, lna_load, lna_follower, lna_core, lna, and for the differential version balun, bias_split and lna_diff |
+| model/ | the real-number model (lna.sv), its two-tone and noise testbench (lna_tb.sv) and the Icarus runner (run.tcl) |
 | layout/lna_core.tcl | Magic script that draws lna_core from the kit's device generators (`make layout`, written to build/layout/) |
 | layout/plot.py | picture of the drawn core, doc/lna_core_layout.png (`make layout-plot`) |
 | crossings/ | configuration and script of the crossing runs outside CI (`make crossings`, written to doc/crossings.rst) |
+| records/ | configuration and scripts of the extracted two-tone record and the datasheet curves, outside CI (`make two-tone` and `make plots`) |
 | sizing/size_input.tcl | gm/ID sweep of nfet_01v8 and the choice of M1, Ls and Lg (writes doc/sizing.rst and sizing/choice.tcl) |
-| benches/ | ngspice testbenches (ac, noise, sparam, tran, follower), their shared fixture and Tcl post scripts |
-| measure/rf.tcl | noise figure, Rollett K and delta, band worst cases, tone amplitude and settling, cubic fit for IIP3 |
-| tests/ | tcltest cases of the measurement package and of the netlists against the sizing choice, inputs in tests/cases/, the planted steering and layout faults in tests/faults/ |
-| signoff/ | the sign-off configurations (the whole LNA, and the drawn core of kind analog), the locked limits and the list of open items |
-| doc/ | the design review table, the design failures met so far, the generated sizing and crossing pages and the picture of the drawn core |
+| benches/ | ngspice testbenches (ac, noise, sparam, tran, follower), the model's command testbench (model.tcl), the differential testbenches (diff_*), their fixtures and Tcl post scripts |
+| measure/rf.tcl | noise figure, Rollett K and delta, band worst cases, tone amplitude and settling, cubic fit for IIP3, two-tone intercept of the model's output |
+| measure/mixed.tcl | mixed-mode conversion of a 3-port and its renormalisation, for the differential port |
+| tests/ | tcltest cases of the measurement package and of the netlists against the sizing choice, inputs in tests/cases/, the planted steering, follower and layout faults in tests/faults/ |
+| signoff/ | the sign-off configurations (the whole LNA, the differential version, and the drawn core of kind analog), the locked limits and the list of open items |
+| doc/ | the datasheet, the design review table, the design failures met so far, the differential version, the generated sizing, crossing and two-tone pages, and the curves and picture of the drawn core |
 
 ## Running it
 
-The project needs `signoff`, the sign-off tool that judges every row, together with ngspice, tclsh, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, which is where the design stands today.
+The project needs `signoff`, the sign-off tool that judges every row, together with ngspice, tclsh, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, which is where the design stands today.
 
 On a fresh machine, two commands do everything:
 
