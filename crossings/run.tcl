@@ -1,6 +1,7 @@
 # run.tcl: the whole LNA at the crossing corners, recorded in doc/crossings.rst
 
 cd [file join [file dirname [info script]] ..]
+source records/rst.tcl
 
 set config crossings/lna.toml
 set limits signoff/lna.limits.toml
@@ -133,32 +134,6 @@ foreach corner $locked {
 }
 set minutes [expr {([clock seconds] - $started) / 60.0}]
 
-# simple reStructuredText table
-proc table {header lines} {
-    set widths {}
-    foreach cell $header {lappend widths [string length $cell]}
-    foreach line $lines {
-        set index 0
-        foreach cell $line {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set text [list $rule]
-    foreach line [list $header {} {*}$lines] {
-        if {$line eq {}} {
-            lappend text $rule
-            continue
-        }
-        set cells {}
-        foreach cell $line width $widths {lappend cells [format %-*s $width $cell]}
-        lappend text [string trimright [join $cells "  "]]
-    }
-    lappend text $rule ""
-    return [join $text \n]
-}
-
 proc figure_table {bench corners} {
     global runs figures
     set lines {}
@@ -266,7 +241,7 @@ set lines {}
 foreach name [concat $crossings $skews] {
     lappend lines [list $name [corner_words [dict get $corners $name]]]
 }
-lappend text [table {Corner Conditions} $lines]
+lappend text [rst::table {Corner Conditions} $lines] ""
 
 lappend text "Figures" "-------" ""
 lappend text "Gain and gain step (ac)." "" [figure_table ac $crossings]
@@ -304,7 +279,7 @@ foreach name $names {
     }
     lappend lines $line
 }
-lappend text [table [list Row {*}$crossings {*}$skews] $lines]
+lappend text [rst::table [list Row {*}$crossings {*}$skews] $lines] ""
 
 lappend text "Ground bonds of 0.5 nH" "----------------------" ""
 lappend text "The sparam and ac testbenches at each locked corner, with ``--at $bond``." ""
@@ -323,7 +298,7 @@ foreach corner $locked {
     lappend line [expr {[llength $missed] ? "**missed** [join $missed {, }]" : "all met"}]
     lappend lines $line
 }
-lappend text [table {Corner k_min_hg k_min_lg delta_max_hg delta_max_lg step_db step_no_bonds_db Rows} $lines]
+lappend text [rst::table {Corner k_min_hg k_min_lg delta_max_hg delta_max_lg step_db step_no_bonds_db Rows} $lines] ""
 
 lappend text "Misses" "------" ""
 if {[llength $misses]} {

@@ -3,6 +3,7 @@
 cd [file join [file dirname [info script]] ..]
 source records/runs.tcl
 source records/tones.tcl
+source records/rst.tcl
 
 set config records/lna.toml
 set out build/records
@@ -127,32 +128,6 @@ foreach mode [dict keys $modes] {
         expr {abs([dict get $readings $level $mode im3_upper] - [dict get $readings $level $mode im3])}}]]
 }
 
-# simple reStructuredText table
-proc table {header lines} {
-    set widths {}
-    foreach cell $header {lappend widths [string length $cell]}
-    foreach line $lines {
-        set index 0
-        foreach cell $line {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set text [list $rule]
-    foreach line [list $header {} {*}$lines] {
-        if {$line eq {}} {
-            lappend text $rule
-            continue
-        }
-        set cells {}
-        foreach cell $line width $widths {lappend cells [format %-*s $width $cell]}
-        lappend text [string trimright [join $cells "  "]]
-    }
-    lappend text $rule ""
-    return [join $text \n]
-}
-
 proc dbm {value} {
     if {$value == round($value)} {
         return [string map {- −} [format %.0f $value]]
@@ -213,7 +188,7 @@ foreach level $levels {
     lappend lines $line
 }
 lappend text "Powers are in dBm. The level is that of each tone, and the outputs are taken in the mixer load's 500 ohm." ""
-lappend text [table {Level "HG fundamental" "HG IM3" "HG IIP3" "LG fundamental" "LG IM3" "LG IIP3"} $lines]
+lappend text [rst::table {Level "HG fundamental" "HG IM3" "HG IIP3" "LG fundamental" "LG IM3" "LG IIP3"} $lines] ""
 set words {}
 dict for {mode name} $modes {
     lappend words [format "%s IIP3 is %s dBm (%.2f dB from the lowest to the highest level), and its product rises %.2f dB for each dB of level." \
@@ -245,7 +220,7 @@ lappend text [join [list \
     "Beside them stands the model's own method applied to the extracted core, a cubic (rf::fit_cubic) fitted to the amplitude of one 2.44 GHz tone from [dbm [lindex $fit_levels 0]] to [dbm [lindex $fit_levels end]] dBm in 3 dB steps, read as in the two-tone run from ``[dict get $compression command]``." \
     "The fit with phase takes the same runs, but fits the gain as a complex number, so that the output's phase shift with level (AM-PM) counts as well." \
     "Intercepts are in dBm, and the last column is in dB."]] ""
-lappend text [table {Mode "Two-tone" "Single-tone fit" "Fit with phase" "Model" "Model less two-tone"} $lines]
+lappend text [rst::table {Mode "Two-tone" "Single-tone fit" "Fit with phase" "Model" "Model less two-tone"} $lines] ""
 if {$model_failure ne ""} {
     lappend text "The model run failed, so this page gives no model figure. signoff sim reported: $model_failure" ""
 }

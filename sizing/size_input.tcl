@@ -4,6 +4,7 @@
 package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root records rst.tcl]
 
 # Design inputs
 set f0          2.44e9     ;# Hz
@@ -239,33 +240,6 @@ proc design {point width} {
     dict set result f $f
     dict set result f_hot $f_hot
     return $result
-}
-
-# Simple reStructuredText table
-proc rst_table {header rows} {
-    set widths {}
-    foreach cell $header {lappend widths [string length $cell]}
-    foreach row $rows {
-        set index 0
-        foreach cell $row {
-            if {[string length $cell] > [lindex $widths $index]} {
-                lset widths $index [string length $cell]
-            }
-            incr index
-        }
-    }
-    set rule {}
-    foreach width $widths {lappend rule [string repeat = $width]}
-    set rule [join $rule "  "]
-    set lines [list $rule]
-    foreach row [linsert $rows 0 $header] {
-        set cells {}
-        foreach cell $row width $widths {lappend cells [format "%-*s" $width $cell]}
-        lappend lines [string trimright [join $cells "  "]]
-        if {[llength $lines] == 2} {lappend lines $rule}
-    }
-    lappend lines $rule
-    return [join $lines \n]
 }
 
 # Run ngspice
@@ -534,7 +508,7 @@ cgso, cgdo and cgbo. The script checks this sum against the gate admittance of
 an .ac run at every point and stops if they differ by more than 3 %. The fT
 column is the device alone, without gate wiring. Every fifth point is listed.
 
-[rst_table {"Vgs (V)" "ID/W (uA/um)" "gm/ID (1/V)" "fT (GHz)" "gm fT/ID (GHz/V)" "Cgg (fF)" "gamma" "alpha"} $sweep_rows]
+[rst::table {"Vgs (V)" "ID/W (uA/um)" "gm/ID (1/V)" "fT (GHz)" "gm fT/ID (GHz/V)" "Cgg (fF)" "gamma" "alpha"} $sweep_rows]
 
 Coil model
 ----------
@@ -592,12 +566,12 @@ The table gives NF in dB over the grid, with one column per drain current in mA.
 Entries marked ".." need Lg of $lg_max_nh nH or more, or an Ls larger than the whole
 resonant inductance. Rows with no usable entry are left out.
 
-[rst_table $grid_header $grid_rows]
+[rst::table $grid_header $grid_rows]
 
 The best candidates on the grid are listed below (W in um, Cgs in fF, Lg
 nominal in nH, R_Lg effective in ohm).
 
-[rst_table [list "Vgs (V)" "gm/ID (1/V)" "ID (mA)" "W" "Cgs" "Lg" "R_Lg" "NF $temp_c C (dB)" "NF $temp_hot_c C (dB)"] $best_rows]
+[rst::table [list "Vgs (V)" "gm/ID (1/V)" "ID (mA)" "W" "Cgs" "Lg" "R_Lg" "NF $temp_c C (dB)" "NF $temp_hot_c C (dB)"] $best_rows]
 
 Chosen sizing
 -------------
@@ -608,7 +582,7 @@ finger at [fmt %g [expr {$ref_current*1e6}]] uA, sized for a $mirror_ratio:1 rat
 whole fingers. The values are also written to sizing/choice.tcl.
 $budget_note
 
-[rst_table {Quantity Value Unit} $choice_rows]
+[rst::table {Quantity Value Unit} $choice_rows]
 }]
 
 file mkdir [file dirname $doc_file]
