@@ -47,17 +47,20 @@ proc mixed::differential {s} {
 #   S'jj = Sjj + gamma Sjk Skj / (1 - gamma Skk)
 proc mixed::renormalise {s old new} {
     set s [Matrix $s 2 "two-port"]
+    set checked {}
     foreach list [list $old $new] what {"old reference" "new reference"} {
         if {[llength $list] != 2} {
             error "mixed: $what needs two port resistances, got \"$list\""
         }
-        foreach r $list {
-            if {!([rf::finite $r $what] > 0)} {
+        lappend checked [lmap r $list {
+            set value [rf::finite $r $what]
+            if {!($value > 0)} {
                 error "mixed: $what must be positive, got $r"
             }
-        }
+            set value
+        }]
     }
-    foreach k {0 1} r [lmap r $old {rf::finite $r}] r_new [lmap r $new {rf::finite $r}] {
+    foreach k {0 1} r [lindex $checked 0] r_new [lindex $checked 1] {
         set j [expr {1 - $k}]
         set gamma [expr {($r_new - $r) / ($r_new + $r)}]
         set t [expr {($r_new + $r) / (2.0 * sqrt($r * $r_new))}]
