@@ -163,7 +163,7 @@ The whole LNA as first built was reviewed against its netlists, testbenches and 
    * - R12
      - The kit's nfet has no gate resistance and the extraction is capacitance only, so M1's gate resistance was missing from the NF.
      - medium
-     - circuits/lna.sp carries 3.3 ohm of the kit's poly between Lg and the core, computed in its comment from the drawn fingers, contacts and straps.
+     - circuits/lna_input.sp carries 3.3 ohm of the kit's poly between Lg and the core, computed in its comment from the drawn fingers, contacts and straps.
      - ``noise`` prints its share at every corner (0.09 of F − 1 at ss_hot, where NF reads 3.56 dB).
    * - R13
      - The ac testbench read high gain and low gain from two copies, each with its own mismatch, so the mismatch row measured the spread between two dies.
@@ -214,7 +214,7 @@ The changes above (the tank's own supply node, the downbond in Lg's loop, the fi
 Review of the differential version
 ----------------------------------
 
-The differential version (doc/differential.rst) is an architecture change, so its plan went to one reviewer who had no part in it, with only the requirements, the locked limits of the differential version and the plan. The reviewer worked the numbers on schematic halves and a balun of the coil model in decks of its own, at nominal resistor and capacitor corners. The plan as it stands in doc/differential.rst already carries the fixes.
+The first differential version, with a lattice balun in front of two halves, was an architecture change, so its plan went to one reviewer who had no part in it, with only the requirements, the locked limits of the differential version and the plan. The reviewer worked the numbers on schematic halves and a balun of the coil model in decks of its own, at nominal resistor and capacitor corners. That version was replaced after the review of the built LNA (R16 below), so the rows are kept as history. Their covering runs were those of the lattice version and are gone with it.
 
 .. list-table::
    :header-rows: 1
@@ -229,24 +229,104 @@ The differential version (doc/differential.rst) is an architecture change, so it
      - nf_hg, ss_hot. Halving each half's reference halves M1's current (gm 45.2 to 26.7 mS at tt), and M1's noise and everything after it grow with it. A re-matched half reads 3.64 dB at tt and 4.50 dB at ss_hot against 2.59 and 3.20 dB for the single-ended LNA in the same deck, and the whole differential circuit 4.57 dB at tt and 5.51 dB at ss_hot, so near 5.9 dB once extracted.
      - major
      - Each core runs at 80 uA (M1 near 2.8 mA), and the current comes out of the followers, which sink about 0.5 mA each. A half with M1 at 2.7 mA and a 0.78 mA follower read 2.99 dB at tt and 3.71 dB at ss_hot in the reviewer's deck, so the row stays at risk. It is closed on the whole circuit at ss_hot or kept open with its figure after three recorded attempts.
-     - ``noise`` of signoff/lna_diff.toml at every corner. The row is missed at ss_hot (5.58 dB) after three attempts recorded in doc/failures.rst, and stands in signoff/pending.
+     - The lattice version missed the row at ss_hot (5.58 dB) after three attempts recorded in doc/failures.rst. The version with the balun at the tank meets it (R16).
    * - V2
      - Every corner, nf_hg and gain_hg. The lattice balun with Q 8 coils loses 0.72 dB, not 0.35 dB, and adds 0.87 dB of noise figure at 85 C. The series coil's 8.8 ohm takes about 21 % of its arm's power. The loss hardly moves with the load ratio (0.76, 0.72 and 0.76 dB at 50, 100 and 200 ohm a side), and a MIM corner of ±11.5 % brings up to ±1.3 dB of imbalance.
      - moderate
-     - The budgets carry 0.72 dB of loss, and the ac testbench prints the balun's loss and its amplitude and phase imbalance.
-     - ``ac`` of signoff/lna_diff.toml at every corner.
+     - The budgets carried 0.72 dB of loss, and the ac testbench printed the lattice's loss and imbalance. The lattice is gone (R16), and the ac testbench now prints the balance at the outputs (R17).
+     - None now, the lattice is gone.
    * - V3
      - power_hg, tt. At a 50 uA reference the follower still draws 1.91 mA, not 1.25 mA, because node x and the reference drain fall with the reference while the follower's mirror copies 37 to 42 % high. The pair draws 14.4 mW before the splitter.
      - moderate
-     - The follower's current is set by its own sink width, the saved current goes to M1, the splitter's mirrors are at L 0.5 um or more, and the transient prints the power.
+     - The follower's current is set by its own sink width, and the transient prints the power. The splitter went with the lattice version.
      - ``tran`` of signoff/lna_diff.toml at tt (``power_hg``).
    * - V4
      - M1's margin at node x, ss_cold. With the reference halved, node x sits at 0.29 V and M1 keeps 217 mV over its saturation voltage, about 150 mV after a gain toggle's vcas droop.
      - minor
-     - The cores run at 80 uA, which keeps node x near its single-ended voltage, and the transient prints ``x_margin_mv``.
+     - The lattice version ran its cores at 80 uA. The present version has one core at the full reference, and the transient prints ``x_margin_mv``.
      - ``tran`` of signoff/lna_diff.toml at every corner.
    * - V5
      - delta_hg and delta_lg, ff_cold, and the function rows. abs(delta) depends on the port reference. At 0.1 GHz it is 0.838 on the raw mixed-mode port (100 ohm) and 0.900 at 50 ohm, so leaving out the renormalisation reads 0.06 low on the row with the least margin. A transient post script that reads one output column reads 6 dB low.
      - minor
      - The mixed-mode conversion and the renormalisation to 50 ohm are measurement code with tcltest cases (a hand-computed 3-port and its copy with P and N swapped), and the transient reads v(out_p) − v(out_n).
      - ``sparam`` and ``tran`` of signoff/lna_diff.toml, and the tcltest cases.
+
+Review of the built LNA
+-----------------------
+
+The single-ended LNA, drawn and meeting every row, and the lattice version were reviewed against their netlists, testbenches and runs. Two reviewers found R16 to R19 independently. The figures in the last column come from ``signoff run signoff/lna_diff.toml`` on the extracted core, after the change that R16 asks for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - nf_hg of the lattice version at ss_hot, 5.58 dB, and the reason that the open list gave for it. One half alone on the single-ended bench at the halves' current reads 4.44 dB at ss_hot, and the lattice's Q 8 coils in front of M1 cost 0.83 dB of loss and 0.31 dB of mistuned drive. No split of current between cores and followers pays that within 15 mW.
+     - high
+     - The balun moves behind the gain. One input stage and the drawn core, as in the single-ended LNA, drive a transformer balun whose primary is the tank coil, and the centre-tapped secondary drives two followers (doc/differential.rst). lna.sp is split so that both top levels share the input stage and the vdd decap.
+     - ``noise`` of signoff/lna_diff.toml at every corner, with shares by block: 3.84 dB at ss_hot, 2.78 dB at tt.
+   * - R17
+     - Balance. The lattice left 1.8 dB and 13.6 degrees of imbalance at the halves' inputs at tt and 3.1 dB at ss_hot, and no figure was printed at the outputs.
+     - moderate
+     - The transformer is tuned by C_tune with the followers' gates in place, and the ac testbench prints ``out_imbalance_db``, ``out_phase_error_deg`` and the common-mode share at the outputs.
+     - ``ac`` of signoff/lna_diff.toml at every corner (at most 0.25 dB and 2.0 degrees), and at the MIM crossings in doc/crossings.rst.
+   * - R18
+     - model_gain_hg and model_gain_lg cannot catch a wrong Gm, Z_tank or A_f, because all three come from copies of the whole LNA, and the model's IIP3 reads 1.5 dB above the extracted two-tone run at tt.
+     - moderate
+     - Open. Each factor is to come from its own block run with its neighbours as lumped loads, and the cubic is to gain a quadrature term.
+     - None yet. The item stands in signoff/pending.
+   * - R19
+     - ESD. No pin has a diode or a rail clamp, so rf_in reaches M1's gate oxide through C_in and Lg alone. This blocks tape-out.
+     - moderate
+     - Open. An ESD block with the kit's diodes at the pins and an RC-triggered rail clamp is to be added, with the pad capacitance absorbed in the input match.
+     - None yet. The item stands in signoff/pending.
+   * - R20
+     - The noise post merged extracted fingers only under xdut.xcore, so the lattice version's run printed about 230 fingers one by one, and the recorded budget left out 0.84 of F − 1 in them. The differential page also named a verdict that the run did not print.
+     - minor
+     - benches/noise_post.tcl merges the fingers under any instance path and prints the shares by block (input network, M1, cascodes, core bias, tank and balun, followers, supply and package). doc/failures.rst restates the lattice version's budget from the whole breakdown, and the pages quote the verdicts that the runs print.
+     - ``noise`` of signoff/lna_diff.toml at ss_hot prints the blocks (F − 1 1.42, of which the input network 0.43 and M1 0.31).
+
+Review of the balun at the tank
+-------------------------------
+
+The move of R16 is an architecture change, so its plan went to one reviewer who had no part in it, with only the requirements, the locked limits of the differential version and the plan (the windings, k, the inter-winding capacitance, the followers and the budget). The reviewer built the balun and the top level from the plan in decks of its own, on the schematic core, at the four corners and at the MIM crossed against the process, and checked balance, tuning, the response over the band, the followers' headroom at ss_cold, stability and power. Balance held within 0.48 dB and 4.8 degrees, the coupling matrix is positive definite, removing the 30 fF of inter-winding capacitance moved gain and balance by less than 0.01 dB, the secondary resonates near 8 GHz, far from the band, and at ss_cold the sinks keep 0.47 V above their saturation voltage. The first-cut figures that the plan quoted were taken before the review, and the build below carries the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The followers are fed through the secondary's leakage inductance into capacitive loads, so the pair turns negative above 10.5 GHz and oscillates at 11 to 12 GHz with the mixer loads at every corner. K fell below 1 from 10.4 GHz at ss_cold, so the locked row passed by 0.4 GHz, and with k of 0.65 and 0.70 it failed inside 10 GHz.
+     - high
+     - 30 ohm of the kit's poly in series with each follower gate. It costs 0.2 dB of gain and 0.15 dB of noise figure at ss_hot.
+     - ``sparam`` prints ``k_min_wide_hg`` and ``delta_max_wide_hg`` over 0.1 to 14 GHz (K at least 37.9, ff_cold), and ``tran`` prints ``ringing_db`` after a 30 fC kick across the gates (−104 dB or less against the tone). Without the resistors the same testbenches read K −541 at ss_cold and ringing +9.8 dB at ff_cold.
+   * - D2
+     - The tank moves with the MIM corner, to 2.30 GHz with the capacitors high and 2.56 GHz with them low, so high gain droops by up to 1.4 dB across 2.40 to 2.48 GHz and the detuning costs 0.33 dB of noise figure at ss_hot.
+     - minor
+     - Counted inside the noise margin. A flatter band needs a lower tank Q, which costs gain and noise.
+     - ``ac`` prints ``centre_ghz``, ``bandwidth_ghz`` and ``band_droop_db`` at every corner, and at the MIM crossings.
+   * - D3
+     - The plan's noise split added up to 1.26 of F − 1, not 1.34. Ls, the feeds, the bias, the decap's damping and the secondary make up the rest.
+     - minor
+     - The noise post prints every block, and doc/differential.rst quotes the block sums.
+     - ``noise`` shares by block.
+   * - D4
+     - The k values have no source. With k of 0.65 and 0.70 the voltage ratio falls from 1.55 to 1.35 (0.7 dB of gain) and the ringing of D1 moves inside 10 GHz.
+     - minor
+     - circuits/balun.sp states k as an assumption for an interleaved winding, to be replaced by a solve of the drawn transformer.
+     - No testbench sweeps k. One run with k of 0.65 and 0.70 in a scratch copy of circuits/balun.sp (``signoff sim signoff/lna_diff.toml sparam`` at ss_cold and ff_cold, ``tran`` at ff_cold, ``ac`` at ss_cold, extracted core) read K of at least 51.5 over 0.1 to 14 GHz, ringing at −107 dB and high gain at ss_cold of 19.6 dB against 20.3 dB.
+   * - D5
+     - The plan did not state the winding sense or which ends face each other. Reversed, the tank moves by 20 MHz and the tilt changes sign, while the balance stays.
+     - minor
+     - circuits/balun.sp gives the dot convention and the facing ends.
+     - Read in the netlist. No testbench covers it.
