@@ -16,17 +16,3 @@ Iref supply ibias 100u
 Rgain level gain 1k
 Xdut rf_in out_p out_n gain ibias vdd vss vss_out lna_diff
 .ends lna_diff_bench
-
-* The same package around the pair alone, for the common-mode two-port
-.subckt lna_pair_bench in out level
-Vsupply supply 0 {vdd}
-Lbond supply bond {lbond_vdd}
-Rbond bond vdd {rbond_vdd}
-Lgnd vss gnd_in {lbond_gnd}
-Rgnd gnd_in 0 {rbond_gnd}
-Lgnd_out vss_out gnd_out {lbond_gnd}
-Rgnd_out gnd_out 0 {rbond_gnd}
-Iref supply ibias 100u
-Rgain level gain 1k
-Xdut in in out out gain ibias vdd vss vss_out lna_pair
-.ends lna_pair_bench

@@ -1,4 +1,4 @@
-* diff_sparam: input match with the mixer loads, and stability of the differential and common modes
+* diff_sparam: input match with the mixer loads, and the three-port for the stability of both output modes
 .include "../circuits/lna_diff.sp"
 .include "diff_fixture.sp"
 .param vdd=1.8
@@ -7,7 +7,7 @@
 * with the other ports terminated, so that a unit wave is incident there.
 * Then S(i, j) = V(i) for i other than j, and S(j, j) = V(j) - 1. One AC
 * sweep reads every column at once, which runs far faster than .sp over
-* five ports of these copies. The mode is switched on all of them by vlevel.
+* three ports of these copies. The mode is switched on all of them by vlevel.
 Vlevel level 0 {vdd}
 
 * three-port at 50 ohm: input, out_p, out_n
@@ -28,17 +28,6 @@ Xc3 c3_1 c3_2 c3_3 level lna_diff_bench
 Rc3_2 c3_2 0 50
 Vd3 d3 0 dc 0 ac 2
 Rd3 d3 c3_3 50
-
-* common mode: both half inputs on one port and both outputs on another, 25 ohm each
-Vm1 m1 0 dc 0 ac 2
-Rm1 m1 cm1_1 25
-Xcm1 cm1_1 cm1_2 level lna_pair_bench
-Rcm1_2 cm1_2 0 25
-
-Rcm2_1 cm2_1 0 25
-Xcm2 cm2_1 cm2_2 level lna_pair_bench
-Vm2 m2 0 dc 0 ac 2
-Rm2 m2 cm2_2 25
 
 * match over the band, mixer loads in place
 Vs src 0 dc 0 ac 1
@@ -62,7 +51,7 @@ let s11_re = real(s11)
 let s11_im = imag(s11)
 wrdata match_hg.txt s11_re s11_im
 
-ac lin 199 0.1g 10g
+ac lin 281 0.1g 14.1g
 let s11_re = real(v(c1_1) - 1)
 let s11_im = imag(v(c1_1) - 1)
 let s21_re = real(v(c1_2))
@@ -83,15 +72,6 @@ let s33_re = real(v(c3_3) - 1)
 let s33_im = imag(v(c3_3) - 1)
 wrdata threeport_hg.txt s11_re s11_im s12_re s12_im s13_re s13_im s21_re s21_im s22_re s22_im s23_re s23_im s31_re s31_im s32_re s32_im s33_re s33_im
 
-let s11_re = real(v(cm1_1) - 1)
-let s11_im = imag(v(cm1_1) - 1)
-let s21_re = real(v(cm1_2))
-let s21_im = imag(v(cm1_2))
-let s12_re = real(v(cm2_1))
-let s12_im = imag(v(cm2_1))
-let s22_re = real(v(cm2_2) - 1)
-let s22_im = imag(v(cm2_2) - 1)
-wrdata common_hg.txt s11_re s11_im s12_re s12_im s21_re s21_im s22_re s22_im
 
 * low gain
 alter vlevel dc=0
@@ -103,7 +83,7 @@ let s11_re = real(s11)
 let s11_im = imag(s11)
 wrdata match_lg.txt s11_re s11_im
 
-ac lin 199 0.1g 10g
+ac lin 281 0.1g 14.1g
 let s11_re = real(v(c1_1) - 1)
 let s11_im = imag(v(c1_1) - 1)
 let s21_re = real(v(c1_2))
@@ -124,14 +104,5 @@ let s33_re = real(v(c3_3) - 1)
 let s33_im = imag(v(c3_3) - 1)
 wrdata threeport_lg.txt s11_re s11_im s12_re s12_im s13_re s13_im s21_re s21_im s22_re s22_im s23_re s23_im s31_re s31_im s32_re s32_im s33_re s33_im
 
-let s11_re = real(v(cm1_1) - 1)
-let s11_im = imag(v(cm1_1) - 1)
-let s21_re = real(v(cm1_2))
-let s21_im = imag(v(cm1_2))
-let s12_re = real(v(cm2_1))
-let s12_im = imag(v(cm2_1))
-let s22_re = real(v(cm2_2) - 1)
-let s22_im = imag(v(cm2_2) - 1)
-wrdata common_lg.txt s11_re s11_im s12_re s12_im s21_re s21_im s22_re s22_im
 .endc
 .end

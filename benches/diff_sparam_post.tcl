@@ -14,14 +14,20 @@ foreach mode {hg lg} {
     rf::emit s11_${mode}_db [rf::band_worst [rf::column $match frequency] $magnitudes 2.40e9 2.48e9 max]
 
     # differential two-port over 0.1 to 10 GHz, renormalised to 50 ohm
-    set ports [rf::read_table [file join $folder threeport_$mode.txt] 199]
-    set stability [rf::stability [mixed::differential_table $ports 50.0] 0.1e9 10e9]
+    set ports [rf::read_table [file join $folder threeport_$mode.txt] 281]
+    set differential [mixed::differential_table $ports 50.0]
+    set stability [rf::stability $differential 0.1e9 10e9]
     rf::emit k_min_$mode [dict get $stability k_min]
     rf::emit delta_max_$mode [dict get $stability delta_max]
 
-    # common mode at 25 ohm, as simulated
-    set ports [rf::read_table [file join $folder common_$mode.txt] 199]
-    set stability [rf::stability $ports 0.1e9 10e9]
+    # The follower pair on the secondary can turn negative above 10 GHz, so the
+    # sweep runs on to 14 GHz.
+    set stability [rf::stability $differential 0.1e9 14.1e9]
+    rf::emit k_min_wide_$mode [dict get $stability k_min]
+    rf::emit delta_max_wide_$mode [dict get $stability delta_max]
+
+    # common mode of the output pair, from the same three-port
+    set stability [rf::stability [mixed::common_table $ports 50.0] 0.1e9 14.1e9]
     rf::emit k_min_cm_$mode [dict get $stability k_min]
     rf::emit delta_max_cm_$mode [dict get $stability delta_max]
 }

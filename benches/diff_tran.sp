@@ -1,4 +1,4 @@
-* diff_tran: a -40 dBm tone in high gain, the supply power and M1's margin in each half
+* diff_tran: a -40 dBm tone in high gain after a kick, the supply power, M1's margin and the followers' headroom
 .include "../circuits/lna_diff.sp"
 .include "diff_fixture.sp"
 .param vdd=1.8
@@ -13,18 +13,17 @@ Cl_p out_p 0 300f
 Rl_n out_n 0 500
 Cl_n out_n 0 300f
 
-* M1's saturation voltage in each half from a bench probe, one of M1's
-* fingers copied outside the LNA with its gate, source and drain following
-* M1's, so the margin reads the same on the schematic and the extracted core
-Eprobe_gp probe_gp 0 xlna.xdut.xpair.xhalf_p.gate 0 1
-Eprobe_sp probe_sp 0 xlna.xdut.xpair.xhalf_p.source 0 1
-Eprobe_dp probe_dp 0 xlna.xdut.xpair.xhalf_p.xcore.x 0 1
-XMprobe_p probe_dp probe_gp probe_sp 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58
-Eprobe_gn probe_gn 0 xlna.xdut.xpair.xhalf_n.gate 0 1
-Eprobe_sn probe_sn 0 xlna.xdut.xpair.xhalf_n.source 0 1
-Eprobe_dn probe_dn 0 xlna.xdut.xpair.xhalf_n.xcore.x 0 1
-XMprobe_n probe_dn probe_gn probe_sn 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
+* a 30 fC kick across the follower gates at 0.5 ns, so that a pair that
+* rings above the band shows in the reading window
+Ikick xlna.xdut.gate_p xlna.xdut.gate_n pulse(0 1m 0.5n 10p 10p 20p)
+
+* M1's saturation voltage from a bench probe, one of M1's fingers copied
+* outside the LNA with its gate, source and drain following M1's, so the
+* margin reads the same on the schematic and the extracted core
+Eprobe_g probe_g 0 xlna.xdut.gate 0 1
+Eprobe_s probe_s 0 xlna.xdut.source 0 1
+Eprobe_d probe_d 0 xlna.xdut.xcore.x 0 1
+XMprobe probe_d probe_g probe_s 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * 40 ns from the operating point, read over the last 24 periods
@@ -32,12 +31,15 @@ XMprobe_n probe_dn probe_gn probe_sn 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(out_p) v(out_n) i(v.xlna.vsupply) v(xlna.xdut.xpair.xhalf_p.xcore.x) v(xlna.xdut.xpair.xhalf_p.source) v(xlna.xdut.xpair.xhalf_n.xcore.x) v(xlna.xdut.xpair.xhalf_n.source) @m.xmprobe_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xmprobe_n.msky130_fd_pr__nfet_01v8[vdsat]
+save v(out_p) v(out_n) i(v.xlna.vsupply) v(xlna.xdut.xcore.x) v(xlna.xdut.source) @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xlna.xdut.xfollower_p.xms.msky130_fd_pr__nfet_01v8[vds] @m.xlna.xdut.xfollower_p.xms.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xlna.xdut.xfollower_n.xms.msky130_fd_pr__nfet_01v8[vds] @m.xlna.xdut.xfollower_n.xms.msky130_fd_pr__nfet_01v8[vdsat]
 tran 4p 40n 0 4p
 let out = v(out_p) - v(out_n)
 let supply = -i(v.xlna.vsupply)
-let margin_p = v(xlna.xdut.xpair.xhalf_p.xcore.x) - v(xlna.xdut.xpair.xhalf_p.source) - @m.xmprobe_p.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_n = v(xlna.xdut.xpair.xhalf_n.xcore.x) - v(xlna.xdut.xpair.xhalf_n.source) - @m.xmprobe_n.msky130_fd_pr__nfet_01v8[vdsat]
-wrdata tran.txt out supply margin_p margin_n
+let margin = v(xlna.xdut.xcore.x) - v(xlna.xdut.source) - @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_margin_p = @m.xlna.xdut.xfollower_p.xms.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xdut.xfollower_p.xms.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_margin_n = @m.xlna.xdut.xfollower_n.xms.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xdut.xfollower_n.xms.msky130_fd_pr__nfet_01v8[vdsat]
+wrdata tran.txt out supply margin sink_margin_p sink_margin_n
 .endc
 .end

@@ -1,20 +1,36 @@
-* balun: LC lattice from the 50 ohm input to the two 50 ohm half inputs
-.include "coil.sp"
+* balun: tank coil as the primary of a transformer with a centre-tapped secondary
 
-* Each arm has a reactance of sqrt(50 x 100) = 70.7 ohm at 2.44 GHz, so the
-* lattice turns the 50 ohm source into 100 ohm balanced. The low-pass arm
-* (series L, shunt C) lags by 90 degrees and the high-pass arm leads by 90.
-.subckt balun in out_p out_n vss
+* Each winding is the coil model written out (series L and R for a Q of 8 at
+* 2.44 GHz, 15 fF per nH across it), because a K element only couples
+* inductors of the same subcircuit. The centre tap is the secondary's supply
+* return, so sec_p and sec_n sit at the tank's DC level.
+* Dots: tank, sec_p and the centre tap. A rising current from tank into the
+* primary drives sec_p up and sec_n down.
+.subckt balun tank sec_p sec_n vdd_tank
 
-* 4.30 nH nominal is 4.61 nH effective at 2.44 GHz, self-resonant at 9.5 GHz
-XLp in out_p coil l=4.30n
-XLn out_n vss coil l=4.30n
+* primary, the tank coil
+Lp tank prim 1.0n
+Rp prim vdd_tank 1.910
+Cp tank vdd_tank 15f
 
-* 0.92 pF, one 21.4 um unit
-XCp out_p vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
-XCn in out_n sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
+* secondary halves
+Lsp sec_p half_p 1.0n
+Rsp half_p vdd_tank 1.910
+Csp sec_p vdd_tank 15f
+Lsn vdd_tank half_n 1.0n
+Rsn half_n sec_n 1.910
+Csn vdd_tank sec_n 15f
 
-* wire loads to the half inputs, estimates
-Cw_p out_p vss 20f
-Cw_n out_n vss 20f
+* k is an assumption until the drawn transformer is solved. Interleaved
+* on-chip windings reach 0.7 to 0.8, so each half takes 0.75 to the primary
+* (0.79 to the whole secondary), and the halves, wound together, 0.8.
+Kp Lp Lsp 0.75
+Kn Lp Lsn 0.75
+Kh Lsp Lsn 0.8
+
+* Inter-winding capacitance, 30 fF for about 600 um of side-by-side tracks,
+* lumped half at each pair of facing ends. The primary's tank end faces
+* sec_p, and its supply end faces sec_n.
+Cc_hot tank sec_p 15f
+Cc_cold vdd_tank sec_n 15f
 .ends balun

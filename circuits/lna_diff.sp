@@ -1,21 +1,31 @@
-* lna_diff: differential mudlark-gain, a lattice balun in front of two lna halves
-.include "lna.sp"
-.include "balun.sp"
-.include "bias_split.sp"
-
-* The two halves with their bias, without the balun. The common-mode
-* testbench drives this pair with both inputs tied.
-* Each core runs at 80 uA of reference, so M1 carries 35 times that, and the
-* follower sink, 30 um wide, copies 7.5 times its bias diode. Lg, Ls and C_tune keep
-* their single-ended values, because S11 stays at -16 dB or better at every
-* corner with the balun in front and the tank still peaks in band.
-.subckt lna_pair in_p in_n out_p out_n gain ibias vdd vss vss_out
-Xsplit ibias ibias_p ibias_n vdd vss bias_split
-Xhalf_p in_p out_p gain ibias_p vdd vss vss_out lna lg=5.99n ls=0.526n sink_w=30 tune=25
-Xhalf_n in_n out_n gain ibias_n vdd vss vss_out lna lg=5.99n ls=0.526n sink_w=30 tune=25
-.ends lna_pair
+* lna_diff: differential mudlark-gain, one input stage and core, a balun at the tank and two followers
+.include "lna_input.sp"
+.include "lna_core.sp"
+.include "lna_diff_load.sp"
+.include "lna_follower.sp"
+.include "lna_decap.sp"
 
 .subckt lna_diff rf_in out_p out_n gain ibias vdd vss vss_out
-Xbalun rf_in in_p in_n vss balun
-Xpair in_p in_n out_p out_n gain ibias vdd vss vss_out lna_pair
+
+Xinput rf_in gate source vss lna_input
+Xcore gate source tank gain ibias vbias_f vdd vss lna_core
+Xload tank sec_p sec_n vdd vss lna_diff_load
+
+* Each follower gate is fed through the secondary's leakage inductance, and
+* the pair into its capacitive loads turns negative near 11 GHz, so 30 ohm of
+* poly in each gate damps it. The kit's nfet has no gate resistance of its own.
+XRgate_p sec_p gate_p sky130_fd_pr__res_generic_po w=1.6 l=1
+XRgate_n sec_n gate_n sky130_fd_pr__res_generic_po w=1.6 l=1
+
+* two followers, each with half the single-ended sink current
+Xfollower_p gate_p out_p vbias_f vdd vss_out lna_follower sink_w=50
+Xfollower_n gate_n out_n vbias_f vdd vss_out lna_follower sink_w=50
+Xdecap vdd vss_out lna_decap
+
+* wire loads, estimates
+Cw_tank tank vss 40f
+Cw_sec_p sec_p vss 30f
+Cw_sec_n sec_n vss 30f
+Cw_out_p out_p vss_out 30f
+Cw_out_n out_n vss_out 30f
 .ends lna_diff

@@ -5,6 +5,8 @@ source records/rst.tcl
 
 set config crossings/lna.toml
 set limits signoff/lna.limits.toml
+set diff_config crossings/lna_diff.toml
+set diff_limits signoff/lna_diff.limits.toml
 set out build/crossings
 set page doc/crossings.rst
 
@@ -19,6 +21,11 @@ set figures {
     noise {nf_hg_db nf_lg_db}
     tran {gain_hg_db gain_lg_db power_hg_mw settle_ns vcas_droop_mv x_margin_mv}
     follower {a_f_db}
+}
+set diff_figures {
+    ac {gain_hg_db gain_lg_db step_db out_imbalance_db out_phase_error_deg out_common_db centre_ghz band_droop_db}
+    sparam {s11_hg_db s11_lg_db k_min_hg k_min_lg delta_max_hg delta_max_lg k_min_wide_hg k_min_wide_lg k_min_cm_hg k_min_cm_lg delta_max_cm_hg delta_max_cm_lg}
+    noise {nf_hg_db nf_lg_db}
 }
 
 # [[NAME]] tables of a TOML file, as dicts of their plain keys
@@ -40,23 +47,25 @@ proc read_tables {path name} {
     return $tables
 }
 
-# rows of the locked limits
+# rows of the locked limits, by limits file
 set rowinfo [dict create]
-foreach row [read_tables $limits spec] {
-    dict set rowinfo [dict get $row name] $row
+foreach file [list $limits $diff_limits] {
+    foreach row [read_tables $file spec] {
+        dict set rowinfo $file [dict get $row name] $row
+    }
 }
-proc stretch {name} {
+proc stretch {limits name} {
     global rowinfo
-    expr {[dict exists $rowinfo $name stretch] && [dict get $rowinfo $name stretch] eq "true"}
+    expr {[dict exists $rowinfo $limits $name stretch] && [dict get $rowinfo $limits $name stretch] eq "true"}
 }
-proc typical_only {name} {
+proc typical_only {limits name} {
     global rowinfo
-    expr {[dict exists $rowinfo $name corners] && [dict get $rowinfo $name corners] eq {["tt"]}}
+    expr {[dict exists $rowinfo $limits $name corners] && [dict get $rowinfo $limits $name corners] eq {["tt"]}}
 }
 
 # one signoff sim, its figures and its rows
-proc simulate {label bench corner args} {
-    global config out figures
+proc simulate {config limits figures label bench corner args} {
+    global out
     set folder [file join $out $label]
     set command [list signoff sim $config $bench --corner $corner --samples 0 -j 1 --out $folder {*}$args]
     puts "crossings: $bench at $corner [join $args]"
@@ -72,7 +81,7 @@ proc simulate {label bench corner args} {
     close $log
 
     set extracted [glob -nocomplain -type d -tails -directory [file join $folder cells] *]
-    set run [dict create bench $bench corner $corner code $code figures {} rows {} source "" schematic {} extracted $extracted problems {}]
+    set run [dict create bench $bench corner $corner limits $limits code $code figures {} rows {} source "" schematic {} extracted $extracted problems {}]
     foreach line [split $output \n] {
         if {[regexp "^$bench $corner\\M\[^:\]*: (.*)$" $line -> summary]} {
             foreach part [split $summary ,] {
@@ -102,7 +111,7 @@ proc simulate {label bench corner args} {
         lassign $row name status
         if {[string match "not measured*" $status]} {
             lappend problems "row $name was not measured"
-        } elseif {[string match "missed*" $status] && ![stretch $name]} {
+        } elseif {[string match "missed*" $status] && ![stretch $limits $name]} {
             set missed 1
         }
     }
@@ -120,22 +129,28 @@ set started [clock seconds]
 set runs [dict create]
 foreach corner $crossings {
     foreach bench {ac sparam noise tran follower} {
-        dict set runs $corner.$bench [simulate $corner.$bench $bench $corner]
+        dict set runs $corner.$bench [simulate $config $limits $figures $corner.$bench $bench $corner]
     }
 }
 foreach corner $skews {
-    dict set runs $corner.tran [simulate $corner.tran tran $corner]
+    dict set runs $corner.tran [simulate $config $limits $figures $corner.tran tran $corner]
 }
 foreach corner $locked {
     foreach bench {sparam ac} {
         set label $corner.$bench.[string map {= _} $bond]
-        dict set runs $label [simulate $label $bench $corner --at $bond]
+        dict set runs $label [simulate $config $limits $figures $label $bench $corner --at $bond]
+    }
+}
+set diff_runs [dict create]
+foreach corner $crossings {
+    foreach bench {ac sparam noise} {
+        set label lna_diff.$corner.$bench
+        dict set diff_runs $corner.$bench [simulate $diff_config $diff_limits $diff_figures $label $bench $corner]
     }
 }
 set minutes [expr {([clock seconds] - $started) / 60.0}]
 
-proc figure_table {bench corners} {
-    global runs figures
+proc figure_table {runs figures bench corners} {
     set lines {}
     foreach name [dict get $figures $bench] {
         set line [list "``$name``"]
@@ -145,7 +160,52 @@ proc figure_table {bench corners} {
         }
         lappend lines $line
     }
-    table [list Figure {*}$corners] $lines
+    rst::table [list Figure {*}$corners] $lines
+}
+
+# rows judged in a set of runs, leaving out the 0.5 nH reruns
+proc row_names {runs} {
+    set names {}
+    dict for {label run} $runs {
+        if {[string match *lbond* $label]} continue
+        foreach row [dict get $run rows] {
+            set name [lindex $row 0]
+            if {$name ni $names} {lappend names $name}
+        }
+    }
+    return $names
+}
+
+proc row_table {runs corners} {
+    set lines {}
+    foreach name [row_names $runs] {
+        set line [list "``$name``"]
+        foreach corner $corners {
+            set cell ""
+            dict for {label run} $runs {
+                if {[dict get $run corner] ne $corner || [string match *lbond* $label]} continue
+                foreach row [dict get $run rows] {
+                    if {[lindex $row 0] eq $name} {
+                        set cell [expr {[string match missed* [lindex $row 1]] ? "**missed**" : [lindex [lindex $row 1] 0]}]
+                    }
+                }
+            }
+            lappend line $cell
+        }
+        lappend lines $line
+    }
+    rst::table [list Row {*}$corners] $lines
+}
+
+# rows set at tt alone whose testbench is among those run
+proc typical_rows {limits benches} {
+    global rowinfo
+    set names {}
+    dict for {name row} [dict get $rowinfo $limits] {
+        set bench [lindex [split [dict get $row figure] .] 0]
+        if {[typical_only $limits $name] && $bench in $benches} {lappend names $name}
+    }
+    return $names
 }
 
 proc corner_words {corner} {
@@ -158,34 +218,44 @@ proc corner_words {corner} {
     return $words
 }
 
-# misses, failures and netlists over every run
-set misses {}
-set failures {}
+# misses and failures of a set of runs
+proc findings {runs} {
+    set misses {}
+    set failures {}
+    dict for {label run} $runs {
+        set limits [dict get $run limits]
+        foreach row [dict get $run rows] {
+            lassign $row name status text
+            if {![string match "missed*" $status]} continue
+            if {![regexp {^(.*?) \((.*)\) at } $text -> value limit]} {
+                lassign [list $text "its limit"] value limit
+            }
+            set words "``$name`` reads $value at [dict get $run corner]"
+            if {[string match *lbond* $label]} {
+                append words " with 0.5 nH ground bonds"
+            }
+            append words ", against $limit."
+            if {[stretch $limits $name]} {
+                append words " It is a stretch row, so it gates nothing."
+            } elseif {[typical_only $limits $name]} {
+                append words " The specification sets this row at tt alone, so this miss binds nothing."
+            }
+            lappend misses $words
+        }
+        if {[llength [dict get $run problems]]} {
+            lappend failures "[dict get $run bench] at [dict get $run corner] gave no figures, since [join [dict get $run problems] {, }] (log in [dict get $run log])."
+        }
+    }
+    return [list $misses $failures]
+}
+lassign [findings $runs] misses failures
+lassign [findings $diff_runs] diff_misses diff_failures
+
+# netlists over every run
 set sources {}
 set schematic {}
 set extracted {}
-dict for {label run} $runs {
-    foreach row [dict get $run rows] {
-        lassign $row name status text
-        if {![string match "missed*" $status]} continue
-        if {![regexp {^(.*?) \((.*)\) at } $text -> value limit]} {
-            lassign [list $text "its limit"] value limit
-        }
-        set words "``$name`` reads $value at [dict get $run corner]"
-        if {[string match *lbond* $label]} {
-            append words " with 0.5 nH ground bonds"
-        }
-        append words ", against $limit."
-        if {[stretch $name]} {
-            append words " It is a stretch row, so it gates nothing."
-        } elseif {[typical_only $name]} {
-            append words " The specification sets this row at tt alone, so this miss binds nothing."
-        }
-        lappend misses $words
-    }
-    if {[llength [dict get $run problems]]} {
-        lappend failures "[dict get $run bench] at [dict get $run corner] gave no figures, since [join [dict get $run problems] {, }] (log in [dict get $run log])."
-    }
+foreach run [concat [dict values $runs] [dict values $diff_runs]] {
     if {[dict get $run source] ne ""} {
         dict set sources [dict get $run source] 1
     }
@@ -228,7 +298,8 @@ lappend text [join [list \
     "The MIM capacitors and poly resistors set the tank tuning, the input match and the bias, so crossing them against the devices can move gain and match in ways that the four corners do not show." \
     "We run every testbench once at each crossing, outside CI, before the corners count as closed." \
     "The gain toggle races the pfet pull-ups against the nfet pull-downs on the cascode gates (circuits/lna_steer.sp), so the skewed corners fs and sf run the transient testbench, which toggles the gain both ways." \
-    "The fixture's ground downbonds are 0.3 nH, and the four locked corners are run again with 0.5 nH to check that K stays above 1 in both gain modes and to see how far the step moves."]] ""
+    "The fixture's ground downbonds are 0.3 nH, and the four locked corners are run again with 0.5 nH to check that K stays above 1 in both gain modes and to see how far the step moves." \
+    "The differential version runs its ac, sparam and noise testbenches at the same three crossings, and is recorded in a section of its own at the end."]] ""
 lappend text [join [list \
     "Every figure here comes from $origin, as signoff sim reports (\"[join $sources {", "}]\")." \
     "The run was ``make crossings`` on commit $commit, and took [format %.1f $minutes] minutes." \
@@ -244,42 +315,17 @@ foreach name [concat $crossings $skews] {
 lappend text [rst::table {Corner Conditions} $lines] ""
 
 lappend text "Figures" "-------" ""
-lappend text "Gain and gain step (ac)." "" [figure_table ac $crossings]
-lappend text "Input match and stability (sparam)." "" [figure_table sparam $crossings]
-lappend text "Noise figure (noise)." "" [figure_table noise $crossings]
-lappend text "Transient with both gain toggles (tran)." "" [figure_table tran [concat $crossings $skews]]
-lappend text "Follower loss into the mixer load (follower)." "" [figure_table follower $crossings]
+lappend text "Gain and gain step (ac)." "" [figure_table $runs $figures ac $crossings] ""
+lappend text "Input match and stability (sparam)." "" [figure_table $runs $figures sparam $crossings] ""
+lappend text "Noise figure (noise)." "" [figure_table $runs $figures noise $crossings] ""
+lappend text "Transient with both gain toggles (tran)." "" [figure_table $runs $figures tran [concat $crossings $skews]] ""
+lappend text "Follower loss into the mixer load (follower)." "" [figure_table $runs $figures follower $crossings] ""
 
 lappend text "Rows" "----" ""
 lappend text [join [list \
     "signoff sim judges every row of a bench at the corner it is given." \
-    "Rows that the specification sets at tt alone ([join [lmap name [dict keys $rowinfo] {expr {[typical_only $name] ? $name : [continue]}}] {, }]) are judged here as well, and a miss of theirs binds nothing."]] ""
-set names {}
-dict for {label run} $runs {
-    if {[string match *lbond* $label]} continue
-    foreach row [dict get $run rows] {
-        set name [lindex $row 0]
-        if {$name ni $names} {lappend names $name}
-    }
-}
-set lines {}
-foreach name $names {
-    set line [list "``$name``"]
-    foreach corner [concat $crossings $skews] {
-        set cell ""
-        dict for {label run} $runs {
-            if {[dict get $run corner] ne $corner || [string match *lbond* $label]} continue
-            foreach row [dict get $run rows] {
-                if {[lindex $row 0] eq $name} {
-                    set cell [expr {[string match missed* [lindex $row 1]] ? "**missed**" : [lindex [lindex $row 1] 0]}]
-                }
-            }
-        }
-        lappend line $cell
-    }
-    lappend lines $line
-}
-lappend text [rst::table [list Row {*}$crossings {*}$skews] $lines] ""
+    "Rows that the specification sets at tt alone ([join [typical_rows $limits [dict keys $figures]] {, }]) are judged here as well, and a miss of theirs binds nothing."]] ""
+lappend text [row_table $runs [concat $crossings $skews]] ""
 
 lappend text "Ground bonds of 0.5 nH" "----------------------" ""
 lappend text "The sparam and ac testbenches at each locked corner, with ``--at $bond``." ""
@@ -313,6 +359,39 @@ if {[llength $failures]} {
     lappend text ""
 }
 
+# differential LNA
+lappend text "Differential LNA" "----------------" ""
+lappend text [join [list \
+    "The differential version has one input stage and core, a balun at the tank and two followers, and is judged by its own locked limits (signoff/lna_diff.limits.toml)." \
+    "It runs the ac, sparam and noise testbenches once at each of the three crossings, through ``signoff sim crossings/lna_diff.toml BENCH --corner CORNER --samples 0``." \
+    "crossings/lna_diff.toml includes signoff/lna_diff.toml and those limits, so here too the cells, testbenches and rows are the sign-off ones." \
+    "The raw output is kept in build/crossings/ under names that begin with lna_diff."]] ""
+
+lappend text "Differential figures" "~~~~~~~~~~~~~~~~~~~~" ""
+lappend text "Gain, gain step and output balance (ac)." "" [figure_table $diff_runs $diff_figures ac $crossings] ""
+lappend text "Input match, and stability of the differential and common modes (sparam)." "" [figure_table $diff_runs $diff_figures sparam $crossings] ""
+lappend text "Noise figure (noise)." "" [figure_table $diff_runs $diff_figures noise $crossings] ""
+
+lappend text "Differential rows" "~~~~~~~~~~~~~~~~~" ""
+set typical [typical_rows $diff_limits [dict keys $diff_figures]]
+if {[llength $typical]} {
+    lappend text "As above, rows that the specification sets at tt alone ([join $typical {, }]) are judged at the crossings as well, and a miss of theirs binds nothing." ""
+}
+lappend text [row_table $diff_runs $crossings] ""
+
+lappend text "Differential misses" "~~~~~~~~~~~~~~~~~~~" ""
+if {[llength $diff_misses]} {
+    foreach words $diff_misses {lappend text "- $words"}
+} else {
+    lappend text "No row was missed."
+}
+lappend text ""
+if {[llength $diff_failures]} {
+    lappend text "Differential failed runs" "~~~~~~~~~~~~~~~~~~~~~~~~" ""
+    foreach words $diff_failures {lappend text "- $words"}
+    lappend text ""
+}
+
 set stream [open $page w]
 puts -nonewline $stream [join $text \n]
 close $stream
@@ -320,5 +399,7 @@ close $stream
 # summary
 puts "crossings: [format %.1f $minutes] minutes, $page written"
 foreach words $misses {puts "missed: $words"}
+foreach words $diff_misses {puts "missed, lna_diff: $words"}
 foreach words $failures {puts "FAILED: $words"}
-exit [expr {[llength $failures] > 0}]
+foreach words $diff_failures {puts "FAILED, lna_diff: $words"}
+exit [expr {[llength $failures] + [llength $diff_failures] > 0}]

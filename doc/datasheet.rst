@@ -263,7 +263,7 @@ model/lna.sv holds both modes as y = a1·x + a3·x³ with an input-referred nois
 Differential version
 --------------------
 
-A differential version puts a lumped LC lattice balun in front of two halves, each an lna cell around the same drawn core at 80 uA of reference, with lighter followers (doc/differential.rst). Gain is the differential voltage across the two mixer loads over half the source EMF. Its rows are judged by ``signoff run signoff/lna_diff.toml`` on the extracted core, which ends SIGNOFF OPEN: the high-gain noise figure misses the specification's 4.5 dB at ss_hot.
+The differential version keeps the single-ended input stage and drawn core and puts a transformer balun at the tank, whose centre-tapped secondary drives one follower for each mixer input (doc/differential.rst). Gain is the differential voltage across the two mixer loads over half the source EMF. Its rows are judged by ``signoff run signoff/lna_diff.toml`` on the extracted core, which ends SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -274,44 +274,50 @@ A differential version puts a lumped LC lattice balun in front of two halves, ea
      - Worst corner
    * - High-gain gain (AC)
      - at least 11 dB
-     - 19.3 dB
-     - 14.6 dB (ss_hot)
+     - 23.9 dB
+     - 18.8 dB (ss_hot)
    * - Gain step
      - 10 to 14 dB
-     - 12.10 dB
-     - 11.99 (ff_cold) to 12.10 dB (tt)
+     - 12.12 dB
+     - 12.02 dB (ss_hot)
    * - Gain step, 16 mismatch samples
      - 10 to 14 dB
-     - 12.04 to 12.16 dB
+     - 11.99 to 12.20 dB
      -
    * - High-gain noise figure
      - at most 4.5 dB
-     - 4.04 dB
-     - 5.58 dB (ss_hot, missed)
+     - 2.78 dB
+     - 3.84 dB (ss_hot)
    * - High-gain noise figure (stretch)
      - at most 3.5 dB
-     - 4.04 dB (missed)
+     - 2.78 dB
      -
    * - S11, 2.40 to 2.48 GHz, each mode
      - at most −7 dB
-     - −19.5 dB
-     - −16.1 dB (ff_cold)
+     - −20.8 dB
+     - −18.4 dB (ff_cold)
    * - Rollett K, differential port
-     - above 1
-     - 141
-     - 93 (ff_cold)
+     - at least 1
+     - 60.5
+     - 37.9 (ff_cold)
    * - abs(delta), differential port
-     - below 1
-     - 0.797
-     - 0.863 (ff_cold)
+     - at most 1
+     - 0.854
+     - 0.910 (ff_cold)
    * - High-gain power
      - at most 15 mW
-     - 14.3 mW
+     - 12.4 mW
      -
-
-The balun loses 0.72 dB, which adds 0.87 dB of noise figure at 85 C, and each half runs on less than half the single-ended current to stay within 15 mW, so the noise figure at ss_hot is 5.58 dB. The three attempts to close it are in doc/failures.rst, and the row stands open in signoff/pending.
+   * - Output imbalance (project aim 1 dB)
+     -
+     - 0.03 dB
+     - 0.25 dB (ss_hot, ff_cold)
+   * - Output phase error (project aim 10 degrees)
+     -
+     - 1.2 degrees
+     - 2.0 degrees (ff_cold)
 
 Open items
 ----------
 
-signoff/pending lists every figure not yet met. Today that is the differential version's high-gain noise figure at ss_hot and its stretch noise figure at tt.
+signoff/pending lists every figure not yet met and every part not yet built. Today that is the drawn follower and its locked row, the model's block runs (R18 in doc/design_review.rst) and the protection at the pins (R19).

@@ -1,66 +1,45 @@
 Differential version
 ====================
 
-The differential version puts two halves of the single-ended LNA behind a lumped balun, so that the mixer gets a
-balanced signal. It reuses the drawn core, the tank and the follower. Its rows are the locked ones in
-signoff/lna_diff.limits.toml, judged by signoff/lna_diff.toml.
+The differential version gives the mixer a balanced pair of inputs. One input stage and the drawn core, exactly as in the single-ended LNA, drive a transformer balun whose primary is the tank coil, and each side of its centre-tapped secondary drives a source follower into one mixer input. The balun's loss and imbalance then count after the core's gain. Its rows are the locked ones in signoff/lna_diff.limits.toml, judged by signoff/lna_diff.toml.
 
 Design
 ------
 
 .. code-block:: text
 
-                        ┌── L_bal ──┬── in_p ── half P (lna, 80 uA) ── out_p ── mixer input P
-   rf_in (50 ohm) ──────┤           C_bal
-                        └── C_bal ──┼── in_n ── half N (lna, 80 uA) ── out_n ── mixer input N
-                          gnd ─ L_bal┘
-        gain ────────── both halves
-        ibias (100 uA) ─ bias_split ── 80 uA to each half's core
+   rf_in ── C_in ── Lg ── R_gate ── lna_core ── tank ──┬── primary 1.0 nH ── vdd_tank
+                                       │               └── C_tune ────────── vdd_tank
+                                       Ls
+                                       │           sec_p ── 30 ohm ── follower P ── out_p
+                                      vss          secondary 2 x 1.0 nH, centre tap at vdd_tank
+                                                   sec_n ── 30 ohm ── follower N ── out_n
 
-Balun. An LC lattice (circuits/balun.sp) turns the 50 ohm source into a balanced 100 ohm source, so each half sees
-50 ohm to the virtual ground, as the single-ended input does. Each arm has a reactance of sqrt(50 x 100) = 70.7 ohm
-at 2.44 GHz: a coil of 4.61 nH effective (4.30 nH nominal in the coil model, Q 8, self-resonant at 9.5 GHz) and a
-0.92 pF cap_mim_m3_1. The two coils and two capacitors cross, so the two outputs sit at +90 and −90 degrees. With
-Q 8 coils the lattice loses about 0.72 dB, whatever the load ratio, and that loss adds straight to the noise figure.
+   gain ── lna_core (both modes)          ibias (100 uA) ── lna_core, whose bias also sets both sinks
 
-Halves. Each half is the lna cell: C_in, Lg, R_gate and Ls around the drawn lna_core, the tank (lna_load) and the
-follower (lna_follower), with its own damped vdd decap. Two single-ended halves would draw 25 mW against a 15 mW
-limit, and halving the reference alone costs too much noise (V1 and V3 in doc/design_review.rst). Each half's core
-runs at 80 uA, which leaves M1 near 2.8 mA and node x near its single-ended voltage, and the saved current comes out
-of the follower instead. The differential output swings twice as far for the same gain, so each follower sinks
-through a 30 um sink instead of 100 um. The lna cell takes Lg, Ls, the sink width and the C_tune unit as parameters
-whose defaults are the single-ended values, so the halves need no second copy of any block, and the drawn core is
-unchanged. Lg, Ls and C_tune kept their single-ended values, because S11 stays at −16 dB or better at every corner
-with the balun in front and the tank still peaks in band. A new bias block (circuits/bias_split.sp, an nfet mirror
-into a pfet mirror, every unit at L 1 um and its own instance) takes the 100 uA reference at the ibias pin and feeds
-80 uA into each core's ibias.
+Input stage and core. circuits/lna_input.sp (C_in, Lg, the gate resistor and Ls) and circuits/lna_core.sp are the single-ended cells, unchanged, and so is the vdd decap (circuits/lna_decap.sp). Both top levels instantiate them, so the match, the gain steering and the core's current are the single-ended ones (3.5 mA in M1 at tt).
 
-Package. The differential die has one vdd pin (1 nH, 0.5 ohm) and one pin each for vss and vss_out (0.3 nH,
-0.1 ohm), shared by both halves. The output current of the two halves cancels in vss_out, but the single-ended
-source returns its whole current through the balun's grounded arms and vss.
+Balun. circuits/balun.sp is a lumped transformer written from the coil model's elements. The primary is the 1.0 nH tank coil between tank and vdd_tank. The secondary is two 1.0 nH halves, each with its own loss for a Q of 8, whose centre tap is vdd_tank, so the follower gates sit at the tank's DC level with no extra bias. Each half couples to the primary with k 0.75 and the halves to each other with 0.8, so the primary couples to the whole secondary with 0.79 and the secondary swings about 1.5 times the tank voltage. These k values are an assumption for an interleaved winding until the drawn transformer is solved. The 30 fF of inter-winding capacitance is lumped half at each pair of facing ends (tank to sec_p, vdd_tank to sec_n). It unbalances the outputs by less than 0.01 dB, because the tightly coupled halves short the common mode that it injects. C_tune (three 25 um units) and the tank's 20 ohm feed and 40 pF decap are those of the single-ended tank (circuits/lna_diff_load.sp), and they tune the primary with the secondary, the followers' gates and the wiring in place.
 
-Budgets at typical. Power: two halves near 3.8 mA each and the reference and splitter near 0.2 mA, about 14 mW
-against 15 mW. Gain: the balun loses 0.72 dB (V2), so high gain should sit near 17 dB at typical and 13 dB at ss_hot.
-Noise was the row at risk, and it is missed at ss_hot (see the results). At 85 C the balun alone adds 0.87 dB, so
-4.5 dB leaves each half 3.6 dB, which is what the single-ended LNA reaches at ss_hot on its whole 12.3 mW. Within
-15 mW for two halves the followers and their sinks, Lg and the balun take F − 1 to about 2.6.
+Followers. Each output has the single-ended follower cell with a 50 um sink, about 1.5 mA at tt, so the two together draw what the single-ended follower does. Each gate is fed through 30 ohm of poly, because the followers see the secondary's leakage inductance and, into their capacitive loads, would otherwise ring near 11 GHz (D1 in doc/design_review.rst).
 
-Benches. Every bench drives rf_in from a 50 ohm source and loads each output with 500 ohm ∥ 300 fF to ground. Gain is
-the differential voltage across the two mixer loads over half the source EMF, in AC and in the transient, which
-also prints the power and M1's margin at node x. K and abs(delta) come from a 3-port at 50 ohm (the input and each
-output), converted to a two-port whose second port is the differential pair and renormalised to 50 ohm, because
-abs(delta) depends on the reference (V5). The 3-port is read from AC runs of driven copies (a 2 V EMF behind 50 ohm
-at one port, the others terminated, so that S(i, j) = V(i) and S(j, j) = V(j) − 1), because .sp over the five ports
-of these copies ran for more than 15 minutes. The common-mode stability of the two halves is printed beside them,
-from a second two-port of the pair without the balun, with both half inputs tied to one port and both outputs to
-another, each at 25 ohm.
-The step under mismatch uses 16 samples, in which the two halves draw independently. The balun's loss and its
-amplitude and phase imbalance are printed by the ac testbench.
+Budget at tt, from the transient and the operating point:
+
+====================  =========  ========
+Branch                Current    Power
+====================  =========  ========
+M1 and cascodes       3.5 mA     6.3 mW
+Two followers         2 x 1.5 mA 5.4 mW
+Bias                  0.4 mA     0.7 mW
+Total                            12.4 mW
+====================  =========  ========
+
+Benches. Every bench drives rf_in from 50 ohm and loads each output with 500 ohm ∥ 300 fF to ground. Gain is the differential voltage across the two mixer loads over half the source EMF. The ac bench also prints the balance that the mixer sees (``out_imbalance_db``, the ratio of out_p to out_n, and ``out_phase_error_deg``, the departure from 180 degrees), the common-mode share of the outputs (``out_common_db``), and the tank's centre, 3 dB bandwidth and droop across 2.40 to 2.48 GHz. K and abs(delta) come from a 3-port at 50 ohm (the input and each output), converted to the differential two-port renormalised to 50 ohm. The common mode of the output pair comes from the same 3-port, converted to the input to common-mode two-port at 50 ohm (``k_min_cm_hg`` and ``delta_max_cm_hg``). The locked rows read 0.1 to 10 GHz, and the sweep runs on to 14 GHz for ``k_min_wide_hg``. The transient kicks the follower gates with 30 fC at 0.5 ns and prints the largest line from 9 to 14 GHz left in the reading window against the tone (``ringing_db``), beside the power and the margins of M1 and both sinks. The noise post sums every extracted finger into its block.
 
 Results
 -------
 
-The figures below come from one ``signoff run signoff/lna_diff.toml``, in which the core is extracted from its layout (capacitance only) and the balun, splitter, load and follower are schematics. The run took 78 s of wall time and ends SIGNOFF FAIL, because the high-gain noise figure at ss_hot misses the specification's 4.5 dB. The three attempts on that row are recorded in doc/failures.rst. As built, each core runs at 80 uA, each follower sink is 30 um wide, and Lg, Ls and C_tune keep their single-ended values.
+The figures below come from one ``signoff run signoff/lna_diff.toml``, in which the core is extracted from its layout (capacitance only) and the input stage, balun, tank, followers and decap are schematics. The run ends SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -73,71 +52,92 @@ The figures below come from one ``signoff run signoff/lna_diff.toml``, in which 
      - ff_cold
    * - Transient high-gain gain
      - at least 11 dB
-     - 19.3 dB
-     - 14.5 dB
-     - 16.4 dB
-     - 18.1 dB
+     - 23.9 dB
+     - 18.8 dB
+     - 20.3 dB
+     - 22.9 dB
    * - High-gain gain (AC)
      - at least 11 dB
-     - 19.3 dB
-     - 14.6 dB
-     - 16.4 dB
-     - 18.1 dB
+     - 23.9 dB
+     - 18.8 dB
+     - 20.3 dB
+     - 22.9 dB
    * - Gain step
      - 10 to 14 dB
-     - 12.10 dB
+     - 12.12 dB
+     - 12.02 dB
      - 12.04 dB
-     - 12.05 dB
-     - 11.99 dB
+     - 12.06 dB
    * - High-gain NF
      - at most 4.5 dB
-     - 4.04 dB
-     - 5.58 dB (missed)
-     - 3.93 dB
-     - 3.09 dB
+     - 2.78 dB
+     - 3.84 dB
+     - 2.58 dB
+     - 2.13 dB
    * - S11 over 2.40 to 2.48 GHz, high gain
      - at most −7 dB
-     - −19.5 dB
-     - −24.3 dB
-     - −26.1 dB
-     - −16.1 dB
+     - −22.0 dB
+     - −25.4 dB
+     - −26.0 dB
+     - −18.4 dB
    * - S11 over 2.40 to 2.48 GHz, low gain
      - at most −7 dB
-     - −19.7 dB
-     - −22.8 dB
-     - −24.2 dB
-     - −16.9 dB
+     - −20.8 dB
+     - −22.5 dB
+     - −22.9 dB
+     - −18.8 dB
    * - Least Rollett K, high gain
-     - above 1
-     - 141
-     - 216
-     - 196
-     - 93.0
+     - at least 1
+     - 60.5
+     - 91.9
+     - 80.5
+     - 37.9
    * - Least Rollett K, low gain
-     - above 1
-     - 925
-     - 1330
-     - 1296
-     - 654
+     - at least 1
+     - 385
+     - 565
+     - 524
+     - 252
    * - Greatest abs(delta), high gain
-     - below 1
-     - 0.797
-     - 0.753
-     - 0.760
-     - 0.863
+     - at most 1
+     - 0.854
+     - 0.801
+     - 0.820
+     - 0.910
    * - Greatest abs(delta), low gain
-     - below 1
-     - 0.797
-     - 0.753
-     - 0.760
-     - 0.863
+     - at most 1
+     - 0.854
+     - 0.802
+     - 0.821
+     - 0.909
    * - High-gain power
      - at most 15 mW
-     - 14.3 mW
+     - 12.4 mW
      -
      -
      -
 
-The gain step over 16 mismatch samples at tt reads 12.04 to 12.16 dB. The stretch noise figure of 3.5 dB at tt is missed at 4.04 dB.
+The gain step over 16 mismatch samples at tt reads 11.99 to 12.20 dB. The stretch noise figure of 3.5 dB at tt is met at 2.78 dB. The noise figure at ss_hot keeps 0.66 dB to its row and 0.36 dB to the 4.2 dB that leaves 0.3 dB of margin.
 
-The same run prints figures that no row judges. The common mode of the two halves, with both inputs on one 25 ohm port and both outputs on another, has a least K of 4.41 at tt and 2.86 at ff_cold and a greatest abs(delta) of 0.764 (ff_cold). The balun loses 0.72 dB at tt and 0.73 dB at the other corners into 50 ohm a side. At the halves' inputs the two sides differ by 1.8 dB at tt, 3.1 dB at ss_hot, 3.0 dB at ss_cold and 0.6 dB at ff_cold, and their phase difference is 13 to 14 degrees short of 180. M1 keeps at least 311 mV over its saturation voltage (ss_cold), and the whole circuit draws 17.3 mW at ff_cold.
+The same run prints figures that no row judges:
+
+==========================  ========  ========  ========  ========
+Figure                      tt        ss_hot    ss_cold   ff_cold
+==========================  ========  ========  ========  ========
+out_imbalance_db            0.03      0.24      0.23      −0.25
+out_phase_error_deg         −1.2      −0.1      −0.3      −2.0
+out_common_db               −45.8     −43.1     −43.5     −39.1
+centre_ghz                  2.42      2.30      2.30      2.56
+band_droop_db               0.65      1.39      1.38      1.26
+k_min_wide_hg               60.5      91.9      80.5      37.9
+k_min_cm_hg                 4.07      3.68      3.71      3.66
+ringing_db                  −104      −108      −107      −107
+x_margin_mv                 437       407       380       497
+sink_margin_p_mv            626       404       459       873
+==========================  ========  ========  ========  ========
+
+The balance stays inside the aim of 1 dB and 10 degrees at every corner. The tank follows the MIM corner (2.30 GHz with the capacitors high, 2.56 GHz with them low), which is where the high gain loses most across the band.
+
+At ss_hot the noise post gives F − 1 of 1.42 by block: the input network 0.43, M1 0.31, the followers with their gate resistors 0.28, the cascodes 0.21, the tank and balun 0.15, the core bias 0.03 and the supply and package 0.01. The input stage and core are the single-ended ones and take 0.99, so everything after the core adds 0.43.
+
+The crossing runs (doc/crossings.rst) repeat the ac, sparam and noise testbenches at the MIM's low and high crossings and at ff, 1.62 V, 85 C.

@@ -86,7 +86,7 @@ The planted steering fault swapped the drivers' inputs in circuits/lna_steer.sp 
 Differential version
 --------------------
 
-The figures below come from ``signoff sim signoff/lna_diff.toml noise`` and ``tran`` runs on the extracted core with the schematic balun, load, follower and splitter. The noise figure of high gain at ss_hot stays above the specification's 4.5 dB after three attempts, so the row is open.
+The first differential version put an LC lattice balun in front of two halves of the single-ended LNA. The figures of its three attempts come from ``signoff sim signoff/lna_diff.toml noise`` and ``tran`` runs on the extracted core with the schematic balun, load, follower and splitter. Its high-gain noise figure at ss_hot stayed above the specification's 4.5 dB after all three, and the balun was then moved behind the gain.
 
 Follower sink of short fingers
 ------------------------------
@@ -96,9 +96,19 @@ The first cut followed the plan. Each core ran at 80 uA, Lg and Ls kept their si
 Follower at 30 um
 -----------------
 
-With a 30 um sink of six 5 um fingers the noise figure read 4.04 dB at tt and 5.58 dB at ss_hot, with 14.3 mW at tt. At ss_hot the followers and sinks still took 0.66 of F − 1, Lg 0.47, the balun 0.23, Ld 0.19 and the gate resistors 0.13, so the total is near 2.6 against the 1.82 that 4.5 dB allows. This is the design as it stands.
+With a 30 um sink of six 5 um fingers the noise figure read 4.04 dB at tt and 5.58 dB at ss_hot, with 14.3 mW at tt. The first record of this attempt left out the cores' extracted fingers, which the noise post then printed one by one. Summed by block (the same run repeated with the block post on the lattice version), F − 1 at ss_hot is 2.61: the two cores' fingers 0.88 (M1 0.47, cascodes 0.37, bias 0.03), the followers and sinks 0.66, the two input networks 0.63, the lattice 0.23 and the two tanks 0.21. The 4.5 dB row allows 1.82.
 
 Current moved from the cores to the followers
 ---------------------------------------------
 
-With 75 uA into each core and a 40 um sink the noise figure read 5.59 dB at ss_hot with 14.4 mW at tt. The followers gained what the cores lost, so the figure did not move. The balun alone costs 0.87 dB at 85 C, and at 15 mW neither half can match the single-ended LNA, which reads 3.56 dB at ss_hot on its full current. The row stays open at 5.58 dB.
+With 75 uA into each core and a 40 um sink the noise figure read 5.59 dB at ss_hot with 14.4 mW at tt. The followers gained what the cores lost, so the figure did not move. The three attempts had all moved current between the cores and the followers, while the breakdown shows the lattice and the halves' smaller currents behind every share. One half alone on the single-ended bench reads 4.44 dB at ss_hot, so the lattice's 0.83 dB of loss and 0.31 dB of mistuned drive are what broke the row.
+
+Balun moved behind the gain
+---------------------------
+
+One input stage and the drawn core, as in the single-ended LNA, now drive a transformer balun whose primary is the tank coil, and each side of its centre-tapped secondary drives a follower. The balun's loss now counts after the core's gain. In the first cut of this form the high-gain noise figure read 3.69 dB at ss_hot and 2.71 dB at tt, with 12.4 mW at tt (``signoff run signoff/lna_diff.toml``, extracted core). At ss_hot F − 1 is 1.34: the input network 0.43, M1 0.31, the cascodes 0.21, the followers 0.20, the tank and balun 0.15 and the core bias 0.03.
+
+Follower pair ringing near 11 GHz
+---------------------------------
+
+The review of the moved balun found that the first cut oscillated differentially at 11 to 12 GHz with the mixer loads. Each follower gate was fed through the secondary's leakage inductance, and a follower into a capacitive load has a negative input resistance, so the pair's output went negative above 10.5 GHz. The locked K row stops at 10 GHz and passed by only 0.4 GHz. With the follower gates tied straight to the secondary, K over 0.1 to 14 GHz read −541 at ss_cold, and after a 30 fC kick at ff_cold the outputs carried a line 9.8 dB above the −40 dBm tone (``signoff sim signoff/lna_diff.toml sparam`` and ``tran``, extracted core). Each gate now has 30 ohm of poly in series, which damps it. The sparam testbench runs to 14 GHz and the transient prints the ringing left after the kick.

@@ -6,7 +6,7 @@ if {![namespace exists ::rf]} {
 }
 
 namespace eval mixed {
-    namespace export differential renormalise differential_table
+    namespace export differential common renormalise differential_table common_table
 }
 
 # Three-port as rows of {re im}
@@ -38,6 +38,22 @@ proc mixed::differential {s} {
     set sd1 [rf::cmul [rf::csub $s21 $s31] $scale]
     set sdd [rf::cmul [rf::cadd [rf::csub $s22 $s23] [rf::csub $s33 $s32]] {0.5 0.0}]
     return [list [list $s11 $s1d] [list $sd1 $sdd]]
+}
+
+# The same three-port seen from the common mode of ports 2 and 3, which is
+# referred to half their own reference. The differential mode is left
+# terminated.
+proc mixed::common {s} {
+    set s [Matrix $s 3 "three-port"]
+    set root2 [expr {sqrt(2.0)}]
+    lassign [lindex $s 0] s11 s12 s13
+    lassign [lindex $s 1] s21 s22 s23
+    lassign [lindex $s 2] s31 s32 s33
+    set scale [list [expr {1.0 / $root2}] 0.0]
+    set s1c [rf::cmul [rf::cadd $s12 $s13] $scale]
+    set sc1 [rf::cmul [rf::cadd $s21 $s31] $scale]
+    set scc [rf::cmul [rf::cadd [rf::cadd $s22 $s23] [rf::cadd $s33 $s32]] {0.5 0.0}]
+    return [list [list $s11 $s1c] [list $sc1 $scc]]
 }
 
 # One port at a time, from reference r to r' with gamma = (r' - r) / (r' + r)
@@ -84,9 +100,17 @@ proc mixed::renormalise {s old new} {
 }
 
 # A table of three-port columns s<row><column>_re and _im at z0 on every
-# port, as read by rf::read_table, becomes the differential two-port at z0 on
-# both ports, in the columns that rf::stability reads.
+# port, as read by rf::read_table, becomes the differential or the common-mode
+# two-port at z0 on both ports, in the columns that rf::stability reads.
 proc mixed::differential_table {table {z0 50.0}} {
+    return [ModeTable $table $z0 differential 2.0]
+}
+
+proc mixed::common_table {table {z0 50.0}} {
+    return [ModeTable $table $z0 common 0.5]
+}
+
+proc mixed::ModeTable {table z0 mode factor} {
     set z0 [rf::finite $z0 "port resistance"]
     set freqs [rf::column $table frequency]
     set columns {}
@@ -112,7 +136,7 @@ proc mixed::differential_table {table {z0 50.0}} {
             }
             lappend s $cells
         }
-        set two_port [renormalise [differential $s] [list $z0 [expr {2.0 * $z0}]] [list $z0 $z0]]
+        set two_port [renormalise [$mode $s] [list $z0 [expr {$factor * $z0}]] [list $z0 $z0]]
         foreach name {s11 s12 s21 s22} index {{0 0} {0 1} {1 0} {1 1}} {
             lassign [lindex $two_port {*}$index] real imaginary
             dict lappend out ${name}_re $real

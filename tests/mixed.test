@@ -139,4 +139,33 @@ test mixed-table-4 {a missing column fails} -body {
     mixed::differential_table [rf::read_table [case threeport_missing.txt] 2]
 } -returnCodes error -match glob -result {rf: no column "s23_im"*}
 
+# Common mode of the same three-port, the common port at 25 ohm:
+#   S1c = (S12 + S13) / sqrt 2 = 0.1 / sqrt 2 = 0.070711
+#   Sc1 = (S21 + S31) / sqrt 2 = (0.4 + 0.4j) / sqrt 2 = 0.282843 + 0.282843j
+#   Scc = (S22 + S23 + S32 + S33) / 2 = (0.5 + 0.2j) / 2 = 0.25 + 0.1j
+#   delta = S11 Scc - S1c Sc1 = (0.045 - 0.04j) - (0.02 + 0.02j) = 0.025 - 0.06j, |delta| = 0.065
+#   K = (1 - 0.05 - 0.0725 + 0.004225) / (2 |0.02 + 0.02j|) = 0.881725 / 0.056569 = 15.586843
+# Port 2 from 25 to 50 ohm: gamma = 1/3, t = 1.060660, D = 1 - Scc / 3 = 0.916667 - 0.033333j
+#   S'11 = 0.106999 - 0.192473j, S'1c = 0.072631 + 0.002641j
+#   S'c1 = 0.279960 + 0.301089j, S'cc = -0.094751 + 0.105645j
+#   |delta| = 0.011634, and K stays 15.586843
+# Swapping P and N leaves every common-mode term as it is.
+set common_50 {0.106999 -0.192473 0.072631 0.002641 0.279960 0.301089 -0.094751 0.105645}
+
+test mixed-common-1 {common-mode two-port of the hand-computed three-port} -body {
+    flat [mixed::common $three_port]
+} -match near -result [within {0.1 -0.2 0.070711 0 0.282843 0.282843 0.25 0.1} 1e-6]
+
+foreach file {threeport.txt threeport_swapped.txt} {
+    test mixed-common-table-$file {common mode at 50 ohm from a three-port file} -body {
+        set table [mixed::common_table [rf::read_table [case $file] 2] 50]
+        set first {}
+        foreach name {s11 s12 s21 s22} {
+            lappend first [lindex [dict get $table ${name}_re] 0] [lindex [dict get $table ${name}_im] 0]
+        }
+        set stability [rf::stability $table 1e9 2e9]
+        concat $first [dict get $stability k_min] [dict get $stability delta_max]
+    } -match near -result [concat [within $common_50 1e-6] {{15.586843 1e-6} {0.011634 1e-6}}]
+}
+
 cleanupTests

@@ -43,14 +43,14 @@ test sizing-2 {the mirror slice has the chosen fingers of the same width} -body 
     list [value $line nf] [value $line w]
 } -result [list [chosen ref_fingers] [format %g [expr {[chosen ref_fingers] * [chosen m1_finger_w_um]}]]]
 
-# The coils take their inductance from the lna subcircuit's parameters, whose
+# The coils take their inductance from the input stage's parameters, whose
 # defaults are the single-ended design.
 proc coil_default {instance} {
-    set line [device lna.sp $instance]
+    set line [device lna_input.sp $instance]
     if {![regexp {\sl=\{(\w+)\}} $line -> parameter]} {
         error "$instance does not take l from a parameter: $line"
     }
-    value [device lna.sp {\.subckt lna}] $parameter
+    value [device lna_input.sp {\.subckt lna_input}] $parameter
 }
 
 test sizing-3 {Lg and Ls default to the chosen nominal inductances} -body {

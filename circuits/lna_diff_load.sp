@@ -1,0 +1,37 @@
+* lna_diff_load: tank of the differential version, with the balun as its coil
+.include "balun.sp"
+
+.subckt lna_diff_load tank sec_p sec_n vdd vss
+
+Xbalun tank sec_p sec_n vdd_tank balun
+
+* C_tune
+XCtune1 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCtune2 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCtune3 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* tank supply feed and decap, as in the single-ended tank
+XRfeed vdd vdd_tank sky130_fd_pr__res_generic_po w=24 l=10
+XCfeed1 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed2 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed3 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed4 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed5 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed6 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed7 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed8 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed9 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed10 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed11 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed12 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed13 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed14 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed15 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed16 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed17 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed18 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed19 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed20 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed21 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed22 vdd_tank vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends lna_diff_load

@@ -59,18 +59,18 @@ The extracted two-tone run at tt (`make two-tone`, doc/two_tone.rst) reads −3.
 
 ### Differential version
 
-A lumped LC lattice balun drives two lna halves around the same drawn core, each at 80 uA of reference and with a lighter follower, so that the two mixer inputs get a balanced signal within 15 mW (doc/differential.rst). `signoff run signoff/lna_diff.toml` ends SIGNOFF OPEN. Every row is met at every corner except the high-gain noise figure at ss_hot, which reads 5.58 dB against 4.5 dB (4.04 dB at tt). The balun alone adds 0.87 dB at 85 C, and each half runs on less than half the single-ended current. The three attempts are in doc/failures.rst, and the row stands in signoff/pending.
+The differential version keeps the single-ended input stage and drawn core and puts a transformer balun at the tank. The tank coil is its primary, and a centre-tapped secondary drives two followers, one for each mixer input (doc/differential.rst). `signoff run signoff/lna_diff.toml` ends SIGNOFF PASS on the extracted core. The outputs stay within 0.25 dB and 2.0 degrees of balance at every corner.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| High-gain gain (AC) | at least 11 dB | 19.3 dB | 14.6 dB (ss_hot) |
-| Gain step | 10 to 14 dB | 12.10 dB | 11.99 dB (ff_cold) |
-| Gain step, 16 mismatch samples at tt | 10 to 14 dB | 12.04 to 12.16 dB | |
-| High-gain NF | at most 4.5 dB | 4.04 dB | 5.58 dB (ss_hot), missed |
-| S11 over 2.40 to 2.48 GHz, both modes | at most −7 dB | −19.5 dB | −16.1 dB (ff_cold) |
-| Least Rollett K, differential port, both modes | above 1 | 141 | 93 (ff_cold) |
-| Greatest abs(delta), differential port, both modes | below 1 | 0.797 | 0.863 (ff_cold) |
-| High-gain power | at most 15 mW | 14.3 mW | |
+| High-gain gain (AC) | at least 11 dB | 23.9 dB | 18.8 dB (ss_hot) |
+| Gain step | 10 to 14 dB | 12.12 dB | 12.02 dB (ss_hot) |
+| Gain step, 16 mismatch samples at tt | 10 to 14 dB | 11.99 to 12.20 dB | |
+| High-gain NF | at most 4.5 dB | 2.78 dB | 3.84 dB (ss_hot) |
+| S11 over 2.40 to 2.48 GHz, both modes | at most −7 dB | −20.8 dB | −18.4 dB (ff_cold) |
+| Least Rollett K, differential port, both modes | at least 1 | 60.5 | 37.9 (ff_cold) |
+| Greatest abs(delta), differential port, both modes | at most 1 | 0.854 | 0.910 (ff_cold) |
+| High-gain power | at most 15 mW | 12.4 mW | |
 
 ### Noise budget at ss_hot
 
@@ -88,7 +88,7 @@ The noise testbench prints each device's share of F − 1 at 2.44 GHz, summing t
 | Wiring after extraction | 0.10 | in the lines above |
 | Total | 1.53 | 1.27 |
 
-The cascodes take 0.21 of that, more than planned, because the extracted node x carries 183 fF. The kit's nfet model has no gate resistance and the extraction is capacitance only, so M1's gate resistance is an explicit poly resistor at the top level, computed in circuits/lna.sp from the drawn fingers, contacts and straps.
+The cascodes take 0.21 of that, more than planned, because the extracted node x carries 183 fF. The kit's nfet model has no gate resistance and the extraction is capacitance only, so M1's gate resistance is an explicit poly resistor at the top level, computed in circuits/lna_input.sp from the drawn fingers, contacts and straps.
 
 ## Pins
 
@@ -106,7 +106,7 @@ The cascodes take 0.21 of that, more than planned, because the extracted node x 
 
 | Path | Contents |
 |---|---|
-| circuits/ | one hand-written subcircuit a file: coil, lna_bias, lna_gm, lna_steer, lna_load, lna_follower, lna_core, lna, and for the differential version balun, bias_split and lna_diff |
+| circuits/ | one hand-written subcircuit a file: coil, lna_bias, lna_gm, lna_steer, lna_core, lna_input, lna_load, lna_follower, lna_decap, lna, and for the differential version balun, lna_diff_load and lna_diff |
 | model/ | the real-number model (lna.sv), its two-tone and noise testbench (lna_tb.sv) and the Icarus runner (run.tcl) |
 | layout/lna_core.tcl | Magic script that draws lna_core from the kit's device generators (`make layout`, written to build/layout/) |
 | layout/plot.py | picture of the drawn core, doc/lna_core_layout.png (`make layout-plot`) |
@@ -115,14 +115,14 @@ The cascodes take 0.21 of that, more than planned, because the extracted node x 
 | sizing/size_input.tcl | gm/ID sweep of nfet_01v8 and the choice of M1, Ls and Lg (writes doc/sizing.rst and sizing/choice.tcl) |
 | benches/ | ngspice testbenches (ac, noise, sparam, tran, follower), the model's command testbench (model.tcl), the differential testbenches (diff_*), their fixtures and Tcl post scripts |
 | measure/rf.tcl | noise figure, Rollett K and delta, band worst cases, tone amplitude and settling, cubic fit for IIP3, two-tone intercept of the model's output |
-| measure/mixed.tcl | mixed-mode conversion of a 3-port and its renormalisation, for the differential port |
+| measure/mixed.tcl | mixed-mode conversion of a 3-port to its differential and common-mode two-ports, and their renormalisation |
 | tests/ | tcltest cases of the measurement package and of the netlists against the sizing choice, inputs in tests/cases/, the planted steering, follower and layout faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the whole LNA, the differential version, and the drawn core of kind analog), the locked limits and the list of open items |
 | doc/ | the datasheet, the design review table, the design failures met so far, the differential version, the generated sizing, crossing and two-tone pages, and the curves and picture of the drawn core |
 
 ## Running it
 
-The project needs `signoff`, the sign-off tool that judges every row, together with ngspice, tclsh, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list, which is where the design stands today.
+The project needs `signoff`, the sign-off tool that judges every row, together with ngspice, tclsh, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list (signoff/pending), which also holds the parts not yet built, and `make check` prints it.
 
 On a fresh machine, two commands do everything:
 
