@@ -140,4 +140,4 @@ The balance stays inside the aim of 1 dB and 10 degrees at every corner. The tan
 
 At ss_hot the noise post gives F − 1 of 1.42 by block: the input network 0.43, M1 0.31, the followers with their gate resistors 0.28, the cascodes 0.21, the tank and balun 0.15, the core bias 0.03 and the supply and package 0.01. The input stage and core are the single-ended ones and take 0.99, so everything after the core adds 0.43.
 
-The crossing runs (doc/crossings.rst) repeat the ac, sparam and noise testbenches at the MIM's low and high crossings and at ff, 1.62 V, 85 C.
+The crossing runs (doc/crossings.rst) repeat the ac, sparam and noise testbenches at the MIM's low and high crossings and at ff, 1.62 V, 85 C, and every row holds there. The high-gain noise figure reads at most 3.44 dB (ff, 1.62 V, 85 C), the outputs stay within 0.23 dB and 1.8 degrees of balance, and K is at least 41.6 over 0.1 to 14 GHz. With the MIM low the tank centres at 2.55 GHz, and with it high at 2.31 GHz.
