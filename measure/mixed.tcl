@@ -28,32 +28,29 @@ proc mixed::Matrix {s size what} {
 # port referred to twice their own reference. The common mode is left
 # terminated in its own reference, which is each output at its own port.
 proc mixed::differential {s} {
-    set s [Matrix $s 3 "three-port"]
-    set root2 [expr {sqrt(2.0)}]
-    lassign [lindex $s 0] s11 s12 s13
-    lassign [lindex $s 1] s21 s22 s23
-    lassign [lindex $s 2] s31 s32 s33
-    set scale [list [expr {1.0 / $root2}] 0.0]
-    set s1d [rf::cmul [rf::csub $s12 $s13] $scale]
-    set sd1 [rf::cmul [rf::csub $s21 $s31] $scale]
-    set sdd [rf::cmul [rf::cadd [rf::csub $s22 $s23] [rf::csub $s33 $s32]] {0.5 0.0}]
-    return [list [list $s11 $s1d] [list $sd1 $sdd]]
+    return [Mode $s -1.0]
 }
 
 # The same three-port seen from the common mode of ports 2 and 3, which is
 # referred to half their own reference. The differential mode is left
 # terminated.
 proc mixed::common {s} {
+    return [Mode $s 1.0]
+}
+
+# sign -1 takes P less N, and +1 takes P and N together
+proc mixed::Mode {s sign} {
     set s [Matrix $s 3 "three-port"]
-    set root2 [expr {sqrt(2.0)}]
     lassign [lindex $s 0] s11 s12 s13
     lassign [lindex $s 1] s21 s22 s23
     lassign [lindex $s 2] s31 s32 s33
-    set scale [list [expr {1.0 / $root2}] 0.0]
-    set s1c [rf::cmul [rf::cadd $s12 $s13] $scale]
-    set sc1 [rf::cmul [rf::cadd $s21 $s31] $scale]
-    set scc [rf::cmul [rf::cadd [rf::cadd $s22 $s23] [rf::cadd $s33 $s32]] {0.5 0.0}]
-    return [list [list $s11 $s1c] [list $sc1 $scc]]
+    set sign [list $sign 0.0]
+    set scale [list [expr {1.0 / sqrt(2.0)}] 0.0]
+    set s1m [rf::cmul [rf::cadd $s12 [rf::cmul $sign $s13]] $scale]
+    set sm1 [rf::cmul [rf::cadd $s21 [rf::cmul $sign $s31]] $scale]
+    set smm [rf::cmul [rf::cadd [rf::cadd $s22 [rf::cmul $sign $s23]] \
+        [rf::cadd $s33 [rf::cmul $sign $s32]]] {0.5 0.0}]
+    return [list [list $s11 $s1m] [list $sm1 $smm]]
 }
 
 # One port at a time, from reference r to r' with gamma = (r' - r) / (r' + r)
