@@ -13,7 +13,8 @@ set times [rf::column $table time]
 rf::check_band $times 0 $end
 set start [expr {$end - 24 / $f0}]
 
-set amplitude [rf::fundamental $times [rf::column $table out] $f0 $start $end]
+set out [rf::column $table out]
+set amplitude [rf::fundamental $times $out $f0 $start $end]
 rf::emit gain_hg_db [rf::db20 [expr {$amplitude / ($emf_peak / 2)}]]
 
 # Ringing left from the kick, the largest line from 9 to 14 GHz against the
@@ -23,7 +24,7 @@ set width [expr {$end - $start}]
 set ringing 0.0
 for {set line [expr {int(ceil(9e9 * $width))}]} {$line <= int(floor(14e9 * $width))} {incr line} {
     if {$line % 24 == 0} continue
-    set ringing [expr {max($ringing, [rf::fundamental $times [rf::column $table out] [expr {$line / $width}] $start $end])}]
+    set ringing [expr {max($ringing, [rf::fundamental $times $out [expr {$line / $width}] $start $end])}]
 }
 rf::emit ringing_db [rf::db20 [expr {max($ringing, 1e-12) / $amplitude}]]
 

@@ -13,7 +13,8 @@ Lp tank prim 1.0n
 Rp prim vdd_tank 1.910
 Cp tank vdd_tank 15f
 
-* secondary halves
+* secondary halves, 1.0 nH each, so the secondary swings about 1.5 times
+* the tank and the follower gates load the tank lightly
 Lsp sec_p half_p 1.0n
 Rsp half_p vdd_tank 1.910
 Csp sec_p vdd_tank 15f

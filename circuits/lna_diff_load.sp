@@ -5,7 +5,8 @@
 
 Xbalun tank sec_p sec_n vdd_tank balun
 
-* C_tune
+* C_tune, 3.75 pF as in the single-ended tank, centres the primary near
+* 2.42 GHz at tt with the secondary and the follower gates in place
 XCtune1 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCtune2 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCtune3 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=25 l=25

@@ -2,6 +2,7 @@
 
 cd [file join [file dirname [info script]] ..]
 source records/rst.tcl
+source records/runs.tcl
 
 set config crossings/lna.toml
 set limits signoff/lna.limits.toml
@@ -69,16 +70,7 @@ proc simulate {config limits figures label bench corner args} {
     set folder [file join $out $label]
     set command [list signoff sim $config $bench --corner $corner --samples 0 -j 1 --out $folder {*}$args]
     puts "crossings: $bench at $corner [join $args]"
-    set code 0
-    if {[catch {exec {*}$command 2>@1} output options]} {
-        lassign [dict get $options -errorcode] kind pid code
-        if {$kind ne "CHILDSTATUS"} {
-            set code -1
-        }
-    }
-    set log [open $folder.log w]
-    puts $log $output
-    close $log
+    lassign [runs::logged $command $folder.log] code output
 
     set extracted [glob -nocomplain -type d -tails -directory [file join $folder cells] *]
     set run [dict create bench $bench corner $corner limits $limits code $code figures {} rows {} source "" schematic {} extracted $extracted problems {}]

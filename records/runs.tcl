@@ -2,6 +2,21 @@
 
 namespace eval runs {}
 
+# A command's exit code (-1 when it did not exit) and output, kept in a log
+proc runs::logged {command log} {
+    set code 0
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind pid code
+        if {$kind ne "CHILDSTATUS"} {
+            set code -1
+        }
+    }
+    set stream [open $log w]
+    puts $stream $output
+    close $stream
+    return [list $code $output]
+}
+
 # One signoff sim of one bench at tt. The result holds, for each run, its label
 # (the --at setting, empty without one) and the figures that it printed, the
 # rows that it judged and the netlists that signoff names. A run that printed
@@ -11,16 +26,7 @@ proc runs::simulate {config bench out args} {
     set command [list signoff sim $config $bench --corner tt --samples 0 --out $out {*}$args]
     puts "records: [join $command]"
     file mkdir [file dirname $out]
-    set code 0
-    if {[catch {exec {*}$command 2>@1} output options]} {
-        lassign [dict get $options -errorcode] kind pid code
-        if {$kind ne "CHILDSTATUS"} {
-            set code -1
-        }
-    }
-    set log [open $out.log w]
-    puts $log $output
-    close $log
+    lassign [logged $command $out.log] code output
 
     set result [dict create command [join $command] log $out.log runs {} rows {} source "" \
         extracted [lsort [glob -nocomplain -type d -tails -directory [file join $out cells] *]]]
