@@ -23,19 +23,28 @@ signoff:
 sizing:
 	tclsh sizing/size_input.tcl
 
-# The drawn core, from the kit's device generators; Magic writes each device's .mag beside the GDS.
+# The drawn core and followers, from the kit's device generators; Magic writes each device's .mag
+# beside the GDS. layout/lna_follower.tcl draws lna_follower and lna_diff_follower.
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
+DRAWN := lna_core lna_follower
+GDS := lna_core lna_follower lna_diff_follower
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/lna_core.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		../../layout/lna_core.tcl < /dev/null > lna_core.log 2>&1 || { tail -n 20 lna_core.log; exit 1; }
-	@! grep -i '^error' build/layout/lna_core.log || { echo "layout/lna_core.tcl stopped on an error" >&2; exit 1; }
-	@test -s build/layout/lna_core.gds || { tail -n 20 build/layout/lna_core.log; echo "Magic wrote no build/layout/lna_core.gds" >&2; exit 1; }
+	cd build/layout && rm -f $(addsuffix .gds,$(GDS))
+	@for script in $(DRAWN); do \
+		echo "magic layout/$$script.tcl"; \
+		(cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+			../../layout/$$script.tcl < /dev/null > $$script.log 2>&1) || { tail -n 20 build/layout/$$script.log; exit 1; }; \
+		! grep -i '^error' build/layout/$$script.log || { echo "layout/$$script.tcl stopped on an error" >&2; exit 1; }; \
+	done
+	@for cell in $(GDS); do \
+		test -s build/layout/$$cell.gds || { echo "Magic wrote no build/layout/$$cell.gds" >&2; exit 1; }; \
+	done
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/lna_core.gds doc/lna_core_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/lna_follower.gds doc/lna_follower_layout.png
 
 # Crossing corners outside CI, recorded in doc/crossings.rst
 crossings:

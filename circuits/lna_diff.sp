@@ -2,7 +2,7 @@
 .include "lna_input.sp"
 .include "lna_core.sp"
 .include "lna_diff_load.sp"
-.include "lna_follower.sp"
+.include "lna_diff_follower.sp"
 .include "lna_decap.sp"
 
 .subckt lna_diff rf_in out_p out_n gain ibias vdd vss vss_out
@@ -18,8 +18,8 @@ XRgate_p sec_p gate_p sky130_fd_pr__res_generic_po w=1.6 l=1
 XRgate_n sec_n gate_n sky130_fd_pr__res_generic_po w=1.6 l=1
 
 * two followers, each with half the single-ended sink current
-Xfollower_p gate_p out_p vbias_f vdd vss_out lna_follower sink_w=50
-Xfollower_n gate_n out_n vbias_f vdd vss_out lna_follower sink_w=50
+Xfollower_p gate_p out_p vbias_f vdd vss_out lna_diff_follower
+Xfollower_n gate_n out_n vbias_f vdd vss_out lna_diff_follower
 Xdecap vdd vss_out lna_decap
 
 * wire loads, estimates
