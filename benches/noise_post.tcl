@@ -5,32 +5,52 @@ set folder $env(SIGNOFF_DIR)
 set temp_c [rf::finite $env(SIGNOFF_TEMP) SIGNOFF_TEMP]
 set f0 2.44e9
 
-# An extracted core comes as numbered devices, so they are summed by kind and
-# nets (every finger of M1, for example, as nfet_01v8 gate gate, source and x).
-# Each also gets its block. M1 is an nfet on the gate net, a cascode is another
-# transistor with its drain or source on tank or x, and the rest is core bias.
+# An extracted cell comes as numbered devices, so they are summed by kind and
+# nets (every finger of M1, for example, as nfet_01v8 gate gate, source and x),
+# under the name of the instance that holds the cell. In the core, M1 is an
+# nfet on the gate net, a cascode is another transistor with its drain or
+# source on tank or x, and the rest is core bias. A drawn follower belongs to
+# the followers, by the block rules below.
 set extracted {}
-set cells [file join $folder cells.spice]
-if {[file exists $cells]} {
-    set channel [open $cells]
-    set inside 0
-    foreach line [split [read $channel] \n] {
+set instances {}
+set netlists [list [file join $folder cells.spice] [file join $folder run.sp]]
+foreach netlist $netlists {
+    if {![file exists $netlist]} continue
+    set channel [open $netlist]
+    set lines [split [read $channel] \n]
+    close $channel
+    set cell ""
+    foreach line $lines {
         if {[regexp {^\.subckt\s+(\S+)} $line -> cell]} {
-            set inside [expr {$cell eq "lna_core"}]
-        } elseif {$inside && [regexp -nocase {^(x\d+)\s+(.*?)\s*sky130_fd_pr__(\S+)} $line -> device nets model]} {
+        } elseif {[regexp {^\.ends} $line]} {
+            set cell ""
+        } elseif {$cell ne "" && [regexp -nocase {^(x\d+)\s+(.*?)\s*sky130_fd_pr__(\S+)} $line -> device nets model]} {
             lassign $nets drain gate source
-            set label "core $model [lrange $nets 0 1]"
-            set block "core bias"
-            if {[string match *fet* $model]} {
-                set label "core $model gate $gate, [join [lsort [list $drain $source]] { and }]"
+            set block ""
+            if {$cell eq "lna_core"} {
+                set block "core bias"
                 if {[string match nfet* $model] && $gate eq "gate"} {
                     set block M1
-                } elseif {$drain in {tank x} || $source in {tank x}} {
+                } elseif {[string match *fet* $model] && ($drain in {tank x} || $source in {tank x})} {
                     set block cascodes
                 }
             }
-            dict set extracted [string tolower $device] \
-                [dict create label $label model $model block $block]
+            set nets [lrange $nets 0 1]
+            if {[string match *fet* $model]} {
+                set nets "gate $gate, [join [lsort [list $drain $source]] { and }]"
+            }
+            dict set extracted $cell [string tolower $device] \
+                [dict create nets $nets model $model block $block]
+        }
+    }
+}
+foreach netlist $netlists {
+    if {![file exists $netlist]} continue
+    set channel [open $netlist]
+    foreach line [split [read $channel] \n] {
+        if {[regexp -nocase {^(x\S+)\s.*\s(\S+)\s*$} $line -> instance cell]
+                && [dict exists $extracted $cell]} {
+            dict set instances [string tolower $instance] $cell
         }
     }
     close $channel
@@ -113,15 +133,27 @@ foreach mode {hg lg} {
         lassign $found device kind
         set power [expr {[rf::at [rf::column $shares frequency] $values $f0] ** 2}]
 
-        # The first x<digits> on the path is a finger of the extracted core, under
-        # any instance path. Its kind must agree, because a kit resistor
-        # elsewhere may hold an x0 of its own.
-        if {[regexp {(?:^|\.)(x\d+)(?:\.|$)} $device -> number]
-                && [dict exists $extracted $number]
-                && [string match $kind [dict get $extracted $number model]]} {
-            set block [dict get $extracted $number block]
-            set device [dict get $extracted $number label]
-        } else {
+        # An x<digits> right under an instance of an extracted cell is one of its
+        # devices. Its kind must agree, because a kit resistor may hold an x0 of
+        # its own.
+        set block ""
+        set path [split $device .]
+        for {set i 0} {$i < [llength $path] - 1} {incr i} {
+            lassign [lrange $path $i $i+1] instance number
+            if {![dict exists $instances $instance]} continue
+            set cell [dict get $instances $instance]
+            if {[dict exists $extracted $cell $number]
+                    && [string match $kind [dict get $extracted $cell $number model]]} {
+                set found [dict get $extracted $cell $number]
+                set block [dict get $found block]
+                if {$block eq ""} {
+                    set block [block_of [join [lrange $path 0 $i+1] .] $rules]
+                }
+                set device "[string range $instance 1 end] [dict get $found model] [dict get $found nets]"
+            }
+            break
+        }
+        if {$block eq ""} {
             set block [block_of $device $rules]
         }
         dict incr count $device
