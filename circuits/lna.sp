@@ -16,7 +16,7 @@ Xload tank vdd vss lna_load
 Xfollower tank rf_out vbias_f vdd vss_out lna_follower
 Xdecap vdd vss_out lna_decap
 
-* wire loads between the core, the load and the output, estimates
+* The tank run between the core, the load and the follower stays an estimate,
+* because the top level is not drawn. rf_out's wiring is in the drawn follower.
 Cw_tank tank vss 40f
-Cw_out rf_out vss_out 30f
 .ends lna
