@@ -19,12 +19,23 @@ Ikick xlna.xdut.gate_p xlna.xdut.gate_n pulse(0 1m 0.5n 10p 10p 20p)
 
 * M1's saturation voltage from a bench probe, one of M1's fingers copied
 * outside the LNA with its gate, source and drain following M1's, so the
-* margin reads the same on the schematic and the extracted core
+* margin reads the same on the schematic and the extracted layout
 Eprobe_g probe_g 0 xlna.xdut.gate 0 1
 Eprobe_s probe_s 0 xlna.xdut.source 0 1
 Eprobe_d probe_d 0 xlna.xdut.xcore.x 0 1
 XMprobe probe_d probe_g probe_s 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* each sink's saturation voltage the same way, from one of its fingers
+Eprobe_sink_p probe_sink_p 0 xlna.xdut.xfollower_p.sink_gate 0 1
+Eprobe_sink_n probe_sink_n 0 xlna.xdut.xfollower_n.sink_gate 0 1
+Eprobe_fs_p probe_fs_p 0 xlna.xdut.xfollower_p.fs 0 1
+Eprobe_fs_n probe_fs_n 0 xlna.xdut.xfollower_n.fs 0 1
+Eprobe_vss_out probe_vss_out 0 xlna.vss_out 0 1
+XMsink_p probe_fs_p probe_sink_p probe_vss_out probe_vss_out sky130_fd_pr__nfet_01v8
++ w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMsink_n probe_fs_n probe_sink_n probe_vss_out probe_vss_out sky130_fd_pr__nfet_01v8
++ w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * 40 ns from the operating point, read over the last 24 periods
 .control
@@ -32,14 +43,14 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(out_p) v(out_n) i(v.xlna.vsupply) v(xlna.xdut.xcore.x) v(xlna.xdut.source) @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xlna.xdut.xfollower_p.xms.msky130_fd_pr__nfet_01v8[vds] @m.xlna.xdut.xfollower_p.xms.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xlna.xdut.xfollower_n.xms.msky130_fd_pr__nfet_01v8[vds] @m.xlna.xdut.xfollower_n.xms.msky130_fd_pr__nfet_01v8[vdsat]
++ v(xlna.xdut.xfollower_p.fs) v(xlna.xdut.xfollower_n.fs) v(xlna.vss_out)
++ @m.xmsink_p.msky130_fd_pr__nfet_01v8[vdsat] @m.xmsink_n.msky130_fd_pr__nfet_01v8[vdsat]
 tran 4p 40n 0 4p
 let out = v(out_p) - v(out_n)
 let supply = -i(v.xlna.vsupply)
 let margin = v(xlna.xdut.xcore.x) - v(xlna.xdut.source) - @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
-let sink_margin_p = @m.xlna.xdut.xfollower_p.xms.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xdut.xfollower_p.xms.msky130_fd_pr__nfet_01v8[vdsat]
-let sink_margin_n = @m.xlna.xdut.xfollower_n.xms.msky130_fd_pr__nfet_01v8[vds] - @m.xlna.xdut.xfollower_n.xms.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_margin_p = v(xlna.xdut.xfollower_p.fs) - v(xlna.vss_out) - @m.xmsink_p.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_margin_n = v(xlna.xdut.xfollower_n.fs) - v(xlna.vss_out) - @m.xmsink_n.msky130_fd_pr__nfet_01v8[vdsat]
 wrdata tran.txt out supply margin sink_margin_p sink_margin_n
 .endc
 .end

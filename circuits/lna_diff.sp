@@ -22,10 +22,10 @@ Xfollower_p gate_p out_p vbias_f vdd vss_out lna_diff_follower
 Xfollower_n gate_n out_n vbias_f vdd vss_out lna_diff_follower
 Xdecap vdd vss_out lna_decap
 
-* wire loads, estimates
+* The top level's runs from the core to the balun and from the secondary to
+* the followers stay estimates, because the top level is not drawn. The
+* outputs' wiring is in the drawn followers.
 Cw_tank tank vss 40f
 Cw_sec_p sec_p vss 30f
 Cw_sec_n sec_n vss 30f
-Cw_out_p out_p vss_out 30f
-Cw_out_n out_n vss_out 30f
 .ends lna_diff
