@@ -87,7 +87,7 @@ All figures below hold over these conditions unless a row names a corner.
 Electrical characteristics
 --------------------------
 
-The rows are the specification's. Each is judged by ``signoff run signoff/lna.toml`` at four corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives high), ss_cold (1.62 V, −20 C, passives high) and ff_cold (1.98 V, −20 C, passives low). The core is extracted from its layout (capacitance only) and placed back between the lumped coils, the schematic tank and follower, and the package model, so every transistor figure below is marked "extracted". signoff itself labels these rows "schematic", because the tank and the follower are not drawn. The model rows come from the real-number model, whose parameters come from block runs of the same netlist at the same corner. The run ends SIGNOFF PASS.
+The rows are the specification's. Each is judged by ``signoff run signoff/lna.toml`` at four corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives high), ss_cold (1.62 V, −20 C, passives high) and ff_cold (1.98 V, −20 C, passives low). The core is extracted from its layout (capacitance only) and placed back between the lumped coils, the schematic tank and follower, and the package model, so every transistor figure below is marked "extracted". signoff itself labels these rows "schematic", because the tank and the follower are not drawn. The model rows come from the real-number model, whose parameters come from block runs of the same netlist at the same corner. The run ends SIGNOFF PASS. It was made before the follower was drawn. signoff/lna.toml now extracts the follower too, and the whole run has not been repeated with it (the README lists the single testbench runs that were).
 
 .. list-table::
    :header-rows: 1
@@ -246,9 +246,12 @@ The curves come from runs of the extracted core with the schematic tank and foll
 Layout
 ------
 
-The core (the bias mirror, M1 with its reference slice, the seven cascode units, the steering drivers and their decaps) is drawn in Magic from the kit's device generators by layout/lna_core.tcl. It measures 533.6 by 213.6 um (114,000 um²), most of it the 81 MIM units of its decaps, and carries 7.73 pF of extracted wiring capacitance. ``signoff run signoff/lna_core.toml`` finds no DRC error in the kit's KLayout deck or in Magic's full rules, and an LVS match of 109 devices. The coils, C_in, the tank, the follower and the vdd decap are not drawn. They stay schematics with estimated wire loads.
-
+The core (the bias mirror, M1 with its reference slice, the seven cascode units, the steering drivers and their decaps) is drawn in Magic from the kit's device generators by layout/lna_core.tcl. It measures 533.6 by 213.6 um (114,000 um²), most of it the 81 MIM units of its decaps, and carries 7.73 pF of extracted wiring capacitance. ``signoff run signoff/lna_core.toml`` finds no DRC error in the kit's KLayout deck or in Magic's full rules, and an LVS match of 109 devices. 
 .. image:: lna_core_layout.png
+
+The follower is drawn by layout/lna_follower.tcl: the follower and its sink in one row with dummies and guard rings, C_out as nine 30 um MIM units on one metal 3 plane at the follower source, and the sink's filter beside them. It measures 135.0 by 110.6 um (14,935 um²) and carries 1.14 pF of extracted wiring capacitance, 0.75 pF of it in parallel with C_out. ``signoff run signoff/lna_follower.toml`` finds no DRC error in either deck and an LVS match, and reads follower_gain_hg at 15.07 dB at ss_hot, its worst corner. The coils, C_in, the tank and the vdd decap are not drawn. They stay schematics with estimated wire loads.
+
+.. image:: lna_follower_layout.png
 
 Logic
 -----

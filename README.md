@@ -22,9 +22,13 @@ The tank and the dump node each hang on their own supply node, fed through 20 oh
           └── follower (gate on tank, sink on vss_out) ── C_out ── rf_out   (500 ohm ∥ 300 fF in the testbench)
 ```
 
-The core (the bias mirror, M1, the seven cascode units and the steering drivers, with their decaps) is drawn in Magic from the kit's device generators by layout/lna_core.tcl. M1 and its mirror slice share one row with dummies at both ends. The cascode units are split into pieces of two fingers and interleaved in one row, mirrored about its centre so that the centroids of A, B and C coincide, again with dummies. The pfets whose n-well sits at vcas have their own well, and guard rings surround both rows. The core measures 533.6 by 213.6 um (114,000 um², mostly its 81 MIM units) and carries 7.73 pF of extracted wiring capacitance, most of it on the decap nets. The coils, C_in, the tank, the follower and the vdd decap stay schematics, with estimated wire loads.
+The core (the bias mirror, M1, the seven cascode units and the steering drivers, with their decaps) is drawn in Magic from the kit's device generators by layout/lna_core.tcl. M1 and its mirror slice share one row with dummies at both ends. The cascode units are split into pieces of two fingers and interleaved in one row, mirrored about its centre so that the centroids of A, B and C coincide, again with dummies. The pfets whose n-well sits at vcas have their own well, and guard rings surround both rows. The core measures 533.6 by 213.6 um (114,000 um², mostly its 81 MIM units) and carries 7.73 pF of extracted wiring capacitance, most of it on the decap nets.
 
 ![Drawn core](doc/lna_core_layout.png)
+
+The follower is drawn by layout/lna_follower.tcl, which shares its drawing helpers with the core script (layout/draw.tcl). The follower (60 fingers of 5 um) and its sink (20 fingers of 5 um at L 0.5) sit in one row, each in its own guard ring with dummies at both ends. Their source bars drop in metal 3 straight onto the bottom plates of C_out, nine 30 um MIM units in three rows of three whose plates share one metal 3 plane, and the top plates are joined in metal 4 down to the out bus. The tank reaches the gate strap from the left in metal 2, and the gate is fed at the top heads only, because a second strap with metal 3 bars added about 25 fF to the tank. The sink's filter capacitor and resistor stand in a fourth column. The same script draws lna_diff_follower, the differential version's follower, with half the sink. Each cell measures 135.0 by 110.6 um (14,935 um²) and carries 1.14 pF (lna_follower) and 1.12 pF (lna_diff_follower) of extracted wiring capacitance, 0.75 pF of it from the out plates to the fs plane, in parallel with C_out. `signoff run signoff/lna_follower.toml` ends SIGNOFF PASS in 41 s: zero DRC errors in both decks and an LVS match for both followers and the core, which is listed there so that the ac testbench extracts it as signoff/lna.toml does (a second DRC and LVS of the core, about 35 s). follower_gain_hg reads 18.92 dB at tt and 15.07 dB at ss_hot, the worst corner. The coils, C_in, the tank and the vdd decap stay schematics, and the top-level run on the tank keeps its 40 fF estimate.
+
+![Drawn follower](doc/lna_follower_layout.png)
 
 ## Results
 
@@ -47,6 +51,8 @@ The figures below come from `signoff run signoff/lna.toml`, in which the core is
 | Model gain error, high gain | at most 0.5 dB | 0.06 dB | 0.13 dB (ss_hot) |
 | Model gain error, low gain | at most 0.5 dB | 0.21 dB | 0.24 dB (ss_hot) |
 
+This table was made before the follower was drawn, and the whole run has not been repeated with the extracted follower. Single testbench runs with it (`signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0`) moved the figures as follows against the schematic follower with its 30 fF output wire estimate: at tt, high gain 18.98 to 18.92 dB, step 11.52 to 11.38 dB, follower gain −1.85 to −1.95 dB, high-gain NF 2.73 to 2.74 dB, S11 −22.6 to −21.6 dB (high gain) and −22.9 to −23.6 dB (low gain), least K 3.69 to 3.82; at ss_hot, high gain 15.53 to 15.07 dB and step 11.52 to 11.45 dB. The extra tank capacitance of the drawn gate wiring (about 31 fF) costs more where the tank is already detuned, and the metal 3 plane of C_out puts 0.15 pF from the follower source to vss.
+
 The same run prints figures that no row judges. At tt the low-gain NF is 7.6 dB. The step on the package differs from the step with the vdd bond set to zero by 0.14 dB at most, and with every bond set to zero the step reads 12.04 to 12.10 dB, so the ground downbonds take 0.2 to 0.6 dB of it (doc/failures.rst). After each gain toggle the tone settles to 0.1 dB within 93 ns (ff_cold), vcas droops by 70 mV at most, and M1 keeps at least 314 mV above its saturation voltage (ss_cold). The crossing runs (`make crossings`, outside CI) are recorded in doc/crossings.rst, together with a run of every locked corner with both ground downbonds at 0.5 nH (K at least 1.71, step 11.19 to 11.61 dB). No row is missed at any crossing.
 
 The datasheet (doc/datasheet.rst) gathers these figures with the pins, the operating conditions and the curves.
@@ -59,7 +65,7 @@ The extracted two-tone run at tt (`make two-tone`, doc/two_tone.rst) reads −3.
 
 ### Differential version
 
-The differential version keeps the single-ended input stage and drawn core and puts a transformer balun at the tank. The tank coil is its primary, and a centre-tapped secondary drives two followers, one for each mixer input (doc/differential.rst). `signoff run signoff/lna_diff.toml` ends SIGNOFF PASS on the extracted core. The outputs stay within 0.25 dB and 2.0 degrees of balance at every corner.
+The differential version keeps the single-ended input stage and drawn core and puts a transformer balun at the tank. The tank coil is its primary, and a centre-tapped secondary drives two followers, one for each mixer input (doc/differential.rst). `signoff run signoff/lna_diff.toml` ends SIGNOFF PASS on the extracted core. The outputs stay within 0.25 dB and 2.0 degrees of balance at every corner. The table below was made with schematic followers, and the whole run has not been repeated since lna_diff_follower was drawn. Single testbench runs with both followers extracted read, against the schematic followers: at tt, high gain 23.94 dB (23.87), step 12.13 dB (12.12) and the sinks' least margin 630 mV; at ss_hot, high gain 18.16 dB (18.81) and high-gain NF 3.87 dB (3.84).
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -106,10 +112,10 @@ The cascodes take 0.21 of that, more than planned, because the extracted node x 
 
 | Path | Contents |
 |---|---|
-| circuits/ | one hand-written subcircuit a file: coil, lna_bias, lna_gm, lna_steer, lna_core, lna_input, lna_load, lna_follower, lna_decap, lna, and for the differential version balun, lna_diff_load and lna_diff |
+| circuits/ | one hand-written subcircuit a file: coil, lna_bias, lna_gm, lna_steer, lna_core, lna_input, lna_load, lna_follower, lna_decap, lna, and for the differential version balun, lna_diff_load, lna_diff_follower and lna_diff |
 | model/ | the real-number model (lna.sv), its two-tone and noise testbench (lna_tb.sv) and the Icarus runner (run.tcl) |
-| layout/lna_core.tcl | Magic script that draws lna_core from the kit's device generators (`make layout`, written to build/layout/) |
-| layout/plot.py | picture of the drawn core, doc/lna_core_layout.png (`make layout-plot`) |
+| layout/lna_core.tcl, layout/lna_follower.tcl | Magic scripts that draw lna_core, lna_follower and lna_diff_follower from the kit's device generators, with the helpers they share in layout/draw.tcl (`make layout`, written to build/layout/) |
+| layout/plot.py | pictures of the drawn core and follower, doc/lna_core_layout.png and doc/lna_follower_layout.png (`make layout-plot`) |
 | crossings/ | configuration and script of the crossing runs outside CI (`make crossings`, written to doc/crossings.rst) |
 | records/ | configuration and scripts of the extracted two-tone record and the datasheet curves, outside CI (`make two-tone` and `make plots`) |
 | sizing/size_input.tcl | gm/ID sweep of nfet_01v8 and the choice of M1, Ls and Lg (writes doc/sizing.rst and sizing/choice.tcl) |
@@ -117,8 +123,8 @@ The cascodes take 0.21 of that, more than planned, because the extracted node x 
 | measure/rf.tcl | noise figure, Rollett K and delta, band worst cases, tone amplitude and settling, cubic fit for IIP3, two-tone intercept of the model's output |
 | measure/mixed.tcl | mixed-mode conversion of a 3-port to its differential and common-mode two-ports, and their renormalisation |
 | tests/ | tcltest cases of the measurement package and of the netlists against the sizing choice, inputs in tests/cases/, the planted steering, follower and layout faults in tests/faults/ |
-| signoff/ | the sign-off configurations (the whole LNA, the differential version, and the drawn core of kind analog), the locked limits and the list of open items |
-| doc/ | the datasheet, the design review table, the design failures met so far, the differential version, the generated sizing, crossing and two-tone pages, and the curves and picture of the drawn core |
+| signoff/ | the sign-off configurations (the whole LNA, the differential version, and the drawn core and followers of kind analog), the locked limits and the list of open items |
+| doc/ | the datasheet, the design review table, the design failures met so far, the differential version, the generated sizing, crossing and two-tone pages, and the curves and pictures of the drawn core and follower |
 
 ## Running it
 
