@@ -51,7 +51,7 @@ The figures below come from `signoff run signoff/lna.toml`, in which the core is
 | Model gain error, high gain | at most 0.5 dB | 0.06 dB | 0.13 dB (ss_hot) |
 | Model gain error, low gain | at most 0.5 dB | 0.21 dB | 0.24 dB (ss_hot) |
 
-This table was made before the follower was drawn, and the whole run has not been repeated with the extracted follower. Single testbench runs with it (`signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0`) moved the figures as follows against the schematic follower with its 30 fF output wire estimate: at tt, high gain 18.98 to 18.92 dB, step 11.52 to 11.38 dB, follower gain −1.85 to −1.95 dB, high-gain NF 2.73 to 2.74 dB, S11 −22.6 to −21.6 dB (high gain) and −22.9 to −23.6 dB (low gain), least K 3.69 to 3.82; at ss_hot, high gain 15.53 to 15.07 dB and step 11.52 to 11.45 dB. The extra tank capacitance of the drawn gate wiring (about 31 fF) costs more where the tank is already detuned, and the metal 3 plane of C_out puts 0.15 pF from the follower source to vss.
+This table was made before the follower was drawn, and the whole run has not been repeated with the extracted follower. Single testbench runs with it (`signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0`) moved the figures as follows against the schematic follower with its 30 fF output wire estimate: at tt, high gain 18.98 to 18.92 dB, step 11.52 to 11.38 dB, follower gain −1.85 to −1.95 dB, high-gain NF 2.73 to 2.74 dB, S11 −22.6 to −21.6 dB (high gain) and −22.9 to −23.6 dB (low gain), least K 3.69 to 3.82; at ss_hot, high gain 15.53 to 15.07 dB and step 11.52 to 11.45 dB. The model's high-gain IIP3 fell from −1.7 to −4.6 dBm at tt and from −4.0 to −6.2 dBm at ss_cold. The extra tank capacitance of the drawn gate wiring (about 31 fF) costs more where the tank is already detuned. The follower source carries about 0.21 pF of wiring to the supplies (0.15 pF of it the metal 3 plane of C_out over the substrate), so the follower's current swings further at a given output, and it compresses sooner.
 
 The same run prints figures that no row judges. At tt the low-gain NF is 7.6 dB. The step on the package differs from the step with the vdd bond set to zero by 0.14 dB at most, and with every bond set to zero the step reads 12.04 to 12.10 dB, so the ground downbonds take 0.2 to 0.6 dB of it (doc/failures.rst). After each gain toggle the tone settles to 0.1 dB within 93 ns (ff_cold), vcas droops by 70 mV at most, and M1 keeps at least 314 mV above its saturation voltage (ss_cold). The crossing runs (`make crossings`, outside CI) are recorded in doc/crossings.rst, together with a run of every locked corner with both ground downbonds at 0.5 nH (K at least 1.71, step 11.19 to 11.61 dB). No row is missed at any crossing.
 
