@@ -5,6 +5,7 @@ package require Tcl 8.6
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root records rst.tcl]
+source [file join $root sizing shunt.tcl]
 
 # Design inputs
 set f0          2.44e9     ;# Hz
@@ -49,6 +50,7 @@ set pi [expr {acos(-1)}]
 set w0 [expr {2*$pi*$f0}]
 
 set work [file join $root build sizing run]
+set esd_file [file join $root circuits lna_esd.sp]
 set choice_file [file join $root sizing choice.tcl]
 set doc_file [file join $root doc sizing.rst]
 
@@ -67,12 +69,18 @@ proc finite {value} {
 # X2 measures gd0 at Vds = 0 and gets its gate through a buffer, so the .ac
 # gate current belongs to X1 alone. The noise loop runs one .noise per bias
 # because .noise has no DC sweep of its own.
-proc write_deck {path} {
-    global env length_um finger_w_um diff_ext_um vds vgs_start vgs_step vgs_count
-    global f0 temp_c r_sense work
+proc kit_lib {} {
+    global env
     if {![info exists env(PDK_ROOT)]} {fail "PDK_ROOT is not set"}
     set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     if {![file readable $lib]} {fail "cannot read $lib"}
+    return $lib
+}
+
+proc write_deck {path} {
+    global length_um finger_w_um diff_ext_um vds vgs_start vgs_step vgs_count
+    global f0 temp_c r_sense work
+    set lib [kit_lib]
 
     set area [expr {$finger_w_um*$diff_ext_um}]
     set perim [expr {2*($finger_w_um + $diff_ext_um)}]
@@ -133,6 +141,51 @@ quit
     puts -nonewline $channel $deck
     close $channel
     return [list $op_file $noise_file]
+}
+
+# Protection deck
+# The admittance at rf_in is read behind the 50 ohm source, which holds the
+# pad at the gate pad's DC level of 0 V.
+proc write_esd_deck {path} {
+    global f0 temp_c rs work esd_file
+    set lib [kit_lib]
+    set out_file [file join $work esd.dat]
+    set deck [subst -nocommands {* lna_esd shunt admittance at rf_in
+.lib "$lib" tt
+.include "$esd_file"
+.temp $temp_c
+
+vs src 0 dc 0 ac 1
+rs src rf_in $rs
+vdd vdd 0 1.8
+x1 rf_in vdd 0 0 lna_esd
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin 1 $f0 $f0
+let y = -i(vs)/v(rf_in)
+let cp = real(imag(y)/(2*pi*frequency))
+let gp = real(real(y))
+wrdata $out_file cp gp
+quit
+.endc
+.end
+}]
+    set channel [open $path w]
+    puts -nonewline $channel $deck
+    close $channel
+    return $out_file
+}
+
+proc run_ngspice {deck_file log_file} {
+    if {[catch {exec ngspice -b -o $log_file $deck_file} message]} {
+        # ngspice writes notes to stderr, so only a non-zero exit is fatal
+        if {[lindex $::errorCode 0] eq "CHILDSTATUS"} {
+            fail "ngspice failed, see $log_file: $message"
+        }
+    }
 }
 
 # Table reader
@@ -210,13 +263,14 @@ proc fmt {pattern value} {format $pattern $value}
 # gate coil under the size limit.
 proc design {point width} {
     global finger_w_um c_wire rs w0 c_in coil_q lg_max_nh temp_hot_c t_source l_bond r_bond c_tune_extra
+    global l_shunt
     set scale [expr {$width/$finger_w_um}]
     set id [expr {[dict get $point id]*$scale}]
     set gm [expr {[dict get $point gm]*$scale}]
     set cgs [expr {[dict get $point cgg]*$scale + $c_wire}]
     set ls_eff [expr {$rs*$cgs/$gm}]
     set l_total [expr {(1.0/($w0*($cgs + $c_tune_extra)) + 1.0/($w0*$c_in))/$w0}]
-    set lg_eff [expr {$l_total - $ls_eff - $l_bond}]
+    set lg_eff [expr {$l_total - $ls_eff - $l_bond + $l_shunt}]
     set result [dict create width $width id $id gm $gm cgs $cgs \
         ls_eff $ls_eff lg_eff $lg_eff reject ""]
     if {$lg_eff <= 0} {
@@ -242,19 +296,36 @@ proc design {point width} {
     return $result
 }
 
-# Run ngspice
+# Shunt capacitance at rf_in
+# The protection block sits across the input port, ahead of C_in and Lg, so
+# the input cannot be centred without it.
+if {![file isfile $esd_file]} {
+    fail "circuits/lna_esd.sp is missing, so the shunt capacitance at rf_in\
+        cannot be measured and Lg cannot be centred"
+}
 file delete -force $work
 file mkdir $work
+set esd_deck [file join $work esd.spice]
+set esd_out [write_esd_deck $esd_deck]
+set started [clock milliseconds]
+run_ngspice $esd_deck [file join $work esd.log]
+set esd_seconds [expr {([clock milliseconds] - $started)/1000.0}]
+set esd_row [lindex [read_table $esd_out 1] 0]
+set c_p [column $esd_row cp]
+set g_p [column $esd_row gp]
+if {!($c_p > 0)} {fail "shunt capacitance at rf_in reads [expr {$c_p*1e15}] fF, not a positive value"}
+
+# The series branch's real part is Rs by design (Ls_eff below), and the
+# branch resonates at f0, so C_p asks for X of extra reactance there. That
+# goes to Lg's effective inductance, before the nominal value is solved.
+if {[catch {shunt::added_inductance $f0 $c_p $rs} l_shunt]} {fail $l_shunt}
+
+# Run ngspice
 set deck_file [file join $work sweep.spice]
 lassign [write_deck $deck_file] op_file noise_file
 set log_file [file join $work ngspice.log]
 set started [clock milliseconds]
-if {[catch {exec ngspice -b -o $log_file $deck_file} message]} {
-    # ngspice writes notes to stderr, so only a non-zero exit is fatal
-    if {[lindex $::errorCode 0] eq "CHILDSTATUS"} {
-        fail "ngspice failed, see $log_file: $message"
-    }
-}
+run_ngspice $deck_file $log_file
 set sim_seconds [expr {([clock milliseconds] - $started)/1000.0}]
 
 set op_rows [read_table $op_file $vgs_count]
@@ -367,6 +438,8 @@ set summary [list \
     [list "NF at $temp_hot_c C" [fmt %.2f [db [dict get $chosen f_hot]]] dB] \
     [list "Ls effective" [fmt %.3f [expr {[dict get $chosen ls_eff]*1e9}]] nH] \
     [list "Ls nominal" [fmt %.3f [expr {[dict get $chosen ls]*1e9}]] nH] \
+    [list "Shunt C at rf_in" [fmt %.1f [expr {$c_p*1e15}]] fF] \
+    [list "Lg added for the shunt C" [fmt %.3f [expr {$l_shunt*1e9}]] nH] \
     [list "Lg effective" [fmt %.3f [expr {[dict get $chosen lg_eff]*1e9}]] nH] \
     [list "Lg nominal" [fmt %.3f [expr {[dict get $chosen lg]*1e9}]] nH] \
     [list "Lg self-resonance" [fmt %.2f [expr {[coil_srf [dict get $chosen lg]]/1e9}]] GHz] \
@@ -534,7 +607,7 @@ gate-drain overlap by the cascode is not counted here and will show up in the
 testbench. Then
 
 * Ls_eff = Rs Cgs/gm, which makes the real part of the input impedance 50 ohm,
-* Lg_eff + L_bond + Ls_eff = 1/(w0\u00b2 (Cgs + C_x)) + 1/(w0\u00b2 C_in), which resonates the input at f0,
+* Lg_eff + L_bond + Ls_eff = 1/(w0\u00b2 (Cgs + C_x)) + 1/(w0\u00b2 C_in) + L_p, which resonates the input at f0 behind the protection,
 * R_Lg = w0 Lg_eff/$coil_q and R_Ls = w0 Ls_eff/$coil_q.
 
 C_x ([fmt %g [expr {$c_tune_extra*1e15}]] fF) is the Miller share of cgdo through node x and the
@@ -549,6 +622,22 @@ is in series with the gate loop, not with Ls, because the drain current of
 both gain modes closes on chip through the tank's and the dump node's decaps
 and only the gate current leaves through the bond. Lg gives up that much
 inductance, and R_bond joins the coil losses.
+
+The protection block (circuits/lna_esd.sp) puts its diodes and the pad
+across rf_in, ahead of C_in and Lg. The script measures that shunt
+capacitance first, with an .ac run of the block alone at [fmt %g [expr {$f0/1e9}]] GHz and
+$temp_c C, typical models, rf_in held at 0 V through the 50 ohm source, vdd at
+1.8 V and both grounds at 0 V. It reads C_p = [fmt %.1f [expr {$c_p*1e15}]] fF
+(with [fmt %.3g [expr {$g_p*1e6}]] uS in parallel). Behind C_p, the series branch
+R + jX has a real admittance when::
+
+    X = (1 - sqrt(1 - 4 (w0 C_p R)\u00b2))/(2 w0 C_p), about w0 C_p R\u00b2,
+
+with R = Rs, the real part that Ls_eff gives the branch. The branch is
+otherwise resonant at f0, so Lg_eff grows by L_p = X/w0 = [fmt %.3f [expr {$l_shunt*1e9}]] nH, and the
+nominal Lg is solved from that effective value. The port then sees
+(R\u00b2 + X\u00b2)/R, [fmt %.2f [expr {($rs*$rs + ($w0*$l_shunt)**2)/$rs}]] ohm. Without the block's netlist the script stops,
+because no shunt capacitance can be assumed.
 
 The noise factor follows Shaeffer and Lee, "A 1.5-V, 1.5-GHz CMOS low noise
 amplifier" (section on the noise of the inductively degenerated stage), with
@@ -592,6 +681,8 @@ puts -nonewline $channel $page
 close $channel
 
 # Console
+puts "shunt C at rf_in: [fmt %.1f [expr {$c_p*1e15}]] fF from circuits/lna_esd.sp in [fmt %.1f $esd_seconds] s,\
+    Lg effective grows by [fmt %.3f [expr {$l_shunt*1e9}]] nH"
 puts "ngspice sweep: $vgs_count points in [fmt %.1f $sim_seconds] s"
 puts "candidates within [expr {$id_max*1e3}] mA and Lg < $lg_max_nh nH: [llength $candidates]"
 puts "grid optimum: Vgs [fmt %.3f [dict get $point vgs]] V, ID [fmt %.2f [expr {[dict get $best id_target]*1e3}]] mA,\

@@ -57,4 +57,28 @@ test sizing-3 {Lg and Ls default to the chosen nominal inductances} -body {
     list [coil_default XLg] [coil_default XLs]
 } -result [list [format %.3g [chosen lg_nh]] [format %.3g [chosen ls_nh]]]
 
+# Series inductance for a shunt capacitance at the input
+source [file join $root sizing shunt.tcl]
+
+# At w = 1e9 rad/s, 8 pF across 50 ohm gives w C_p R = 0.4, so X = R / 2.
+test sizing-4 {a shunt capacitance of known answer adds 25 nH} -body {
+    format %.6g [shunt::added_inductance [expr {1e9 / (2 * acos(-1))}] 8e-12 50]
+} -result 2.5e-08
+
+test sizing-5 {the added reactance leaves the port admittance real at 2.44 GHz} -body {
+    set w [expr {2 * acos(-1) * 2.44e9}]
+    set x [expr {$w * [shunt::added_inductance 2.44e9 150e-15 50]}]
+    set imaginary [expr {$w * 150e-15 - $x / (50.0 * 50.0 + $x * $x)}]
+    list [format %.4f $x] [expr {abs($imaginary) < 1e-12}]
+} -result {5.8272 1}
+
+test sizing-6 {garbled, negative and too large inputs fail} -body {
+    set results {}
+    foreach c_p {abc nan "" -1e-15 1e-12} {
+        lappend results [catch {shunt::added_inductance 2.44e9 $c_p 50}]
+    }
+    lappend results [catch {shunt::added_inductance 0 1e-13 50}] \
+        [catch {shunt::added_inductance 2.44e9 1e-13 -50}]
+} -result {1 1 1 1 1 1 1}
+
 cleanupTests
