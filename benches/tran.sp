@@ -19,15 +19,28 @@ Eprobe_d probe_d 0 xlna.xdut.xcore.x 0 1
 XMprobe probe_d probe_g probe_s 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* high gain, low from 100 ns, high again from 250 ns, 1 ns edges
-Vlevel level 0 pwl(0 {vdd} 100n {vdd} 101n 0 250n 0 251n {vdd})
+* high gain, low from 25 ns, high again from 175 ns, 1 ns edges
+* The operating point needs no start-up, so the first reading ends at 25 ns.
+* Each toggle gets 150 ns, because the gain still creeps up by about 0.01 dB
+* per 10 ns at its end and settle_ns is read against that end. Toggles fall on
+* whole tone periods (61 periods in 25 ns), so vcas is read at one phase.
+Vlevel level 0 pwl(0 {vdd} 25n {vdd} 26n 0 175n 0 176n {vdd})
+
+* KLU only speeds the matrix solves here. The noise bench keeps the default solver.
+.options klu
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* the steps right after a toggle are attoseconds, so times keep 17 digits
+set numdgt=17
 save v(out) i(v.xlna.vsupply) v(xlna.xdut.xcore.vcas) v(xlna.xdut.xcore.x) v(xlna.xdut.source) @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
-tran 4p 400n 0 4p
+* Trapezoidal steps of h play the tone as if it were higher by (w h)^2 / 12.
+* At ss and ff the tone sits on the slope of the resonances, so the gains
+* move by about 0.0014 dB per ps^2 (0.34 dB at 16 ps). 6 ps, 68 points a
+* period, keeps them within 0.03 dB of a 4 ps run.
+tran 6p 325n 0 6p
 let supply = -i(v.xlna.vsupply)
 let vcas = v(xlna.xdut.xcore.vcas)
 let margin = v(xlna.xdut.xcore.x) - v(xlna.xdut.source) - @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]

@@ -5,12 +5,15 @@ set folder $env(SIGNOFF_DIR)
 set vdd [rf::finite $env(SIGNOFF_VDD) SIGNOFF_VDD]
 set f0 2.44e9
 set emf_peak 6.3246e-3
-set toggles {100e-9 250e-9}
-set end 400e-9
+set toggles {25e-9 175e-9}
+set end 325e-9
 
 set table [rf::read_table [file join $folder tran.txt]]
 set times [rf::column $table time]
 rf::check_band $times 0 $end
+if {[lindex $times end] > $end * (1 + 1e-9)} {
+    error "tran: the run ends at [lindex $times end] s, not at $end s as the toggles assume"
+}
 set out [rf::column $table v(out)]
 set vcas [rf::column $table vcas]
 
