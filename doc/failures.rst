@@ -112,3 +112,29 @@ Follower pair ringing near 11 GHz
 ---------------------------------
 
 The review of the moved balun found that the first cut oscillated differentially at 11 to 12 GHz with the mixer loads. Each follower gate was fed through the secondary's leakage inductance, and a follower into a capacitive load has a negative input resistance, so the pair's output went negative above 10.5 GHz. The locked K row stops at 10 GHz and passed by only 0.4 GHz. With the follower gates tied straight to the secondary, K over 0.1 to 14 GHz read −541 at ss_cold, and after a 30 fC kick at ff_cold the outputs carried a line 9.8 dB above the −40 dBm tone (``signoff sim signoff/lna_diff.toml sparam`` and ``tran``, extracted core). Each gate now has 30 ohm of poly in series, which damps it. The sparam testbench runs to 14 GHz and the transient prints the ringing left after the kick.
+
+Transient testbench of nearly three minutes
+-------------------------------------------
+
+The tran testbench ran 400 ns at a 4 ps step, which took 161 to 165 s a corner on the extracted core, and more than half of ``make``. It now runs 325 ns at a 6 ps step and takes 75 to 81 s. The first toggle moved from 100 ns to 25 ns, because the run starts from its operating point: the gain read over 15 to 25 ns is within 0.002 dB of the reading before 100 ns at every corner, and the power within 0.03 %. Both toggles and the end stay on whole tone periods (61 periods in 25 ns), so vcas is read at the same phase of its ripple.
+
+The two later toggles keep their 150 ns each. The gain after a toggle still creeps up by about 0.01 dB every 10 ns at the end of that time, from the slow recovery of vcas, and settle_ns is read against the last 10 periods before the next toggle. At tt, ending the segment 30 ns earlier reads settle_ns as 55.3 ns instead of 71.3 ns and the gains about 0.03 dB lower, so a shorter segment would change the figure rather than measure it faster. rf::settle judges one window of one tone period at a time and returns the end of the last window outside 0.1 dB, so settle_ns moves in steps of one period, 0.41 ns.
+
+The step is set by the trapezoidal rule, which plays a tone of period T as if its frequency were higher by (2 pi h/T)²/12. At tt the tone sits near the peak of the resonances and 16 ps moves the gains by 0.02 dB or less, but at ss_hot and ss_cold it read them 0.34 dB low and at ff_cold 0.29 dB high, which fits 0.0014 dB per ps². At 7 ps ss_hot still read 0.047 dB low. 6 ps (68 points a period) keeps every gain within 0.03 dB. Gear integration of order 4 at 16 ps damped the tanks and lost 1 dB, so the method stays trapezoidal. KLU takes about 15 % off the matrix solves of this testbench. Right after the toggle at 175 ns ngspice takes steps of a few attoseconds, so the testbench writes its times with 17 digits, and the post script stops when the run does not end where its toggles assume.
+
+The figures below come from ``signoff sim signoff/lna.toml tran --corner C --samples 0``, extracted core with the other blocks from their schematics, once at the old settings (4 ps, toggles at 100 and 250 ns, end at 400 ns) and once at the new ones. The run time is the whole command, of which the post script takes about 7 s at the new settings.
+
+=======  ========  ==========  ============  ==========  ===========  ===========  ==========  ===========  ========
+Corner   Setting   Gain first  Gain low      Gain high   Power (mW)   settle (ns)  Droop (mV)  Margin (mV)  Time (s)
+=======  ========  ==========  ============  ==========  ===========  ===========  ==========  ===========  ========
+tt       old       18.979      7.4171        18.956      12.349       71.311       67.864      372.81       161
+tt       new       18.979      7.4207        18.958      12.348       71.311       67.862      372.81       77
+ss_hot   old       15.506      3.9541        15.481      10.463       65.984       66.122      346.35       165
+ss_hot   new       15.478      3.9253        15.454      10.462       65.984       66.119      346.34       81
+ss_cold  old       16.746      5.1894        16.709      10.107       57.377       64.928      314.29       165
+ss_cold  new       16.718      5.1611        16.683      10.106       57.377       64.924      314.29       75
+ff_cold  old       17.806      5.9825        17.822      15.198       92.623       70.060      439.60       162
+ff_cold  new       17.828      6.0087        17.848      15.196       92.623       70.065      439.58       75
+=======  ========  ==========  ============  ==========  ===========  ===========  ==========  ===========  ========
+
+The gains are in dB. A run of 40 s was the aim and is not reached. It would need both a coarser step, which only a smaller sensitivity of the gain to the tone's frequency at the slow and fast corners would allow, and shorter segments, which need a gain that has settled before the next toggle rather than one that creeps.
