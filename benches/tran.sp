@@ -35,15 +35,29 @@ set wr_vecnames
 set wr_singlescale
 * the steps right after a toggle are attoseconds, so times keep 17 digits
 set numdgt=17
-save v(out) i(v.xlna.vsupply) v(xlna.xdut.xcore.vcas) v(xlna.xdut.xcore.x) v(xlna.xdut.source) @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
-* Trapezoidal steps of h play the tone as if it were higher by (w h)^2 / 12.
-* At ss and ff the tone sits on the slope of the resonances, so the gains
-* move by about 0.0014 dB per ps^2 (0.34 dB at 16 ps). 6 ps, 68 points a
-* period, keeps them within 0.03 dB of a 4 ps run.
-tran 6p 325n 0 6p
+save v(out) v(level) i(v.xlna.vsupply) v(xlna.xdut.xcore.vcas) v(xlna.xdut.xcore.x) v(xlna.xdut.source) @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
+
+* Trapezoidal steps of h play the tone as if it were higher by (w h)^2 / 12,
+* and at ss and ff the tone sits on the slope of the resonances, so a gain
+* moves by about 0.0014 dB per ps^2. Absolute gains come from two short runs
+* at 6 ps from the operating point. The toggles run at 16 ps, which reads
+* the gains up to 0.3 dB off but moves settling, droop and margin little,
+* because each is read against the same run.
+
+* high gain, before the first toggle
+tran 6p 20n 0 6p
 let supply = -i(v.xlna.vsupply)
+wrdata tran_hg.txt v(out) supply v(level)
+
+* both toggles
+tran 16p 325n 0 16p
 let vcas = v(xlna.xdut.xcore.vcas)
 let margin = v(xlna.xdut.xcore.x) - v(xlna.xdut.source) - @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
-wrdata tran.txt v(out) supply vcas margin
+wrdata tran.txt v(out) vcas margin
+
+* low gain
+alter @vlevel[pwl] = [ 0 0 20n 0 ]
+tran 6p 20n 0 6p
+wrdata tran_lg.txt v(out) v(level)
 .endc
 .end
