@@ -113,28 +113,34 @@ Follower pair ringing near 11 GHz
 
 The review of the moved balun found that the first cut oscillated differentially at 11 to 12 GHz with the mixer loads. Each follower gate was fed through the secondary's leakage inductance, and a follower into a capacitive load has a negative input resistance, so the pair's output went negative above 10.5 GHz. The locked K row stops at 10 GHz and passed by only 0.4 GHz. With the follower gates tied straight to the secondary, K over 0.1 to 14 GHz read −541 at ss_cold, and after a 30 fC kick at ff_cold the outputs carried a line 9.8 dB above the −40 dBm tone (``signoff sim signoff/lna_diff.toml sparam`` and ``tran``, extracted core). Each gate now has 30 ohm of poly in series, which damps it. The sparam testbench runs to 14 GHz and the transient prints the ringing left after the kick.
 
-Transient testbench of nearly three minutes
--------------------------------------------
+Transient testbench run time
+----------------------------
 
-The tran testbench ran 400 ns at a 4 ps step, which took 161 to 165 s a corner on the extracted core, and more than half of ``make``. It now runs 325 ns at a 6 ps step and takes 75 to 81 s. The first toggle moved from 100 ns to 25 ns, because the run starts from its operating point: the gain read over 15 to 25 ns is within 0.002 dB of the reading before 100 ns at every corner, and the power within 0.03 %. Both toggles and the end stay on whole tone periods (61 periods in 25 ns), so vcas is read at the same phase of its ripple.
+The tran testbench reads the whole LNA's gains, power and toggle hazards from three runs in one deck. Two runs of 20 ns at a 6 ps step start from the operating point, one in high gain and one in low gain, and give ``gain_hg_first_db``, ``gain_lg_db`` and ``power_hg_mw`` from the last 24 tone periods. The third run toggles to low gain at 25 ns and back at 175 ns at a 16 ps step, and gives ``settle_ns``, ``vcas_droop_mv`` and ``x_margin_mv`` over both toggles, and ``gain_hg_return_db``, the high gain before the end less the one before the first toggle. ``gain_hg_db`` is ``gain_hg_first_db`` plus ``gain_hg_return_db``, so the locked rows still read the high gain after both toggles. At tt the whole testbench takes about 47 s, and ``make`` (ac, noise, sparam, tran and follower at tt) took 52.7 s at a load average of 0.6.
 
-The two later toggles keep their 150 ns each. The gain after a toggle still creeps up by about 0.01 dB every 10 ns at the end of that time, from the slow recovery of vcas, and settle_ns is read against the last 10 periods before the next toggle. At tt, ending the segment 30 ns earlier reads settle_ns as 55.3 ns instead of 71.3 ns and the gains about 0.03 dB lower, so a shorter segment would change the figure rather than measure it faster. rf::settle judges one window of one tone period at a time and returns the end of the last window outside 0.1 dB, so settle_ns moves in steps of one period, 0.41 ns.
+The step is set by the trapezoidal rule, which plays a tone of period T as if its frequency were higher by (2 pi h/T)²/12. At tt the tone sits near the peak of the resonances, but at ss and ff it sits on their slope, and the gains move by about 0.0014 dB per ps². Against a 6 ps run, 16 ps read ss_hot and ss_cold 0.3 dB low and ff_cold 0.27 dB high, at 7 ps ss_hot still read 0.047 dB low, and 6 ps (68 points a period) keeps every gain within 0.03 dB of a 4 ps run. Gear integration of order 4 at 16 ps damped the tanks and lost 1 dB. The absolute gains therefore come only from the 6 ps runs. The toggle run reads each figure against itself, so its offset largely cancels. Against a 6 ps run with the same toggles, droop moved by 0.04 mV at most and margin by 0.13 mV, and the return by 0.0014 dB. ``settle_ns`` moved by one to five tone periods (0.4 ns at tt, 2.0 ns at ss_cold), because the gain crosses its 0.1 dB band slowly and a few thousandths of a dB move the crossing by a period. A coarser toggle step does not pay, because each step then needs more Newton iterations: 325 ns took 31 to 35 s at 16 ps, 35 to 39 s at 18 ps and 33 to 39 s at 20 ps, and one 20 ps run wrote the same time twice after a toggle, which the post script rejects.
 
-The step is set by the trapezoidal rule, which plays a tone of period T as if its frequency were higher by (2 pi h/T)²/12. At tt the tone sits near the peak of the resonances and 16 ps moves the gains by 0.02 dB or less, but at ss_hot and ss_cold it read them 0.34 dB low and at ff_cold 0.29 dB high, which fits 0.0014 dB per ps². At 7 ps ss_hot still read 0.047 dB low. 6 ps (68 points a period) keeps every gain within 0.03 dB. Gear integration of order 4 at 16 ps damped the tanks and lost 1 dB, so the method stays trapezoidal. KLU takes about 15 % off the matrix solves of this testbench. Right after the toggle at 175 ns ngspice takes steps of a few attoseconds, so the testbench writes its times with 17 digits, and the post script stops when the run does not end where its toggles assume.
+Each toggle keeps its 150 ns. The gain after a toggle still creeps up by about 0.01 dB every 10 ns at the end of that time, from the slow recovery of vcas, and ``settle_ns`` is read against the last 10 periods before the next toggle. At tt, ending the segment 30 ns earlier read ``settle_ns`` as 55.3 ns instead of 71.3 ns, so a shorter segment would change the figure rather than measure it faster. The up toggle comes 150 ns after the down toggle, while vcas is still recovering, which is the harder case. Splitting the testbench in two decks run side by side at 6 ps (high gain with the down toggle, low gain with the up toggle, 175 ns each) took 39 s and 41 s of ngspice at tt, but an up toggle from a settled low gain read ``settle_ns`` 59.0 ns instead of 71.3 ns and the margin 390.7 mV instead of 372.8 mV, so it was not kept. The operating point needs no start-up. The gain read over the last 24 periods before 20 ns is within 0.0002 dB of the one before 25 ns, which was within 0.002 dB of the one before 100 ns in the 4 ps run.
 
-The figures below come from ``signoff sim signoff/lna.toml tran --corner C --samples 0``, extracted core with the other blocks from their schematics, once at the old settings (4 ps, toggles at 100 and 250 ns, end at 400 ns) and once at the new ones. The run time is the whole command, of which the post script takes about 7 s at the new settings.
+``gain_lg_db`` is now read at the operating point rather than 150 ns after the down toggle, so it reads 0.02 to 0.05 dB higher than before. Right after a toggle ngspice takes steps of a few attoseconds, so the testbench writes its times with 17 digits, and the post script stops when a run does not end where its readings assume or a steady run leaves its gain level.
+
+The figures below come from ``signoff sim signoff/lna.toml tran --corner C --samples 0``, extracted core with the other blocks from their schematics, at the three settings: 4 ps with toggles at 100 and 250 ns to 400 ns, 6 ps with toggles at 25 and 175 ns to 325 ns, and the present one. The time is that of the whole command, about 6 s of which is layout and extraction. Other work shared the machine, at load averages of 0.9 to 2.2 during the present runs.
 
 =======  ========  ==========  ============  ==========  ===========  ===========  ==========  ===========  ========
 Corner   Setting   Gain first  Gain low      Gain high   Power (mW)   settle (ns)  Droop (mV)  Margin (mV)  Time (s)
 =======  ========  ==========  ============  ==========  ===========  ===========  ==========  ===========  ========
-tt       old       18.979      7.4171        18.956      12.349       71.311       67.864      372.81       161
-tt       new       18.979      7.4207        18.958      12.348       71.311       67.862      372.81       77
-ss_hot   old       15.506      3.9541        15.481      10.463       65.984       66.122      346.35       165
-ss_hot   new       15.478      3.9253        15.454      10.462       65.984       66.119      346.34       81
-ss_cold  old       16.746      5.1894        16.709      10.107       57.377       64.928      314.29       165
-ss_cold  new       16.718      5.1611        16.683      10.106       57.377       64.924      314.29       75
-ff_cold  old       17.806      5.9825        17.822      15.198       92.623       70.060      439.60       162
-ff_cold  new       17.828      6.0087        17.848      15.196       92.623       70.065      439.58       75
+tt       4 ps      18.979      7.4171        18.956      12.349       71.311       67.864      372.81       161
+tt       6 ps      18.979      7.4207        18.958      12.348       71.311       67.862      372.81       77
+tt       present   18.978      7.4636        18.957      12.347       70.902       67.826      372.94       55
+ss_hot   4 ps      15.506      3.9541        15.481      10.463       65.984       66.122      346.35       165
+ss_hot   6 ps      15.478      3.9253        15.454      10.462       65.984       66.119      346.34       81
+ss_hot   present   15.478      3.9626        15.455      10.462       67.213       66.087      346.40       50
+ss_cold  4 ps      16.746      5.1894        16.709      10.107       57.377       64.928      314.29       165
+ss_cold  6 ps      16.718      5.1611        16.683      10.106       57.377       64.924      314.29       75
+ss_cold  present   16.718      5.2085        16.683      10.106       59.426       64.887      314.35       59
+ff_cold  4 ps      17.806      5.9825        17.822      15.198       92.623       70.060      439.60       162
+ff_cold  6 ps      17.828      6.0087        17.848      15.196       92.623       70.065      439.58       75
+ff_cold  present   17.828      6.0288        17.849      15.195       91.803       70.095      439.62       54
 =======  ========  ==========  ============  ==========  ===========  ===========  ==========  ===========  ========
 
-The gains are in dB. A run of 40 s was the aim and is not reached. It would need both a coarser step, which only a smaller sensitivity of the gain to the tone's frequency at the slow and fast corners would allow, and shorter segments, which need a gain that has settled before the next toggle rather than one that creeps.
+The gains are in dB. ``gain_hg_return_db`` read −0.022, −0.023, −0.035 and +0.021 dB at tt, ss_hot, ss_cold and ff_cold.
