@@ -20,7 +20,7 @@ XMprobe probe_d probe_g probe_s 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * high gain, low from 25 ns, high again from 175 ns, 1 ns edges
-* The operating point needs no start-up, so the first reading ends at 25 ns.
+* The operating point needs no start-up, so the first toggle comes at 25 ns.
 * Each toggle gets 150 ns, because the gain still creeps up by about 0.01 dB
 * per 10 ns at its end and settle_ns is read against that end. Toggles fall on
 * whole tone periods (61 periods in 25 ns), so vcas is read at one phase.
