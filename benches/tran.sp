@@ -19,18 +19,45 @@ Eprobe_d probe_d 0 xlna.xdut.xcore.x 0 1
 XMprobe probe_d probe_g probe_s 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* high gain, low from 100 ns, high again from 250 ns, 1 ns edges
-Vlevel level 0 pwl(0 {vdd} 100n {vdd} 101n 0 250n 0 251n {vdd})
+* high gain, low from 25 ns, high again from 175 ns, 1 ns edges
+* The operating point needs no start-up, so the first toggle comes at 25 ns.
+* Each toggle gets 150 ns, because the gain still creeps up by about 0.01 dB
+* per 10 ns at its end and settle_ns is read against that end. Toggles fall on
+* whole tone periods (61 periods in 25 ns), so vcas is read at one phase.
+Vlevel level 0 pwl(0 {vdd} 25n {vdd} 26n 0 175n 0 176n {vdd})
+
+* KLU only speeds the matrix solves here. The noise bench keeps the default solver.
+.options klu
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(out) i(v.xlna.vsupply) v(xlna.xdut.xcore.vcas) v(xlna.xdut.xcore.x) v(xlna.xdut.source) @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
-tran 4p 400n 0 4p
+* the steps right after a toggle are attoseconds, so times keep 17 digits
+set numdgt=17
+save v(out) v(level) i(v.xlna.vsupply) v(xlna.xdut.xcore.vcas) v(xlna.xdut.xcore.x) v(xlna.xdut.source) @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
+
+* Trapezoidal steps of h play the tone as if it were higher by (w h)^2 / 12,
+* and at ss and ff the tone sits on the slope of the resonances, so a gain
+* moves by about 0.0014 dB per ps^2. Absolute gains come from two short runs
+* at 6 ps from the operating point. The toggles run at 16 ps, which reads
+* the gains up to 0.3 dB off but moves settling, droop and margin little,
+* because each is read against the same run.
+
+* high gain, before the first toggle
+tran 6p 20n 0 6p
 let supply = -i(v.xlna.vsupply)
+wrdata tran_hg.txt v(out) supply v(level)
+
+* both toggles
+tran 16p 325n 0 16p
 let vcas = v(xlna.xdut.xcore.vcas)
 let margin = v(xlna.xdut.xcore.x) - v(xlna.xdut.source) - @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
-wrdata tran.txt v(out) supply vcas margin
+wrdata tran.txt v(out) vcas margin
+
+* low gain
+alter @vlevel[pwl] = [ 0 0 20n 0 ]
+tran 6p 20n 0 6p
+wrdata tran_lg.txt v(out) v(level)
 .endc
 .end
