@@ -48,6 +48,8 @@ proc device_of {name mode} {
     } elseif {[regexp {^onoise_r\.(x[^.]+)\.(\S+)$} $name -> half device]} {
         set kind res_*
         set whole [expr {![regexp {_(1overf|thermal)$} $device]}]
+    } elseif {[regexp {^onoise_d\.(x[^.]+)\.(\S+)\.dsky130_fd_pr__(\S+)$} $name -> half device kind]} {
+        set whole [expr {![regexp {_(1overf|id|rs)$} $kind]}]
     } else {
         error "noise_post: cannot parse the share vector \"$name\""
     }
@@ -67,6 +69,7 @@ set rules {
     "tank and balun"     {xload xbalun}
     followers            {xfollower* xrgate_p xrgate_n}
     "supply and package" {xdecap}
+    protection           {xesd}
 }
 
 proc block_of {device rules} {
@@ -106,7 +109,8 @@ foreach mode {hg lg} {
     set parts {}
     set count {}
     set blocks [dict create "input network" 0.0 M1 0.0 cascodes 0.0 \
-        "core bias" 0.0 "tank and balun" 0.0 followers 0.0 "supply and package" 0.0]
+        "core bias" 0.0 "tank and balun" 0.0 followers 0.0 "supply and package" 0.0 \
+        protection 0.0]
     dict for {name values} $shares {
         set found [device_of $name $mode]
         if {$found eq ""} continue

@@ -4,6 +4,7 @@
 .include "lna_load.sp"
 .include "lna_follower.sp"
 .include "lna_decap.sp"
+.include "lna_esd.sp"
 
 * vss is the ground of the input stage, the bias and the core, and Ls returns
 * there. vss_out takes the follower's sink and the vdd decap, so the output
@@ -15,6 +16,7 @@ Xcore gate source tank gain ibias vbias_f vdd vss lna_core
 Xload tank vdd vss lna_load
 Xfollower tank rf_out vbias_f vdd vss_out lna_follower
 Xdecap vdd vss_out lna_decap
+Xesd rf_in vdd vss vss_out lna_esd
 
 * wire loads between the core, the load and the output, estimates
 Cw_tank tank vss 40f

@@ -4,6 +4,7 @@
 .include "lna_diff_load.sp"
 .include "lna_follower.sp"
 .include "lna_decap.sp"
+.include "lna_esd.sp"
 
 .subckt lna_diff rf_in out_p out_n gain ibias vdd vss vss_out
 
@@ -21,6 +22,7 @@ XRgate_n sec_n gate_n sky130_fd_pr__res_generic_po w=1.6 l=1
 Xfollower_p gate_p out_p vbias_f vdd vss_out lna_follower sink_w=50
 Xfollower_n gate_n out_n vbias_f vdd vss_out lna_follower sink_w=50
 Xdecap vdd vss_out lna_decap
+Xesd rf_in vdd vss vss_out lna_esd
 
 * wire loads, estimates
 Cw_tank tank vss 40f
