@@ -33,8 +33,10 @@ XCtrig1 trig vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCtrig2 trig vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * inverter, sized to charge the clamp's 3 pF of gate in about 1 ns
-XMtrig_p drive trig vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8
-+ ad=5.8 as=7.25 pd=2.32 ps=12.9
+* The pfet is at L 0.25 because at 0.15 it leaks 44 nA/um at ff and 85 C
+* (under 1 pA/um at 0.25), which would leave the clamp's gate ajar.
+XMtrig_p drive trig vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=12
++ ad=8.7 as=10.15 pd=3.48 ps=14.06
 XMtrig_n drive trig vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
 + ad=2.9 as=4.35 pd=1.16 ps=11.74
 
