@@ -15,15 +15,17 @@ Cpad rf_in vss 35f
 * 1.3 A they read 1.00 V (pw2nd) and 1.07 V (pd2nw) here. The real diode drops
 * more, about 1.1 ohm by the kit's own ESD diode models, and the goals on
 * the esd testbench leave room for it.
-XDvss vss rf_in sky130_fd_pr__diode_pw2nd_05v5 area=37.5 perim=155
-XDvdd rf_in vdd sky130_fd_pr__diode_pd2nw_05v5 area=37.5 perim=155
+* rs_int=0, as the kit's own ESD diode models set it, because the default
+* 1e-11 ohm makes a node of 1e11 S that stalls a transient at a gain toggle.
+XDvss vss rf_in sky130_fd_pr__diode_pw2nd_05v5 area=37.5 perim=155 rs_int=0
+XDvdd rf_in vdd sky130_fd_pr__diode_pd2nw_05v5 area=37.5 perim=155 rs_int=0
 
 * ground pins, back to back
 * The substrate is vss's, so one way is n+ in the p-well and the other is p+ in
 * an n-well tied to vss. Twice the pad diodes' edge, so a zap between the two
 * ground pins runs at half their current density; their capacitance costs nothing.
-XDout_low vss vss_out sky130_fd_pr__diode_pw2nd_05v5 area=75 perim=310
-XDout_high vss_out vss sky130_fd_pr__diode_pd2nw_05v5 area=75 perim=310
+XDout_low vss vss_out sky130_fd_pr__diode_pw2nd_05v5 area=75 perim=310 rs_int=0
+XDout_high vss_out vss sky130_fd_pr__diode_pd2nw_05v5 area=75 perim=310 rs_int=0
 
 * rail clamp trigger, 270 kohm and 3.7 pF, near 1 us
 * An HBM edge (10 ns) leaves trig near vss long enough to carry the whole
