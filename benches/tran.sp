@@ -42,7 +42,8 @@ save v(out) v(level) i(v.xlna.vsupply) v(xlna.xdut.xcore.vcas) v(xlna.xdut.xcore
 * moves by about 0.0014 dB per ps^2. Absolute gains come from two short runs
 * at 6 ps from the operating point. The toggles run at 16 ps, which reads
 * the gains up to 0.3 dB off but moves settling, droop and margin little,
-* because each is read against the same run.
+* because each is read against the same run. For the same reason the toggle
+* run takes a reltol of 2e-3, which saves about a fifth of its Newton work.
 
 * high gain, before the first toggle
 tran 6p 20n 0 6p
@@ -50,7 +51,9 @@ let supply = -i(v.xlna.vsupply)
 wrdata tran_hg.txt v(out) supply v(level)
 
 * both toggles
+option reltol=2e-3
 tran 16p 325n 0 16p
+option reltol=1e-3
 let vcas = v(xlna.xdut.xcore.vcas)
 let margin = v(xlna.xdut.xcore.x) - v(xlna.xdut.source) - @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
 wrdata tran.txt v(out) vcas margin
