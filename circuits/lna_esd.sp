@@ -11,17 +11,19 @@ Cpad rf_in vss 35f
 * Each is five stripes of 0.5 x 15 um, 155 um of edge, so a 2 kV HBM peak of
 * 1.33 A runs at 8.6 mA/um. Narrow stripes keep the junction area, and so the
 * capacitance at rf_in, small for that edge.
-* The kit's diode models are bare exponentials with no series resistance: at
-* 1.3 A they read 1.00 V (pw2nd) and 1.07 V (pd2nw) here. The real diode drops
-* more, about 1.1 ohm by the kit's own ESD diode models, and the goals on
-* the esd testbench leave room for it.
+* The kit's diode models have no ohmic part. The esd testbenches add the
+* 1.11 ohm of the kit's own ESD diodes in series with each of these. The
+* wide clamp keeps M1's gate under 6 V with that drop, so we keep these small
+* rather than add capacitance at rf_in.
 XDvss vss rf_in sky130_fd_pr__diode_pw2nd_05v5 area=37.5 perim=155
 XDvdd rf_in vdd sky130_fd_pr__diode_pd2nw_05v5 area=37.5 perim=155
 
 * ground pins, back to back
 * The substrate is vss's, so one way is n+ in the p-well and the other is p+ in
-* an n-well tied to vss. Twice the pad diodes' edge, so a zap between the two
-* ground pins runs at half their current density; their capacitance costs nothing.
+* an n-well tied to vss. A zap into rf_in with vss_out as the return crosses one
+* of them at the full 1.33 A, 4.3 mA/um of their 310 um edge. The pd2nw is the
+* weaker way, and at 1.33 A it drops 1.05 V before its series resistance.
+* Their capacitance costs nothing.
 XDout_low vss vss_out sky130_fd_pr__diode_pw2nd_05v5 area=75 perim=310
 XDout_high vss_out vss sky130_fd_pr__diode_pd2nw_05v5 area=75 perim=310
 
@@ -32,17 +34,22 @@ XRtrig vdd trig vss sky130_fd_pr__res_high_po w=0.35 l=275
 XCtrig1 trig vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCtrig2 trig vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* inverter, sized to charge the clamp's 3 pF of gate in about 1 ns
+* inverter, sized to charge the clamp's 6 pF of gate in about 1 ns
 * The pfet is at L 0.25 because at 0.15 it leaks 44 nA/um at ff and 85 C
 * (under 1 pA/um at 0.25), which would leave the clamp's gate ajar.
-XMtrig_p drive trig vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=12
-+ ad=8.7 as=10.15 pd=3.48 ps=14.06
+XMtrig_p drive trig vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 nf=24
++ ad=17.4 as=18.85 pd=6.96 ps=17.54
 XMtrig_n drive trig vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
 + ad=2.9 as=4.35 pd=1.16 ps=11.74
 
-* clamp, 150 fingers of 10 um
-* At its gate's full drive it carries about 1 mA/um with 3 V across it, so
-* 1.33 A leaves the rails near 3 V. Off at ff and 85 C it leaks near 3 pA/um.
-XMclamp vdd drive vss vss sky130_fd_pr__nfet_01v8 w=1500 l=0.15 nf=150
-+ ad=217.5 as=220.4 pd=43.5 ps=64.08
+* clamp, 3000 um in three devices of 100 fingers of 10 um
+* At full drive it carries 1.33 A with 1.5 to 1.8 V across it, which keeps
+* M1's gate oxide near 4 V when the pad diode's 2.5 V is added. Off at ff and
+* 85 C it leaks near 3 pA/um. Each device stays inside the model's bins.
+XMclamp1 vdd drive vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=100
++ ad=145 as=147.9 pd=29 ps=49.58
+XMclamp2 vdd drive vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=100
++ ad=145 as=147.9 pd=29 ps=49.58
+XMclamp3 vdd drive vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=100
++ ad=145 as=147.9 pd=29 ps=49.58
 .ends lna_esd
