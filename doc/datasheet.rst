@@ -223,6 +223,41 @@ Crossings
 
 Every testbench was also run outside CI (``make crossings``, recorded in doc/crossings.rst) at the crossings that the ranges allow: ff at 1.62 V and 85 C, ss at 1.62 V and −20 C with the passives low, ff at 1.98 V and −20 C with the passives high, and the skewed corners fs and sf for the gain toggle. No row is missed at any crossing. With both ground downbonds at 0.5 nH instead of 0.3 nH, K stays at 1.71 or more and the step at 11.19 to 11.61 dB.
 
+Protection
+----------
+
+rf_in has a diode to each rail (a pw2nd to vss and a pd2nw to vdd, each of 155 um of edge), the two ground pins are joined by back-to-back diodes, and an RC-triggered nfet clamp of 3000 um holds vdd to vss (circuits/lna_esd.sp). The pad and diodes add 119.5 fF at rf_in at tt, 133.4 fF at ss_hot and 105.7 fF at ff_cold (an AC run of the block alone at 2.44 GHz), which the input match counts.
+
+The esd and esd_out testbenches drive a 2 kV HBM-like pulse (100 pF through 1.5 kohm, 1.33 A peak) into the unpowered LNA. esd zaps rf_in both ways and vdd with vss as the return, and esd_out zaps rf_in both ways with vss_out as the return. Every diode carries 1.11 ohm in series, the resistance that the kit gives its own ESD diodes and that the plain diode models leave out. The figures are the worst over the four corners, from ``signoff sim`` with the extracted core and the schematic block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Peak in the zaps
+     - esd
+     - esd_out
+     - Bound
+   * - M1's gate oxide
+     - 3.68 to 4.02 V (ss_cold)
+     - 3.68 to 4.01 V (ss_cold)
+     - 6 V
+   * - C_in
+     - 1.00 to 1.13 V (tt)
+     - 0.78 to 1.11 V (tt)
+     - 10 V
+   * - vdd to either ground
+     - 1.49 to 1.80 V (ss_hot)
+     - 3.86 to 4.12 V (ss_cold)
+     - 6 V
+   * - Current in any diode
+     - 1288 mA
+     - 1287 mA
+     - 1550 mA
+
+The oxide bound is 75 % of an estimated 8 V breakdown of the 4.15 nm gate oxide under a 100 ns pulse. In esd_out the rail figure includes the ground pair's diode, which is why it reads 2.4 V above esd's.
+
+The clamp stays off on a 10 us power-up (at most 0.13 uA at any corner, also at 85 C). A 100 ns ramp turns it fully on, 0.57 A at ss to 1.08 A at ff_cold through the supply bond, and it lets go as the trigger settles. 5 us after the ramp it carries at most 9.3 nA (ss at 85 C), its leakage. A ramp of 3 us or slower keeps the clamp under 20 uA at every corner (19.9 uA at ss and 85 C, the worst), while 2.5 us lets 4.2 mA through there. These come from ``signoff sim signoff/lna.toml ramp --at fast_ramp=2.5u,3u`` at each corner, which also runs each at 85 C, and from 1, 2 and 5 us at tt and ff_cold.
+
 Linearity
 ---------
 
