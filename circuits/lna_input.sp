@@ -3,7 +3,7 @@
 
 * Lg and Ls are parameters so that a top level with other pads can re-centre them.
 * The defaults are the single-ended design.
-.subckt lna_input rf_in gate source vss lg=5.99n ls=0.526n
+.subckt lna_input rf_in gate source vss lg=6.19n ls=0.526n
 
 * C_in, 10.8 pF in six units, in series with the input resonance
 XCin1 pad_gate rf_in sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -9,12 +9,12 @@ set m1_gm_ms        51.568
 set m1_cgs_ff       543.40
 set ls_nh           0.5264
 set ls_eff_nh       0.5269
-set lg_nh           5.9916
-set lg_eff_nh       6.8598
+set lg_nh           6.1928
+set lg_eff_nh       7.1610
 set c_in_pf         10.80
 set ref_fingers     2
 set ref_w_um        10.00
 set mirror_ratio    35.0000
 set ref_current_ua  100.0
-set nf_db           2.168
-set nf_hot_db       2.552
+set nf_db           2.199
+set nf_hot_db       2.586
