@@ -29,32 +29,42 @@ Block diagram
 Pins
 ----
 
+rf_in and the three supply pins reach pads through the package, and each carries protection (see Protection below). rf_out, gain and ibias stay on chip, where they meet the mixer, the receiver's control and its bias generator, so they have no pad and no protection of their own.
+
 .. list-table::
    :header-rows: 1
 
    * - Pin
      - Type
+     - Pad
      - Function
    * - rf_in
      - RF input
+     - yes
      - 50 ohm input, DC blocked on chip by C_in (10.8 pF)
    * - rf_out
      - RF output
+     - no
      - to the passive-mixer input, DC blocked on chip by C_out (16 pF)
    * - gain
      - digital
+     - no
      - high (vdd) selects high gain, low (vss) selects low gain
    * - ibias
      - bias
+     - no
      - 100 uA reference current into the pin
    * - vdd
      - supply
+     - yes
      - 1.62 to 1.98 V
    * - vss
      - ground
+     - yes
      - ground of the input stage, the bias and the core; Ls returns here
    * - vss_out
      - ground
+     - yes
      - ground of the follower's sink and the vdd decap
 
 Operating conditions

@@ -144,3 +144,23 @@ ff_cold  present   17.828      6.0288        17.849      15.195       91.803    
 =======  ========  ==========  ============  ==========  ===========  ===========  ==========  ===========  ========
 
 The gains are in dB. ``gain_hg_return_db`` read −0.022, −0.023, −0.035 and +0.021 dB at tt, ss_hot, ss_cold and ff_cold.
+
+Follower gate strapped at both ends
+-----------------------------------
+
+The first drawing of the follower fed its gate at both rows of poly heads, with a second metal 2 strap tied to the first by metal 3 bars, as M1's gate is. The extracted tank then carried about 25 fF more than with the heads of one end alone, and the tank already sits on the low side of its band at ss_hot. The gate is now fed at the top heads only. The 60 fingers of 5 um are then fed from one end, which leaves about 9 ohm of poly in series with the gate, and that loads the tank far less than 25 fF detunes it.
+
+Resistor implant lost on a second GDS write
+-------------------------------------------
+
+layout/lna_follower.tcl draws two cells, lna_follower and lna_diff_follower. When both were written from one Magic session, the second GDS came out without the resistor implant layer (86/20) of the sink's filter resistor, and LVS no longer found the resistor. The script now writes each cell's GDS before it draws the next one.
+
+Leakage of the clamp's trigger inverter
+---------------------------------------
+
+The first trigger inverter of the rail clamp had its pfet at L 0.15. At ff and 85 C that pfet leaks about 44 nA per um while its gate sits at vdd, so the protection block drew 1.27 uA settled at 1.98 V, against the 100 nA that the protection may take from the off-state budget (``signoff sim signoff/lna.toml ramp``, ff_cold at 85 C, schematic block). At L 0.25 the same width leaks under 1 pA per um, and the block draws 4.1 nA there.
+
+Diode series resistance of zero
+-------------------------------
+
+The kit's pw2nd and pd2nw models carry a series resistance near 1e-11 ohm. In the esd testbench that node of 1e11 S stopped every transient at the first edge of the zap, and a model with rs set to zero runs and gives the same I-V. Such a diode has no ohmic part at all, so at 1.3 A it reads 1.0 V, where the kit's own ESD diode models add 1.11 ohm. The protection's review showed that M1's gate then reads about 1.8 V low at ss_hot, so the esd testbench now carries a series resistance for every diode (see the review of the protection in doc/design_review.rst).
