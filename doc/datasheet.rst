@@ -97,7 +97,7 @@ All figures below hold over these conditions unless a row names a corner.
 Electrical characteristics
 --------------------------
 
-The rows are the specification's. Each is judged by ``signoff run signoff/lna.toml`` at four corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives high), ss_cold (1.62 V, −20 C, passives high) and ff_cold (1.98 V, −20 C, passives low). The core is extracted from its layout (capacitance only) and placed back between the lumped coils, the schematic tank and follower, and the package model, so every transistor figure below is marked "extracted". signoff itself labels these rows "schematic", because the tank and the follower are not drawn. The model rows come from the real-number model, whose parameters come from block runs of the same netlist at the same corner. The run ends SIGNOFF PASS. It was made before the follower was drawn. signoff/lna.toml now extracts the follower too, and the whole run has not been repeated with it (the README lists the single testbench runs that were).
+The rows are the specification's. Each is judged by ``signoff run signoff/lna.toml`` at four corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives high), ss_cold (1.62 V, −20 C, passives high) and ff_cold (1.98 V, −20 C, passives low). The core and the follower are extracted from their layouts (capacitance only) and placed back between the lumped coils, the schematic input network, tank, decap and protection, and the package model, so every transistor figure below is marked "extracted". signoff itself labels these rows "schematic", because those blocks are not drawn. The model rows come from the real-number model, whose parameters come from block runs of the same netlist at the same corner. The run ends SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -109,58 +109,58 @@ The rows are the specification's. Each is judged by ``signoff run signoff/lna.to
      - Source
    * - High-gain gain (AC)
      - at least 11 dB
-     - 19.0 dB
-     - 15.5 dB (ss_hot)
+     - 18.7 dB
+     - 14.9 dB (ss_hot)
      - extracted
    * - High-gain gain of a −40 dBm tone
      - at least 11 dB
-     - 19.0 dB
-     - 15.5 dB (ss_hot)
+     - 18.7 dB
+     - 14.9 dB (ss_hot)
      - extracted
    * - Gain step, high less low
      - 10 to 14 dB
-     - 11.52 dB
-     - 11.51 (ss_cold) to 11.80 dB (ff_cold)
+     - 11.29 dB
+     - 11.29 (tt) to 11.64 dB (ff_cold)
      - extracted
    * - Gain step, 16 mismatch samples
      - 10 to 14 dB
-     - 11.39 to 11.60 dB
+     - 11.14 to 11.37 dB
      -
      - extracted
    * - High-gain noise figure
      - at most 4.5 dB
-     - 2.73 dB
-     - 3.56 dB (ss_hot)
+     - 2.80 dB
+     - 3.66 dB (ss_hot)
      - extracted
    * - High-gain noise figure (stretch)
      - at most 3.5 dB
-     - 2.73 dB
+     - 2.80 dB
      -
      - extracted
    * - S11, 2.40 to 2.48 GHz, high gain
      - at most −7 dB
-     - −22.6 dB
-     - −21.9 dB (ff_cold)
+     - −20.1 dB
+     - −19.7 dB (ss_cold)
      - extracted
    * - S11, 2.40 to 2.48 GHz, low gain
      - at most −7 dB
-     - −22.9 dB
-     - −19.9 dB (ff_cold)
+     - −24.8 dB
+     - −21.4 dB (ff_cold)
      - extracted
    * - Rollett K, 0.1 to 10 GHz, high gain
      - above 1
-     - 3.69
-     - 2.35 (ff_cold)
+     - 2.55
+     - 2.20 (ff_cold)
      - extracted
    * - Rollett K, 0.1 to 10 GHz, low gain
      - above 1
-     - 11.6
-     - 6.53 (ff_cold)
+     - 2.51
+     - 2.32 (ss_cold)
      - extracted
    * - abs(delta), 0.1 to 10 GHz, each mode
      - below 1
-     - 0.840
-     - 0.900 (ff_cold)
+     - 0.830
+     - 0.893 (ff_cold)
      - extracted
    * - High-gain power
      - at most 15 mW
@@ -169,23 +169,23 @@ The rows are the specification's. Each is judged by ``signoff run signoff/lna.to
      - extracted
    * - High-gain IIP3
      - at least −15 dBm
-     - −1.7 dBm
-     - −4.0 dBm (ss_cold)
+     - −4.5 dBm
+     - −6.0 dBm (ss_cold)
      - model
    * - Low-gain IIP3 (stretch)
      - at least −10 dBm
-     - 2.2 dBm
+     - 1.7 dBm
      - −2.1 dBm (ff_cold)
      - model
    * - Model gain error, high gain
      - at most 0.5 dB
-     - 0.06 dB
-     - 0.13 dB (ss_hot)
+     - 0.07 dB
+     - 0.14 dB (ss_hot)
      - model
    * - Model gain error, low gain
      - at most 0.5 dB
      - 0.21 dB
-     - 0.24 dB (ss_hot)
+     - 0.23 dB (ss_hot)
      - model
 
 The same run prints figures that no row judges.
@@ -198,16 +198,16 @@ The same run prints figures that no row judges.
      - Range over the four corners
      - Source
    * - Low-gain gain
-     - 7.5 dB
-     - 4.0 (ss_hot) to 7.5 dB
+     - 7.4 dB
+     - 3.5 (ss_hot) to 7.4 dB
      - extracted
    * - Low-gain noise figure
-     - 7.6 dB
-     - 6.4 (ff_cold) to 9.5 dB (ss_hot)
+     - 7.7 dB
+     - 6.4 (ff_cold) to 9.6 dB (ss_hot)
      - extracted
    * - Toggle settling to 0.1 dB
-     - 71 ns
-     - 57 to 93 ns (ff_cold)
+     - 69 ns
+     - 59 to 92 ns (ff_cold)
      - extracted
    * - vcas droop at a toggle
      - 68 mV
@@ -215,30 +215,30 @@ The same run prints figures that no row judges.
      - extracted
    * - M1 margin over its saturation voltage
      - 373 mV
-     - 314 mV (ss_cold) and more
+     - 315 mV (ss_cold) and more
      - extracted
    * - High-gain power
      - 12.3 mW
-     - 10.1 (ss_cold) to 15.2 mW (ff_cold)
+     - 10.1 (ss_cold) to 15.3 mW (ff_cold)
      - extracted
    * - Gain step with every bond at zero
-     - 12.10 dB
-     - 12.04 to 12.10 dB
+     - 12.11 dB
+     - 12.04 to 12.11 dB
      - extracted
 
-The gain pin may be toggled at any time. The drivers switch make-before-break, so node x never sees fewer than four units, and the gain settles within 93 ns at every corner. The step is set by a width ratio (3 to 1 units), and the package's ground downbonds take 0.2 to 0.6 dB of it.
+The gain pin may be toggled at any time. The drivers switch make-before-break, so node x never sees fewer than four units, and the gain settles within 92 ns at every corner. The step is set by a width ratio (3 to 1 units), and the package's ground downbonds take 0.4 to 0.8 dB of it.
 
 Crossings
 ---------
 
-Every testbench was also run outside CI (``make crossings``, recorded in doc/crossings.rst) at the crossings that the ranges allow: ff at 1.62 V and 85 C, ss at 1.62 V and −20 C with the passives low, ff at 1.98 V and −20 C with the passives high, and the skewed corners fs and sf for the gain toggle. No row is missed at any crossing. With both ground downbonds at 0.5 nH instead of 0.3 nH, K stays at 1.71 or more and the step at 11.19 to 11.61 dB.
+Every testbench was also run outside CI (``make crossings``, recorded in doc/crossings.rst) at the crossings that the ranges allow: ff at 1.62 V and 85 C, ss at 1.62 V and −20 C with the passives low, ff at 1.98 V and −20 C with the passives high, and the skewed corners fs and sf for the gain toggle. No row is missed at any crossing. With both ground downbonds at 0.5 nH instead of 0.3 nH, K stays at 1.71 or more and the step at 11.19 to 11.61 dB. These runs were made before the follower was drawn and the protection added, and have not been repeated since.
 
 Protection
 ----------
 
 rf_in has a diode to each rail (a pw2nd to vss and a pd2nw to vdd, each of 155 um of edge), the two ground pins are joined by back-to-back diodes, and an RC-triggered nfet clamp of 3000 um holds vdd to vss (circuits/lna_esd.sp). The pad and diodes add 119.5 fF at rf_in at tt, 133.4 fF at ss_hot and 105.7 fF at ff_cold (an AC run of the block alone at 2.44 GHz), which the input match counts.
 
-The esd and esd_out testbenches drive a 2 kV HBM-like pulse (100 pF through 1.5 kohm, 1.33 A peak) into the unpowered LNA. esd zaps rf_in both ways and vdd with vss as the return, and esd_out zaps rf_in both ways with vss_out as the return. Every diode carries 1.11 ohm in series, the resistance that the kit gives its own ESD diodes and that the plain diode models leave out. The figures are the worst over the four corners, from ``signoff sim`` with the extracted core and the schematic block.
+The esd and esd_out testbenches drive a 2 kV HBM-like pulse (100 pF through 1.5 kohm, 1.33 A peak) into the unpowered LNA. esd zaps rf_in both ways and vdd with vss as the return, and esd_out zaps rf_in both ways with vss_out as the return. Every diode carries 1.11 ohm in series, the resistance that the kit gives its own ESD diodes and that the plain diode models leave out. The figures span the four corners, from ``signoff run signoff/lna.toml`` with the extracted core and follower and the schematic block.
 
 .. list-table::
    :header-rows: 1
@@ -264,16 +264,23 @@ The esd and esd_out testbenches drive a 2 kV HBM-like pulse (100 pF through 1.5 
      - 1287 mA
      - 1550 mA
 
-The oxide bound is 75 % of an estimated 8 V breakdown of the 4.15 nm gate oxide under a 100 ns pulse. In esd_out the rail figure includes the ground pair's diode, which is why it reads 2.4 V above esd's.
+Each bound comes from the device that it protects, and each is an estimate, because the kit gives no breakdown or ESD rating for these devices:
+
+- M1's gate oxide: 75 % of about 8 V, the breakdown of the 4.15 nm gate oxide under a 100 ns pulse.
+- C_in: the MIM's dielectric, near 30 nm, takes some 15 V at a short-pulse field of 5 MV/cm.
+- vdd to either ground: every thin oxide across the rails sees this voltage, so it takes the gate oxide's 6 V.
+- Diode current: 10 mA per um of junction edge, about half of what such diodes take for 100 ns, times the 155 um of each pad diode.
+
+In esd_out the rail figure includes the ground pair's diode, which is why it reads 2.4 V above esd's. The protection block draws at most 10 nA settled at ff, 1.98 V and 85 C (``ramp``, bound 100 nA, a tenth of what the LNA may draw when turned off).
 
 The clamp stays off on a 10 us power-up (at most 0.13 uA at any corner, also at 85 C). A 100 ns ramp turns it fully on, 0.57 A at ss to 1.08 A at ff_cold through the supply bond, and it lets go as the trigger settles. 5 us after the ramp it carries at most 9.3 nA (ss at 85 C), its leakage. A ramp of 3 us or slower keeps the clamp under 20 uA at every corner (19.9 uA at ss and 85 C, the worst), while 2.5 us lets 4.2 mA through there. These come from ``signoff sim signoff/lna.toml ramp --at fast_ramp=2.5u,3u`` at each corner, which also runs each at 85 C, and from 1, 2 and 5 us at tt and ff_cold.
 
 Linearity
 ---------
 
-The specification judges IIP3 on the model. The model's third-order coefficient is fitted to a single-tone compression sweep of the whole LNA at each corner, and its IIP3 is read from a two-tone run of the model itself in Icarus at 2.40 GHz. At tt the model gives −1.7 dBm in high gain and 2.2 dBm in low gain.
+The specification judges IIP3 on the model. The model's third-order coefficient is fitted to a single-tone compression sweep of the whole LNA at each corner, and its IIP3 is read from a two-tone run of the model itself in Icarus at 2.40 GHz. At tt the model gives −4.5 dBm in high gain and 1.7 dBm in low gain with the drawn follower, which compresses sooner than the schematic one did (−1.7 dBm and 2.2 dBm before it was drawn).
 
-The extracted two-tone run at tt (``make two-tone``, recorded in doc/two_tone.rst) reads −3.2 dBm in high gain and 1.6 dBm in low gain. The model reads 1.5 dB high in high gain, because a single-tone sweep sees only the part of the third-order term that is in phase with the gain, while the product at 2.40 GHz takes its whole size. A fit that keeps the phase lands within 0.4 dB of the two-tone run. Both modes clear the specification by more than 11 dB. The same netlist compresses by 1 dB at −13.9 dBm of available input power in high gain and at −4.5 dBm in low gain (``make plots``, extracted core, tt).
+The extracted two-tone run at tt (``make two-tone``, recorded in doc/two_tone.rst before the follower was drawn and not repeated since) reads −3.2 dBm in high gain and 1.6 dBm in low gain. The model reads 1.5 dB high in high gain, because a single-tone sweep sees only the part of the third-order term that is in phase with the gain, while the product at 2.40 GHz takes its whole size. A fit that keeps the phase lands within 0.4 dB of the two-tone run. Both modes clear the specification by more than 11 dB. The same netlist compresses by 1 dB at −13.9 dBm of available input power in high gain and at −4.5 dBm in low gain (``make plots``, extracted core, tt).
 
 Curves
 ------
@@ -291,10 +298,11 @@ The curves come from runs of the extracted core with the schematic tank and foll
 Layout
 ------
 
-The core (the bias mirror, M1 with its reference slice, the seven cascode units, the steering drivers and their decaps) is drawn in Magic from the kit's device generators by layout/lna_core.tcl. It measures 533.6 by 213.6 um (114,000 um²), most of it the 81 MIM units of its decaps, and carries 7.73 pF of extracted wiring capacitance. ``signoff run signoff/lna_core.toml`` finds no DRC error in the kit's KLayout deck or in Magic's full rules, and an LVS match of 109 devices. 
+The core (the bias mirror, M1 with its reference slice, the seven cascode units, the steering drivers and their decaps) is drawn in Magic from the kit's device generators by layout/lna_core.tcl. It measures 533.6 by 213.6 um (114,000 um²), most of it the 81 MIM units of its decaps, and carries 7.73 pF of extracted wiring capacitance. ``signoff run signoff/lna_core.toml`` finds no DRC error in the kit's KLayout deck or in Magic's full rules, and an LVS match of 109 devices.
+
 .. image:: lna_core_layout.png
 
-The follower is drawn by layout/lna_follower.tcl: the follower and its sink in one row with dummies and guard rings, C_out as nine 30 um MIM units on one metal 3 plane at the follower source, and the sink's filter beside them. It measures 135.0 by 110.6 um (14,935 um²) and carries 1.14 pF of extracted wiring capacitance, 0.75 pF of it in parallel with C_out. ``signoff run signoff/lna_follower.toml`` finds no DRC error in either deck and an LVS match, and reads follower_gain_hg at 15.07 dB at ss_hot, its worst corner. The coils, C_in, the tank and the vdd decap are not drawn. They stay schematics with estimated wire loads.
+The follower is drawn by layout/lna_follower.tcl: the follower and its sink in one row with dummies and guard rings, C_out as nine 30 um MIM units on one metal 3 plane at the follower source, and the sink's filter beside them. It measures 135.0 by 110.6 um (14,935 um²) and carries 1.14 pF of extracted wiring capacitance, 0.75 pF of it in parallel with C_out. ``signoff run signoff/lna_follower.toml`` finds no DRC error in either deck and an LVS match, and reads follower_gain_hg at 14.93 dB at ss_hot, its worst corner. The coils, C_in, the tank, the vdd decap and the protection are not drawn. They stay schematics with estimated wire loads.
 
 .. image:: lna_follower_layout.png
 
@@ -311,7 +319,7 @@ model/lna.sv holds both modes as y = a1·x + a3·x³ with an input-referred nois
 Differential version
 --------------------
 
-The differential version keeps the single-ended input stage and drawn core and puts a transformer balun at the tank, whose centre-tapped secondary drives one follower for each mixer input (doc/differential.rst). Gain is the differential voltage across the two mixer loads over half the source EMF. Its rows are judged by ``signoff run signoff/lna_diff.toml`` on the extracted core, which ends SIGNOFF PASS.
+The differential version keeps the single-ended input stage and drawn core and puts a transformer balun at the tank, whose centre-tapped secondary drives one follower for each mixer input (doc/differential.rst). Gain is the differential voltage across the two mixer loads over half the source EMF. Its rows are judged by ``signoff run signoff/lna_diff.toml`` on the extracted core, which ends SIGNOFF PASS, with the core and both followers (lna_diff_follower, drawn by the same script with half the sink) extracted and the same protection as the single-ended LNA.
 
 .. list-table::
    :header-rows: 1
@@ -323,49 +331,49 @@ The differential version keeps the single-ended input stage and drawn core and p
    * - High-gain gain (AC)
      - at least 11 dB
      - 23.9 dB
-     - 18.8 dB (ss_hot)
+     - 18.1 dB (ss_hot)
    * - Gain step
      - 10 to 14 dB
      - 12.12 dB
-     - 12.02 dB (ss_hot)
+     - 12.01 dB (ss_hot)
    * - Gain step, 16 mismatch samples
      - 10 to 14 dB
      - 11.99 to 12.20 dB
      -
    * - High-gain noise figure
      - at most 4.5 dB
-     - 2.78 dB
-     - 3.84 dB (ss_hot)
+     - 2.86 dB
+     - 3.96 dB (ss_hot)
    * - High-gain noise figure (stretch)
      - at most 3.5 dB
-     - 2.78 dB
+     - 2.86 dB
      -
    * - S11, 2.40 to 2.48 GHz, each mode
      - at most −7 dB
-     - −20.8 dB
-     - −18.4 dB (ff_cold)
+     - −21.4 dB
+     - −19.1 dB (ff_cold)
    * - Rollett K, differential port
      - at least 1
-     - 60.5
-     - 37.9 (ff_cold)
+     - 58.2
+     - 37.3 (ff_cold)
    * - abs(delta), differential port
      - at most 1
-     - 0.854
-     - 0.910 (ff_cold)
+     - 0.85
+     - 0.902 (ff_cold)
    * - High-gain power
      - at most 15 mW
      - 12.4 mW
      -
    * - Output imbalance (project aim 1 dB)
      -
-     - 0.03 dB
-     - 0.25 dB (ss_hot, ff_cold)
+     - 0.05 dB
+     - 0.26 dB (ss_hot)
    * - Output phase error (project aim 10 degrees)
      -
-     - 1.2 degrees
-     - 2.0 degrees (ff_cold)
+     - 1.0 degrees
+     - 1.8 degrees (ff_cold)
 
 Open items
 ----------
 
-signoff/pending lists every figure not yet met and every part not yet built. Today that is the drawn follower and its locked row, the model's block runs (R18 in doc/design_review.rst) and the protection at the pins (R19).
+signoff/pending lists every figure not yet met and every part not yet built. Today that is the model's block runs (R18 in doc/design_review.rst), the largest tone of the compression record, which does not run with the protection in place, and the run time of the typical ``make`` (83 s against an aim of 60 s).

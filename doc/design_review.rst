@@ -29,7 +29,7 @@ Review of the plan
      - A gain toggle at ss_cold drains vcas, node x falls toward M1's triode edge, and a break-before-make edge leaves A alone with 3.5 mA.
      - moderate
      - The drivers in lna_steer are make-before-break both ways (an 80 um pull-up, a 1 um by 0.5 um pull-down). vcas carries 90 pF, over 20 times the 4.2 pF of one edge, and its generator runs at 300 uA. The replica cascode's gate is filtered from vcas.
-     - ``tran`` toggles both ways and prints ``vcas_droop_mv``, ``x_margin_mv`` and ``settle_ns`` at every corner, and reads each gain 150 ns after its toggle.
+     - ``tran`` toggles both ways and prints ``vcas_droop_mv``, ``x_margin_mv`` and ``settle_ns`` at every corner, and gives each toggle 150 ns before the next.
    * - R4
      - A tank impedance taken from the load block alone misses 4 % of the tank's capacitance and reads about 1.4 dB high, which spends the model's 0.5 dB.
      - moderate
@@ -88,7 +88,7 @@ Bringing up the first cut changed the steering cell, so the change went through 
    * - S3
      - Any edge. Each edge takes about 60 mV from vcas, and with 4 kohm in the vcas generator the rail recovers over about 0.5 us, so a gain read soon after an edge is 0.3 to 0.5 dB low.
      - minor
-     - The vcas generator runs at 300 uA over 1.67 kohm, and the transient reads each gain 150 ns after its toggle.
+     - The vcas generator runs at 300 uA over 1.67 kohm, and the transient gives each toggle 150 ns before the next.
      - ``tran`` prints ``settle_ns``, and its first and last high-gain readings agree within 0.03 dB.
    * - S4
      - Low gain, every corner. At L 0.25 the 4 pF gate decap is only 12 to 16 times a group's Cgs, and the remaining gate ripple costs 0.4 to 0.5 dB of step because A's gate sits on the stiff vcas.
@@ -128,8 +128,8 @@ A third reviewer, again with only the requirements and the plan with the change 
    * - T4
      - Every edge. vcas refills with a time constant near 200 ns, so it takes about 1 us to settle to 1 %.
      - minor
-     - No change. The transient reads each gain 150 ns after its toggle, where the first and last high-gain readings agree within 0.03 dB.
-     - ``tran`` ``settle_ns`` and ``gain_hg_first_db`` beside ``gain_hg_db``.
+     - No change. The transient gives each toggle 150 ns, and the high gain read before the end agrees with the one before the first toggle within 0.04 dB.
+     - ``tran`` ``settle_ns`` and ``gain_hg_return_db``.
    * - T5
      - A floating gain pin rests near 0.7 to 0.9 V, where both groups are on and the gain is about 5 dB under high gain.
      - minor
@@ -283,8 +283,8 @@ The single-ended LNA, drawn and meeting every row, and the lattice version were 
    * - R19
      - ESD. No pin has a diode or a rail clamp, so rf_in reaches M1's gate oxide through C_in and Lg alone. This blocks tape-out.
      - moderate
-     - Open. An ESD block with the kit's diodes at the pins and an RC-triggered rail clamp is to be added, with the pad capacitance absorbed in the input match.
-     - None yet. The item stands in signoff/pending.
+     - circuits/lna_esd.sp puts a pw2nd and a pd2nw at rf_in, back-to-back diodes between vss and vss_out and an RC-triggered rail clamp of 3000 um between vdd and vss, in both top levels. rf_out, gain and ibias stay on chip and get none. The sizing script measures the 119.5 fF that the pad and diodes add at rf_in and re-centres Lg (5.99 to 6.19 nH). The protection's own review is below (P1 to P6).
+     - ``esd`` and ``esd_out`` of signoff/lna.toml at every corner (2 kV HBM into rf_in both ways and into vdd, returning through vss or vss_out), ``ramp`` (10 us and 100 ns power-up, leakage at ff, 1.98 V and 85 C), each with a goal, and ``noise`` at ss_hot and ``sparam`` at ff_cold (NF 3.56 to 3.66 dB, S11 −21.9 and −19.9 dB to −20.1 and −21.4 dB).
    * - R20
      - The noise post merged extracted fingers only under xdut.xcore, so the lattice version's run printed about 230 fingers one by one, and the recorded budget left out 0.84 of F − 1 in them. The differential page also named a verdict that the run did not print.
      - minor
@@ -330,3 +330,48 @@ The move of R16 is an architecture change, so its plan went to one reviewer who 
      - minor
      - circuits/balun.sp gives the dot convention and the facing ends.
      - Read in the netlist. No testbench covers it.
+
+Review of the protection
+------------------------
+
+The protection block is an addition to the architecture, so its plan (the sizes of the first cut and its planned testbenches) went to one reviewer who had no part in it, with only the requirements and the plan. The reviewer built the block and the unpowered LNA in decks of its own and zapped them at tt and at ss and 85 C, swept the clamp's supply ramps at ff and −20 C, and drove the pad diodes with a 0 dBm tone. The figures in the last column come from ``signoff run signoff/lna.toml`` on the extracted core and follower with the revised block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A positive zap into rf_in. M1's gate follows rf_in to about 95 % through C_in, and R_B holds it there for about 300 ns. With 1.1 ohm in each diode at ss and 85 C, the gate reached 5.2 V against its source, near the short-pulse breakdown of the 1.8 V oxide, and nothing bounded it.
+     - serious
+     - The clamp grows from 1500 um to 3000 um (three devices), which takes the rail from 2.8 V to about 1.8 V at 1.33 A, and the gate-oxide peak has a goal of 6 V (75 % of an estimated 8 V short-pulse breakdown). The pad diodes keep their size, so the input sees no more capacitance, and no diode is placed at the gate.
+     - ``esd`` and ``esd_out``, ``gate_oxide_peak_v`` at every corner against 6 V.
+   * - P2
+     - The kit's plain diode models have no ohmic part (1e-11 ohm), while the kit's ESD diodes carry 1.11 ohm, so a testbench on the plain models reads the gate about 1.8 V low and would pass where the circuit fails. The first cut's goal subtracted 1.5 V for it instead.
+     - serious
+     - The esd testbenches put 1.11 ohm in series with every diode (the model's rs, which it divides by the area, set to 1.11 times the area), with no credit for the larger ground pair. The oxide goal is set from the oxide alone.
+     - ``esd`` and ``esd_out`` at every corner.
+   * - P3
+     - A transient that stops part way still printed its peaks. A bare pw2nd with both area and perimeter also stopped a 0 dBm tone at 0.1 V forward.
+     - moderate
+     - Every figure of the esd testbenches rests on a measure at the run's last point, so a short run voids them. The 0 dBm case is open: with the protection, the largest tone of the compression record (1 dBm) does not run, and the cause is the pw2nd's edge term in the kit's model.
+     - ``esd`` and ``esd_out``. The large tone stands in signoff/pending (``esd_large_tone``).
+   * - P4
+     - No zap returned through vss_out. A zap from rf_in to vss_out also crosses the ground pair, about 1 V more.
+     - moderate
+     - A second testbench, esd_out, zaps rf_in both ways with vss_out as the return, and its rail figure takes the larger of vdd to vss and vdd to vss_out. The ground pair has 310 um of edge, so it runs at 4.3 mA/um.
+     - ``esd_out`` at every corner, with its own rows and goals on the same bounds.
+   * - P5
+     - The 1500 um clamp as one device lies outside the model's 1010 um width bin and loads only because signoff runs ngspice with ngbehavior=hsa.
+     - minor
+     - The clamp is three devices of 1000 um.
+     - Every testbench that loads lna_esd.
+   * - P6
+     - A 100 ns power-up at ff and −20 C turns the clamp fully on (0.8 A), though it does not latch.
+     - minor
+     - The datasheet states the least power-up time (3 us keeps the clamp under 20 uA at every corner), and the ramp testbench adds a 100 ns power-up with a latch check.
+     - ``ramp`` prints ``fast_peak_ma`` and ``fast_after_ua`` (the clamp 5 us after the ramp) at every corner, with a 1 uA goal on the latter.

@@ -25,21 +25,21 @@ Followers. Each output has the single-ended follower cell with a 50 um sink, abo
 
 Budget at tt, from the transient and the operating point:
 
-====================  =========  ========
-Branch                Current    Power
-====================  =========  ========
-M1 and cascodes       3.5 mA     6.3 mW
-Two followers         2 x 1.5 mA 5.4 mW
-Bias                  0.4 mA     0.7 mW
-Total                            12.4 mW
-====================  =========  ========
+====================  ===========  ========
+Branch                Current      Power
+====================  ===========  ========
+M1 and cascodes       3.5 mA       6.3 mW
+Two followers         2 x 1.5 mA   5.4 mW
+Bias                  0.4 mA       0.7 mW
+Total                              12.4 mW
+====================  ===========  ========
 
 Benches. Every bench drives rf_in from 50 ohm and loads each output with 500 ohm ∥ 300 fF to ground. Gain is the differential voltage across the two mixer loads over half the source EMF. The ac bench also prints the balance that the mixer sees (``out_imbalance_db``, the ratio of out_p to out_n, and ``out_phase_error_deg``, the departure from 180 degrees), the common-mode share of the outputs (``out_common_db``), and the tank's centre, 3 dB bandwidth and droop across 2.40 to 2.48 GHz. K and abs(delta) come from a 3-port at 50 ohm (the input and each output), converted to the differential two-port renormalised to 50 ohm. The common mode of the output pair comes from the same 3-port, converted to the input to common-mode two-port at 50 ohm (``k_min_cm_hg`` and ``delta_max_cm_hg``). The locked rows read 0.1 to 10 GHz, and the sweep runs on to 14 GHz for ``k_min_wide_hg``. The transient kicks the follower gates with 30 fC at 0.5 ns and prints the largest line from 9 to 14 GHz left in the reading window against the tone (``ringing_db``), beside the power and the margins of M1 and both sinks. The noise post sums every extracted finger into its block.
 
 Results
 -------
 
-The figures below come from one ``signoff run signoff/lna_diff.toml``, in which the core is extracted from its layout (capacitance only) and the input stage, balun, tank, followers and decap are schematics. The run ends SIGNOFF PASS.
+The figures below come from one ``signoff run signoff/lna_diff.toml``, in which the core is extracted from its layout (capacitance only) and the input stage, balun, tank, followers and decap are schematics. The run ends SIGNOFF PASS. It was made before the followers were drawn and the protection was added. The latest run, with the core and both followers (lna_diff_follower) extracted and lna_esd at rf_in, also ends SIGNOFF PASS and reads 18.1 dB of high gain and 3.96 dB of NF at ss_hot, 2.86 dB of NF at tt, S11 of −19.1 dB or better, K of at least 37.3 and a balance within 0.26 dB and 1.8 degrees (the README and the datasheet give its rows).
 
 .. list-table::
    :header-rows: 1

@@ -163,4 +163,27 @@ The first trigger inverter of the rail clamp had its pfet at L 0.15. At ff and 8
 Diode series resistance of zero
 -------------------------------
 
-The kit's pw2nd and pd2nw models carry a series resistance near 1e-11 ohm. In the esd testbench that node of 1e11 S stopped every transient at the first edge of the zap, and a model with rs set to zero runs and gives the same I-V. Such a diode has no ohmic part at all, so at 1.3 A it reads 1.0 V, where the kit's own ESD diode models add 1.11 ohm. The protection's review showed that M1's gate then reads about 1.8 V low at ss_hot, so the esd testbench now carries a series resistance for every diode (see the review of the protection in doc/design_review.rst).
+The kit's pw2nd and pd2nw models carry a series resistance near 1e-11 ohm. In the first esd testbench that node of 1e11 S stopped every transient at the first edge of the zap, so the testbench set the models' rs to zero. Such a diode has no ohmic part at all and reads 1.0 V at 1.3 A, where the kit's own ESD diodes add 1.11 ohm. The protection's review showed that M1's gate then reads about 1.8 V low at ss and 85 C (P2 in doc/design_review.rst). The esd testbenches now set each diode's rs to 1.11 ohm times its area, since the model divides rs by the area, and a DC sweep reads 1.110 ohm at 1 A.
+
+The same node stalled the whole LNA's transient. With the protection in place, ``signoff sim signoff/lna.toml tran`` stopped at the up toggle (175 ns) at ss_hot and ff_cold with a timestep of 2e-23 s at rf_in. The diodes in circuits/lna_esd.sp now take rs_int=0, as the kit's own ESD diodes do, and the transient runs at every corner with figures within 0.0001 dB and 0.01 mV at tt of the run that still had the default rs and finished there.
+
+Protection detuned the input
+----------------------------
+
+The pad (a 35 fF estimate) and the four diodes add 119.5 fF at rf_in at tt (105.7 fF at ff_cold, 133.4 fF at ss_hot), in shunt ahead of C_in and Lg. At the old Lg of 5.99 nH, S11 at ff_cold read −19.9 dB in high gain and −17.3 dB in low gain. The sizing script now measures that capacitance with an AC run of circuits/lna_esd.sp and lengthens Lg by the reactance that makes the port's admittance real again, about C times 50 ohm squared, so Lg is 6.19 nH. The figures below come from ``signoff sim signoff/lna.toml noise --corner ss_hot`` and ``sparam --corner ff_cold`` with the extracted core. The first line has the schematic follower and no protection, and the other two the drawn follower and the protection.
+
+=============================  ==============  ===============  ===============
+Input                          NF at ss_hot    S11 at ff_cold,  S11 at ff_cold,
+                               (dB)            high gain (dB)   low gain (dB)
+=============================  ==============  ===============  ===============
+No protection, Lg 5.99 nH      3.560           −21.9            −19.9
+Protection, Lg 5.99 nH         3.64            −22.0            −17.7
+Protection, Lg 6.19 nH         3.664           −20.1            −21.4
+=============================  ==============  ===============  ===============
+
+The worst S11 over the corners is now −19.7 dB (ss_cold, high gain). The longer Lg costs 0.02 dB of NF at ss_hot through its own loss, and the diodes and the drawn follower together about 0.08 dB.
+
+Transient slowed by the drawn follower
+--------------------------------------
+
+The drawn follower is extracted as 88 fingers (the follower, its sink and their dummies), where the schematic had two devices, and the core already brings 292. Each Newton iteration of the transient then costs about 60 % more: 100 ns of the toggle run took 20.9 s with the extracted follower against 12.8 s with the schematic one, at the same 15,800 iterations. The tran testbench went from about 47 s to about 70 s at tt, and ``make`` now prints the typical table in 83 s, against an aim of 60 s (listed in signoff/pending). A reltol of 2e-3 in the toggle run saves about a fifth of it, with settling, droop, margin and the returned gain within one period, 0.05 mV and 0.003 dB of the default at every corner. Shorter runs at 6 ps were tried and read the tank's ring-up (0.6 dB low at tt at 10.5 ns), and device bypass stopped the toggle run at ss_hot.

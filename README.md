@@ -6,6 +6,8 @@ The gain step is made by steering the signal current at the cascode node x betwe
 
 The tank and the dump node each hang on their own supply node, fed through 20 ohm from vdd and decoupled by 40 pF to vss. The drain current of either mode therefore closes on chip, through such a node, vss and Ls, and never crosses the package. The input stage's ground downbond carries the gate current only, so it sits in series with Lg. The follower's sink and the vdd decap return to a second ground pin, vss_out, so the output current never crosses the input stage's ground either.
 
+The pins that reach a pad are protected by lna_esd: a pw2nd diode to vss and a pd2nw diode to vdd at rf_in, back-to-back diodes between vss and vss_out, and an RC-triggered rail clamp (3000 um of nfet, driven through an inverter from 270 kohm and 3.7 pF) between vdd and vss. The pad and the diodes add 119.5 fF at rf_in at tt, which the sizing script measures and counts in the input match by lengthening Lg to 6.19 nH.
+
 ```
  vdd pin ─┬─ 60 pF decap, damped by 2 ohm ── vss_out
           │
@@ -26,34 +28,34 @@ The core (the bias mirror, M1, the seven cascode units and the steering drivers,
 
 ![Drawn core](doc/lna_core_layout.png)
 
-The follower is drawn by layout/lna_follower.tcl, which shares its drawing helpers with the core script (layout/draw.tcl). The follower (60 fingers of 5 um) and its sink (20 fingers of 5 um at L 0.5) sit in one row, each in its own guard ring with dummies at both ends. Their source bars drop in metal 3 straight onto the bottom plates of C_out, nine 30 um MIM units in three rows of three whose plates share one metal 3 plane, and the top plates are joined in metal 4 down to the out bus. The tank reaches the gate strap from the left in metal 2, and the gate is fed at the top heads only, because a second strap with metal 3 bars added about 25 fF to the tank. The sink's filter capacitor and resistor stand in a fourth column. The same script draws lna_diff_follower, the differential version's follower, with half the sink. Each cell measures 135.0 by 110.6 um (14,935 um²) and carries 1.14 pF (lna_follower) and 1.12 pF (lna_diff_follower) of extracted wiring capacitance, 0.75 pF of it from the out plates to the fs plane, in parallel with C_out. `signoff run signoff/lna_follower.toml` ends SIGNOFF PASS in 41 s: zero DRC errors in both decks and an LVS match for both followers and the core, which is listed there so that the ac testbench extracts it as signoff/lna.toml does (a second DRC and LVS of the core, about 35 s). follower_gain_hg reads 18.92 dB at tt and 15.07 dB at ss_hot, the worst corner. The coils, C_in, the tank and the vdd decap stay schematics, and the top-level run on the tank keeps its 40 fF estimate.
+The follower is drawn by layout/lna_follower.tcl, which shares its drawing helpers with the core script (layout/draw.tcl). The follower (60 fingers of 5 um) and its sink (20 fingers of 5 um at L 0.5) sit in one row, each in its own guard ring with dummies at both ends. Their source bars drop in metal 3 straight onto the bottom plates of C_out, nine 30 um MIM units in three rows of three whose plates share one metal 3 plane, and the top plates are joined in metal 4 down to the out bus. The tank reaches the gate strap from the left in metal 2, and the gate is fed at the top heads only, because a second strap with metal 3 bars added about 25 fF to the tank. The sink's filter capacitor and resistor stand in a fourth column. The same script draws lna_diff_follower, the differential version's follower, with half the sink. Each cell measures 135.0 by 110.6 um (14,935 um²) and carries 1.14 pF (lna_follower) and 1.12 pF (lna_diff_follower) of extracted wiring capacitance, 0.75 pF of it from the out plates to the fs plane, in parallel with C_out. `signoff run signoff/lna_follower.toml` ends SIGNOFF PASS: zero DRC errors in both decks and an LVS match for both followers and the core, which is listed there so that the ac testbench extracts it as signoff/lna.toml does (a second DRC and LVS of the core, about 35 s). follower_gain_hg reads 18.73 dB at tt and 14.93 dB at ss_hot, the worst corner. The coils, C_in, the tank, the vdd decap and the protection stay schematics, and the top-level run on the tank keeps its 40 fF estimate.
 
 ![Drawn follower](doc/lna_follower_layout.png)
 
 ## Results
 
-The figures below come from `signoff run signoff/lna.toml`, in which the core is extracted from its layout (capacitance only) and placed back between the lumped coils, the schematic load and follower, and the package. signoff labels these rows "schematic" because the load and follower are not drawn. The tt column is the typical corner (1.8 V, 27 C), and the last column is the worst of the four corners that the locked limits name (tt, ss_hot, ss_cold and ff_cold). The model rows come from the real-number model, whose parameters come from block runs of the same netlist at the same corner. The run ends SIGNOFF PASS. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (109 devices, 8 ports), core_step of 11.51 to 11.80 dB over the corners, and the layout fault caught.
+The figures below come from `signoff run signoff/lna.toml`, in which the core and the follower are extracted from their layouts (capacitance only) and placed back between the lumped coils, the schematic input network, tank, decap and protection, and the package. signoff labels these rows "schematic" because those blocks are not drawn. The tt column is the typical corner (1.8 V, 27 C), and the last column is the worst of the four corners that the locked limits name (tt, ss_hot, ss_cold and ff_cold). The model rows come from the real-number model, whose parameters come from block runs of the same netlist at the same corner. The run ends SIGNOFF PASS. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (109 devices, 8 ports), core_step of 11.45 to 11.74 dB over the corners, and the layout fault caught.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| High-gain gain (AC) | at least 11 dB | 19.0 dB | 15.5 dB (ss_hot) |
-| Transient high-gain gain of a −40 dBm tone | at least 11 dB | 19.0 dB | 15.5 dB (ss_hot) |
-| Gain step | 10 to 14 dB | 11.52 dB | 11.51 dB (ss_cold), highest 11.80 dB (ff_cold) |
-| Gain step, 16 mismatch samples of one die at tt | 10 to 14 dB | 11.39 to 11.60 dB | |
-| High-gain NF | at most 4.5 dB | 2.73 dB | 3.56 dB (ss_hot) |
-| S11 over 2.40 to 2.48 GHz, high gain | at most −7 dB | −22.6 dB | −21.9 dB (ff_cold) |
-| S11 over 2.40 to 2.48 GHz, low gain | at most −7 dB | −22.9 dB | −19.9 dB (ff_cold) |
-| Least Rollett K, 0.1 to 10 GHz, both modes | above 1 | 3.69 | 2.35 (ff_cold) |
-| Greatest abs(delta), 0.1 to 10 GHz, both modes | below 1 | 0.840 | 0.900 (ff_cold) |
+| High-gain gain (AC) | at least 11 dB | 18.7 dB | 14.9 dB (ss_hot) |
+| Transient high-gain gain of a −40 dBm tone | at least 11 dB | 18.7 dB | 14.9 dB (ss_hot) |
+| Gain step | 10 to 14 dB | 11.29 dB | 11.29 dB (tt), highest 11.64 dB (ff_cold) |
+| Gain step, 16 mismatch samples of one die at tt | 10 to 14 dB | 11.14 to 11.37 dB | |
+| High-gain NF | at most 4.5 dB | 2.80 dB | 3.66 dB (ss_hot) |
+| S11 over 2.40 to 2.48 GHz, high gain | at most −7 dB | −20.1 dB | −19.7 dB (ss_cold) |
+| S11 over 2.40 to 2.48 GHz, low gain | at most −7 dB | −24.8 dB | −21.4 dB (ff_cold) |
+| Least Rollett K, 0.1 to 10 GHz, both modes | above 1 | 2.51 | 2.20 (ff_cold) |
+| Greatest abs(delta), 0.1 to 10 GHz, both modes | below 1 | 0.830 | 0.893 (ff_cold) |
 | High-gain power | at most 15 mW | 12.3 mW | |
-| High-gain IIP3 (model) | at least −15 dBm | −1.7 dBm | −4.0 dBm (ss_cold) |
-| Low-gain IIP3 (model, stretch) | at least −10 dBm | 2.2 dBm | −2.1 dBm (ff_cold) |
-| Model gain error, high gain | at most 0.5 dB | 0.06 dB | 0.13 dB (ss_hot) |
-| Model gain error, low gain | at most 0.5 dB | 0.21 dB | 0.24 dB (ss_hot) |
+| High-gain IIP3 (model) | at least −15 dBm | −4.5 dBm | −6.0 dBm (ss_cold) |
+| Low-gain IIP3 (model, stretch) | at least −10 dBm | 1.7 dBm | −2.1 dBm (ff_cold) |
+| Model gain error, high gain | at most 0.5 dB | 0.07 dB | 0.14 dB (ss_hot) |
+| Model gain error, low gain | at most 0.5 dB | 0.21 dB | 0.23 dB (ss_hot) |
 
-This table was made before the follower was drawn, and the whole run has not been repeated with the extracted follower. Single testbench runs with it (`signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0`) moved the figures as follows against the schematic follower with its 30 fF output wire estimate: at tt, high gain 18.98 to 18.92 dB, step 11.52 to 11.38 dB, follower gain −1.85 to −1.95 dB, high-gain NF 2.73 to 2.74 dB, S11 −22.6 to −21.6 dB (high gain) and −22.9 to −23.6 dB (low gain), least K 3.69 to 3.82; at ss_hot, high gain 15.53 to 15.07 dB and step 11.52 to 11.45 dB. The model's high-gain IIP3 fell from −1.7 to −4.6 dBm at tt and from −4.0 to −6.2 dBm at ss_cold. The extra tank capacitance of the drawn gate wiring (about 31 fF) costs more where the tank is already detuned. The follower source carries about 0.21 pF of wiring to the supplies (0.15 pF of it the metal 3 plane of C_out over the substrate), so the follower's current swings further at a given output, and it compresses sooner.
+The same run prints figures that no row judges. At tt the low-gain NF is 7.7 dB. The step on the package differs from the step with the vdd bond set to zero by 0.19 dB at most, and with every bond set to zero the step reads 12.04 to 12.11 dB, so the ground downbonds take 0.4 to 0.8 dB of it (doc/failures.rst). After each gain toggle the tone settles to 0.1 dB within 92 ns (ff_cold), vcas droops by 70 mV at most, and M1 keeps at least 315 mV above its saturation voltage (ss_cold). Compared with the run before the follower was drawn and the protection added, the high gain is 0.3 dB lower at tt and 0.6 dB lower at ss_hot, because the drawn follower's gate wiring adds about 31 fF to the tank, and the model's IIP3 is 2 to 3 dB lower, because the follower source carries about 0.2 pF of wiring and the follower compresses sooner. The crossing runs (`make crossings`, outside CI) in doc/crossings.rst were made before the follower was drawn and the protection added, and have not been repeated.
 
-The same run prints figures that no row judges. At tt the low-gain NF is 7.6 dB. The step on the package differs from the step with the vdd bond set to zero by 0.14 dB at most, and with every bond set to zero the step reads 12.04 to 12.10 dB, so the ground downbonds take 0.2 to 0.6 dB of it (doc/failures.rst). After each gain toggle the tone settles to 0.1 dB within 93 ns (ff_cold), vcas droops by 70 mV at most, and M1 keeps at least 314 mV above its saturation voltage (ss_cold). The crossing runs (`make crossings`, outside CI) are recorded in doc/crossings.rst, together with a run of every locked corner with both ground downbonds at 0.5 nH (K at least 1.71, step 11.19 to 11.61 dB). No row is missed at any crossing.
+The protection has rows of its own in signoff/lna.toml, each a stretch row with a goal that gates (doc/datasheet.rst gives the bounds' reasons). In the same run, a 2 kV HBM-like zap into the unpowered LNA puts at most 4.02 V across M1's gate oxide (bound 6 V), 1.13 V across C_in and 4.12 V from vdd to a ground pin, and 1.29 A through a diode, with the kit's 1.11 ohm of ESD diode resistance in series with every diode. The clamp draws at most 0.13 uA on a 10 us power-up, and the block leaks 8.0 nA at ff, 1.98 V and 85 C.
 
 The datasheet (doc/datasheet.rst) gathers these figures with the pins, the operating conditions and the curves.
 
@@ -65,61 +67,64 @@ The extracted two-tone run at tt (`make two-tone`, doc/two_tone.rst) reads −3.
 
 ### Differential version
 
-The differential version keeps the single-ended input stage and drawn core and puts a transformer balun at the tank. The tank coil is its primary, and a centre-tapped secondary drives two followers, one for each mixer input (doc/differential.rst). `signoff run signoff/lna_diff.toml` ends SIGNOFF PASS on the extracted core. The outputs stay within 0.25 dB and 2.0 degrees of balance at every corner. The table below was made with schematic followers, and the whole run has not been repeated since lna_diff_follower was drawn. Single testbench runs with both followers extracted read, against the schematic followers: at tt, high gain 23.94 dB (23.87), step 12.13 dB (12.12) and the sinks' least margin 630 mV; at ss_hot, high gain 18.16 dB (18.81) and high-gain NF 3.87 dB (3.84).
+The differential version keeps the single-ended input stage, protection and drawn core and puts a transformer balun at the tank. The tank coil is its primary, and a centre-tapped secondary drives two drawn followers (lna_diff_follower, the single-ended follower with half the sink), one for each mixer input (doc/differential.rst). `signoff run signoff/lna_diff.toml` ends SIGNOFF PASS with the core and both followers extracted. The outputs stay within 0.26 dB and 1.8 degrees of balance at every corner.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
-| High-gain gain (AC) | at least 11 dB | 23.9 dB | 18.8 dB (ss_hot) |
-| Gain step | 10 to 14 dB | 12.12 dB | 12.02 dB (ss_hot) |
+| High-gain gain (AC) | at least 11 dB | 23.9 dB | 18.1 dB (ss_hot) |
+| Gain step | 10 to 14 dB | 12.12 dB | 12.01 dB (ss_hot) |
 | Gain step, 16 mismatch samples at tt | 10 to 14 dB | 11.99 to 12.20 dB | |
-| High-gain NF | at most 4.5 dB | 2.78 dB | 3.84 dB (ss_hot) |
-| S11 over 2.40 to 2.48 GHz, both modes | at most −7 dB | −20.8 dB | −18.4 dB (ff_cold) |
-| Least Rollett K, differential port, both modes | at least 1 | 60.5 | 37.9 (ff_cold) |
-| Greatest abs(delta), differential port, both modes | at most 1 | 0.854 | 0.910 (ff_cold) |
+| High-gain NF | at most 4.5 dB | 2.86 dB | 3.96 dB (ss_hot) |
+| S11 over 2.40 to 2.48 GHz, both modes | at most −7 dB | −21.4 dB | −19.1 dB (ff_cold) |
+| Least Rollett K, differential port, both modes | at least 1 | 58.2 | 37.3 (ff_cold) |
+| Greatest abs(delta), differential port, both modes | at most 1 | 0.85 | 0.902 (ff_cold) |
 | High-gain power | at most 15 mW | 12.4 mW | |
 
 ### Noise budget at ss_hot
 
-The noise testbench prints each device's share of F − 1 at 2.44 GHz, summing the extracted core's fingers by their nets. Here the run above is set against the plan's budget at ss_hot (1.62 V, 85 C, passives high), where the extracted core reads 3.56 dB.
+The noise testbench prints each device's share of F − 1 at 2.44 GHz, summing the extracted fingers by their nets. Here the run above is set against the plan's budget at ss_hot (1.62 V, 85 C, passives high), where the extracted core and follower read 3.66 dB.
 
-| Contributor | Budget | Extracted core, ss_hot |
+| Contributor | Budget | Extracted core and follower, ss_hot |
 |---|---|---|
-| Lg series loss | 0.41 | 0.32 |
+| Lg series loss | 0.41 | 0.34 |
 | Ls, C_in and downbond loss | 0.04 | 0.02 |
-| M1 channel and induced gate noise | 0.60 | 0.31 |
+| M1 channel and induced gate noise | 0.60 | 0.32 |
 | M1 gate resistance (3.3 ohm of poly at tt) | 0.05 | 0.09 |
 | R_B | 0.03 | 0.01 |
-| Cascodes, tank loss, follower and its sink | 0.30 | 0.49 |
+| Cascodes, tank loss, follower and its sink | 0.30 | 0.51 |
 | Tank, dump and vdd feed resistors | | 0.03 |
+| Protection diodes | | 0.001 |
 | Wiring after extraction | 0.10 | in the lines above |
-| Total | 1.53 | 1.27 |
+| Total | 1.53 | 1.33 |
 
-The cascodes take 0.21 of that, more than planned, because the extracted node x carries 183 fF. The kit's nfet model has no gate resistance and the extraction is capacitance only, so M1's gate resistance is an explicit poly resistor at the top level, computed in circuits/lna_input.sp from the drawn fingers, contacts and straps.
+The cascodes take 0.21 of that, more than planned, because the extracted node x carries 183 fF, and the follower and its sink take 0.18. The kit's nfet model has no gate resistance and the extraction is capacitance only, so M1's gate resistance is an explicit poly resistor at the top level, computed in circuits/lna_input.sp from the drawn fingers, contacts and straps.
 
 ## Pins
 
-| Pin | Function |
-|---|---|
-| rf_in | 50 ohm RF input, DC blocked by C_in |
-| rf_out | to the passive-mixer input, DC blocked by C_out |
-| gain | high (vdd) selects high gain, low selects low gain |
-| ibias | 100 uA reference current into the pin |
-| vdd | 1.62 to 1.98 V supply |
-| vss | ground of the input stage, the bias and the core; Ls returns here |
-| vss_out | ground of the follower's sink and the vdd decap |
+| Pin | Pad | Function |
+|---|---|---|
+| rf_in | yes | 50 ohm RF input, DC blocked by C_in |
+| rf_out | no | to the passive-mixer input, DC blocked by C_out |
+| gain | no | high (vdd) selects high gain, low selects low gain |
+| ibias | no | 100 uA reference current into the pin |
+| vdd | yes | 1.62 to 1.98 V supply |
+| vss | yes | ground of the input stage, the bias and the core; Ls returns here |
+| vss_out | yes | ground of the follower's sink and the vdd decap |
+
+rf_out, gain and ibias meet the mixer, the receiver's control and its bias generator on chip, so only the four pins with a pad carry protection.
 
 ## Design files
 
 | Path | Contents |
 |---|---|
-| circuits/ | one hand-written subcircuit a file: coil, lna_bias, lna_gm, lna_steer, lna_core, lna_input, lna_load, lna_follower, lna_decap, lna, and for the differential version balun, lna_diff_load, lna_diff_follower and lna_diff |
+| circuits/ | one hand-written subcircuit a file: coil, lna_bias, lna_gm, lna_steer, lna_core, lna_input, lna_load, lna_follower, lna_decap, lna_esd, lna, and for the differential version balun, lna_diff_load, lna_diff_follower and lna_diff |
 | model/ | the real-number model (lna.sv), its two-tone and noise testbench (lna_tb.sv) and the Icarus runner (run.tcl) |
 | layout/lna_core.tcl, layout/lna_follower.tcl | Magic scripts that draw lna_core, lna_follower and lna_diff_follower from the kit's device generators, with the helpers they share in layout/draw.tcl (`make layout`, written to build/layout/) |
 | layout/plot.py | pictures of the drawn core and follower, doc/lna_core_layout.png and doc/lna_follower_layout.png (`make layout-plot`) |
 | crossings/ | configuration and script of the crossing runs outside CI (`make crossings`, written to doc/crossings.rst) |
 | records/ | configuration and scripts of the extracted two-tone record and the datasheet curves, outside CI (`make two-tone` and `make plots`) |
-| sizing/size_input.tcl | gm/ID sweep of nfet_01v8 and the choice of M1, Ls and Lg (writes doc/sizing.rst and sizing/choice.tcl) |
-| benches/ | ngspice testbenches (ac, noise, sparam, tran, follower), the model's command testbench (model.tcl), the differential testbenches (diff_*), their fixtures and Tcl post scripts |
+| sizing/size_input.tcl | gm/ID sweep of nfet_01v8 and the choice of M1, Ls and Lg, counting the protection's capacitance at rf_in (sizing/shunt.tcl; writes doc/sizing.rst and sizing/choice.tcl) |
+| benches/ | ngspice testbenches (ac, noise, sparam, tran, follower, and esd, esd_out and ramp for the protection), the model's command testbench (model.tcl), the differential testbenches (diff_*), their fixtures and Tcl post scripts |
 | measure/rf.tcl | noise figure, Rollett K and delta, band worst cases, tone amplitude and settling, cubic fit for IIP3, two-tone intercept of the model's output |
 | measure/mixed.tcl | mixed-mode conversion of a 3-port to its differential and common-mode two-ports, and their renormalisation |
 | tests/ | tcltest cases of the measurement package and of the netlists against the sizing choice, inputs in tests/cases/, the planted steering, follower and layout faults in tests/faults/ |
