@@ -14,6 +14,8 @@ Xneg zap_neg vdd_neg open_neg 0 lna_unpowered
 
 .control
 set num_threads=1
+* nutmeg has no two-argument max
+define max2(a, b) (a + b + abs(a - b)) / 2
 save v(zap_pos) v(zap_neg)
 + v(xpos.xdut.xinput.pad_gate) v(xneg.xdut.xinput.pad_gate)
 + v(xpos.xdut.gate) v(xneg.xdut.gate)
@@ -53,46 +55,45 @@ meas tran zap_end_v find v(zap_pos) at=400n
 let reached = 1 + 0 * zap_end_v
 
 * each zap's peaks
-* nutmeg has no two-argument max, so the larger of a and b is (a + b + |a - b|) / 2
 let gs = vecmax(abs(v(xpos.xdut.gate) - v(xpos.xdut.source)))
 let gx = vecmax(abs(v(xpos.xdut.gate) - v(xpos.xdut.xcore.x)))
 let gb = vecmax(abs(v(xpos.xdut.gate) - v(xpos.vss)))
-let gsx = (gs + gx + abs(gs - gx)) / 2
-let gate_oxide_pos_v = (gsx + gb + abs(gsx - gb)) / 2
+let gsx = max2(gs, gx)
+let gate_oxide_pos_v = max2(gsx, gb)
 let c_in_pos_v = vecmax(abs(v(zap_pos) - v(xpos.xdut.xinput.pad_gate)))
 let rail = vecmax(abs(v(vdd_pos) - v(xpos.vss)))
 let rail_out = vecmax(abs(v(vdd_pos) - v(xpos.vss_out)))
-let clamp_pos_v = (rail + rail_out + abs(rail - rail_out)) / 2
+let clamp_pos_v = max2(rail, rail_out)
 let down = vecmax(abs(@d.xpos.xdut.xesd.xdvss.dsky130_fd_pr__diode_pw2nd_05v5[id]))
 let up = vecmax(abs(@d.xpos.xdut.xesd.xdvdd.dsky130_fd_pr__diode_pd2nw_05v5[id]))
 let low = vecmax(abs(@d.xpos.xdut.xesd.xdout_low.dsky130_fd_pr__diode_pw2nd_05v5[id]))
 let high = vecmax(abs(@d.xpos.xdut.xesd.xdout_high.dsky130_fd_pr__diode_pd2nw_05v5[id]))
-let pad = (up + down + abs(up - down)) / 2
-let ground = (low + high + abs(low - high)) / 2
-let diode_pos_ma = 1e3 * (pad + ground + abs(pad - ground)) / 2
+let pad = max2(up, down)
+let ground = max2(low, high)
+let diode_pos_ma = 1e3 * max2(pad, ground)
 
 let gs = vecmax(abs(v(xneg.xdut.gate) - v(xneg.xdut.source)))
 let gx = vecmax(abs(v(xneg.xdut.gate) - v(xneg.xdut.xcore.x)))
 let gb = vecmax(abs(v(xneg.xdut.gate) - v(xneg.vss)))
-let gsx = (gs + gx + abs(gs - gx)) / 2
-let gate_oxide_neg_v = (gsx + gb + abs(gsx - gb)) / 2
+let gsx = max2(gs, gx)
+let gate_oxide_neg_v = max2(gsx, gb)
 let c_in_neg_v = vecmax(abs(v(zap_neg) - v(xneg.xdut.xinput.pad_gate)))
 let rail = vecmax(abs(v(vdd_neg) - v(xneg.vss)))
 let rail_out = vecmax(abs(v(vdd_neg) - v(xneg.vss_out)))
-let clamp_neg_v = (rail + rail_out + abs(rail - rail_out)) / 2
+let clamp_neg_v = max2(rail, rail_out)
 let down = vecmax(abs(@d.xneg.xdut.xesd.xdvss.dsky130_fd_pr__diode_pw2nd_05v5[id]))
 let up = vecmax(abs(@d.xneg.xdut.xesd.xdvdd.dsky130_fd_pr__diode_pd2nw_05v5[id]))
 let low = vecmax(abs(@d.xneg.xdut.xesd.xdout_low.dsky130_fd_pr__diode_pw2nd_05v5[id]))
 let high = vecmax(abs(@d.xneg.xdut.xesd.xdout_high.dsky130_fd_pr__diode_pd2nw_05v5[id]))
-let pad = (up + down + abs(up - down)) / 2
-let ground = (low + high + abs(low - high)) / 2
-let diode_neg_ma = 1e3 * (pad + ground + abs(pad - ground)) / 2
+let pad = max2(up, down)
+let ground = max2(low, high)
+let diode_neg_ma = 1e3 * max2(pad, ground)
 
-* worst over the 2 zaps
-let gate_oxide_peak_v = reached * (gate_oxide_pos_v + gate_oxide_neg_v + abs(gate_oxide_pos_v - gate_oxide_neg_v)) / 2
-let c_in_peak_v = reached * (c_in_pos_v + c_in_neg_v + abs(c_in_pos_v - c_in_neg_v)) / 2
-let clamp_peak_v = reached * (clamp_pos_v + clamp_neg_v + abs(clamp_pos_v - clamp_neg_v)) / 2
-let diode_peak_ma = reached * (diode_pos_ma + diode_neg_ma + abs(diode_pos_ma - diode_neg_ma)) / 2
+* worst over the two zaps
+let gate_oxide_peak_v = reached * max2(gate_oxide_pos_v, gate_oxide_neg_v)
+let c_in_peak_v = reached * max2(c_in_pos_v, c_in_neg_v)
+let clamp_peak_v = reached * max2(clamp_pos_v, clamp_neg_v)
+let diode_peak_ma = reached * max2(diode_pos_ma, diode_neg_ma)
 print gate_oxide_pos_v gate_oxide_neg_v c_in_pos_v c_in_neg_v
 print clamp_pos_v clamp_neg_v diode_pos_ma diode_neg_ma
 print gate_oxide_peak_v c_in_peak_v clamp_peak_v diode_peak_ma
