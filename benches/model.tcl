@@ -2,6 +2,7 @@
 set root [pwd]
 source [file join $root measure rf.tcl]
 source [file join $root model run.tcl]
+source [file join $root benches model_blocks.tcl]
 
 set folder $env(SIGNOFF_DIR)
 set header $env(SIGNOFF_HEADER)
@@ -90,37 +91,178 @@ proc complex_at_f0 {table name} {
 
 # Block runs
 
-# Three copies of the LNA on the package, one reference for every block:
-#   whole  the LNA as it is, for the gain and the noise (mixer load silent)
-#   held   the tank held to vdd_tank at AC through 0 V and 1 F, which keeps
-#          the bias; the current through Vheld is the core's into the tank
-#   driven source off and terminated, 1 A injected from vdd_tank into the tank
-#          for Z_tank, and the load voltage over the tank voltage for A_f
-set tank_node xdut.tank
-set vdd_tank_node xdut.xload.vdd_tank
-set text [deck_head "model blocks: gain, Gm, k, Z_tank, A_f and noise at 2.44 GHz"]
+# Top level's tank wire estimate
+set tank_wire [blocks::tank_wire [lna_text]]
+
+# Core run
+
+# The input stage, the core and the protection on the package, driven from
+# the 50 ohm source. lna_load stays in for the tank's DC, while 0 V and 100 nF
+# hold the tank to vdd_tank at AC, so that Ld and C_tune carry none and Vcore
+# reads the core's short-circuit current. Vport then drives the held port
+# with 1 V, source off, for the core's drain admittance.
+# The follower and the mixer load stay on the tank, because their return
+# currents bounce the package's grounds and M1 turns that bounce into drain
+# current. Without them, the run at tt on the extracted core read a
+# high-gain drain conductance of 0.07 mS in place of 0.85 mS, and an a1
+# 0.85 dB above the whole run.
+set core_instance "Xcore gate source drain gain ibias vbias_f vdd vss lna_core"
+
+set text [deck_head "model core: Gm, k and the drain admittance at 2.44 GHz"]
+append text "
+[blocks::package_text {vdd vss vss_out}]
+Iref supply ibias 100u
+Vlevel level 0 {vdd}
+Rgain level gain 1k
+Xdecap vdd vss_out lna_decap
+Xesd rf_in vdd vss vss_out lna_esd
+
+Vs src 0 dc 0 ac 1
+Rs src rf_in 50
+Xinput rf_in gate source vss lna_input
+$core_instance
+
+Xload tank vdd vss lna_load
+Vcore tank drain 0
+Vport tank held dc 0 ac 0
+Cheld held xload.vdd_tank 100n
+
+Xfollower tank out vbias_f vdd vss_out lna_follower
+Rl out 0 500
+Cl out 0 300f
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+"
+foreach mode {hg lg} {
+    if {$mode eq "lg"} {
+        append text "alter vlevel dc=0\n"
+    }
+    append text "ac lin 3 2.43g 2.45g\nlet current = i(vcore)\n"
+    append text [blocks::ac_columns core_gm_$mode.txt current]
+    append text "alter vs ac=0\nalter vport ac=1\nac lin 3 2.43g 2.45g\n"
+    append text "let current = i(vcore)\nlet port = v(tank) - v(vss)\n"
+    append text [blocks::ac_columns core_y_$mode.txt {current port}]
+    append text "alter vs ac=1\nalter vport ac=0\n"
+}
+
+# The sweep's two points are low gain (level 0), then high gain.
+append text "dc vlevel 0 $vdd $vdd
+let vbias_f = v(vbias_f)
+let tank = v(tank)
+wrdata core_dc.txt vbias_f tank
+.endc
+.end
+"
+spice core $text
+
+set bias [rf::read_table [file join $folder core_dc.txt] 2]
+lassign [rf::column $bias v-sweep] low high
+if {abs($low) > 1e-9 || abs($high - $vdd) > 1e-6} {
+    error "model: core_dc.txt holds levels $low and $high, not 0 and $vdd"
+}
+foreach mode {lg hg} row {0 1} {
+    foreach name {vbias_f tank} {
+        set dc($name,$mode) [lindex [rf::column $bias $name] $row]
+    }
+}
+foreach mode {hg lg} {
+    set table [rf::read_table [file join $folder core_gm_$mode.txt] 3]
+    set short($mode) [complex_at_f0 $table current]
+    set table [rf::read_table [file join $folder core_y_$mode.txt] 3]
+    set y_core($mode) [rf::cdiv [complex_at_f0 $table current] [complex_at_f0 $table port]]
+}
+
+# Follower run
+
+# lna_follower into the mixer load, one copy per mode, its gate driven at
+# the tank's DC voltage and its sink bias held at vbias_f, both from the core
+# run. The vdd decap stays on its pins, because the follower's drain current
+# closes through it, and on the bond wire alone its gate conductance reads
+# 10 % more negative than on the whole LNA.
+set text [deck_head "model follower: A_f and the gate admittance at 2.44 GHz"]
+foreach mode {hg lg} {
+    append text "
+[blocks::package_text {vdd vss_out} _$mode]
+Xdecap_$mode vdd_$mode vss_out_$mode lna_decap
+Vgate_$mode gate_$mode 0 dc $dc(tank,$mode) ac 1
+Vbias_$mode vbias_f_$mode 0 dc $dc(vbias_f,$mode)
+Xfollower_$mode gate_$mode out_$mode vbias_f_$mode vdd_$mode vss_out_$mode lna_follower
+Rl_$mode out_$mode 0 500
+Cl_$mode out_$mode 0 300f
+"
+}
+append text "
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+ac lin 3 2.43g 2.45g
+"
+foreach mode {hg lg} {
+    append text "let out = v(out_$mode)\nlet gate = v(gate_$mode)\nlet current = -i(vgate_$mode)\n"
+    append text [blocks::ac_columns follower_$mode.txt {out gate current}]
+}
+append text ".endc\n.end\n"
+spice follower $text
+
+foreach mode {hg lg} {
+    set table [rf::read_table [file join $folder follower_$mode.txt] 3]
+    set gate [complex_at_f0 $table gate]
+    set a_f($mode) [rf::cdiv [complex_at_f0 $table out] $gate]
+    set y_follower($mode) [rf::cdiv [complex_at_f0 $table current] $gate]
+}
+
+# Tank run
+
+# lna_load with the tank wire on its package pins, and the core's and the
+# follower's admittances as lumped loads, one copy per mode. 1 A goes from
+# vdd_tank into the tank, the core's current in the core run. The tank's
+# parts are linear, so its own DC point serves.
+set text [deck_head "model tank: Z_tank at 2.44 GHz"]
+foreach mode {hg lg} {
+    append text "
+[blocks::package_text {vdd vss} _$mode]
+Xload_$mode tank_$mode vdd_$mode vss_$mode lna_load
+Cw_tank_$mode tank_$mode vss_$mode $tank_wire
+[blocks::lumped_load core_$mode tank_$mode vss_$mode $y_core($mode) $f0]
+[blocks::lumped_load follower_$mode tank_$mode vss_$mode $y_follower($mode) $f0]
+Iinject_$mode xload_$mode.vdd_tank tank_$mode dc 0 ac 1
+"
+}
+append text "
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+ac lin 3 2.43g 2.45g
+"
+foreach mode {hg lg} {
+    append text "let tank = v(tank_$mode)\n"
+    append text [blocks::ac_columns tank_$mode.txt tank]
+}
+append text ".endc\n.end\n"
+spice tank $text
+
+foreach mode {hg lg} {
+    set table [rf::read_table [file join $folder tank_$mode.txt] 3]
+    set z($mode) [complex_at_f0 $table tank]
+}
+
+# Whole run
+
+# The LNA as it is, for the gain that the model is judged against and for
+# the noise, with the mixer load silent
+set text [deck_head "model whole: gain and noise at 2.44 GHz"]
 append text "
 Vlevel level 0 {vdd}
-
-Vs_whole src_whole 0 dc 0 ac 1
-Rs_whole src_whole in_whole 50
-Xwhole in_whole out_whole level lna_bench
-Rl_whole out_whole 0 500 noisy=0
-Cl_whole out_whole 0 300f
-
-Vs_held src_held 0 dc 0 ac 1
-Rs_held src_held in_held 50
-Xheld in_held out_held level lna_bench
-Rl_held out_held 0 500
-Cl_held out_held 0 300f
-Vheld xheld.$tank_node held 0
-Cheld held xheld.$vdd_tank_node 1
-
-Rs_driven in_driven 0 50
-Xdriven in_driven out_driven level lna_bench
-Rl_driven out_driven 0 500
-Cl_driven out_driven 0 300f
-Idriven xdriven.$vdd_tank_node xdriven.$tank_node dc 0 ac 1
+Vs src 0 dc 0 ac 1
+Rs src in 50
+Xwhole in out level lna_bench
+Rl out 0 500 noisy=0
+Cl out 0 300f
 
 .control
 set num_threads=1
@@ -132,25 +274,15 @@ foreach mode {hg lg} spectrum {noise1 noise3} {
     if {$mode eq "lg"} {
         append text "alter vlevel dc=0\n"
     }
-    append text "ac lin 3 2.43g 2.45g
-let whole = v(out_whole) / 0.5
-let held = i(vheld)
-let tank = v(xdriven.$tank_node) - v(xdriven.$vdd_tank_node)
-let out = v(out_driven)
-"
-    set columns {}
-    foreach vector {whole held tank out} {
-        append text "let ${vector}_re = real($vector)\nlet ${vector}_im = imag($vector)\n"
-        lappend columns ${vector}_re ${vector}_im
-    }
-    append text "wrdata blocks_$mode.txt $columns
-noise v(out_whole) vs_whole lin 3 2.43g 2.45g 1
+    append text "ac lin 3 2.43g 2.45g\nlet whole = v(out) / 0.5\n"
+    append text [blocks::ac_columns whole_$mode.txt whole]
+    append text "noise v(out) vs lin 3 2.43g 2.45g 1
 setplot $spectrum
-wrdata noise_$mode.txt onoise_spectrum onoise_rs_whole
+wrdata noise_$mode.txt onoise_spectrum onoise_rs
 "
 }
 append text ".endc\n.end\n"
-spice blocks $text
+spice whole $text
 
 # Compression sweep
 
@@ -189,21 +321,17 @@ spice sweep $text
 # Block figures
 
 foreach mode {hg lg} {
-    set blocks [rf::read_table [file join $folder blocks_$mode.txt] 3]
-    set whole($mode) [complex_at_f0 $blocks whole]
-    set held($mode) [complex_at_f0 $blocks held]
-    set tank($mode) [complex_at_f0 $blocks tank]
-    set out($mode) [complex_at_f0 $blocks out]
-
-    # Gm per volt of available source voltage, Z_tank for the 1 A injected
-    set gm($mode) [rf::cdiv $held($mode) {0.5 0.0}]
-    set z($mode) $tank($mode)
-    set a_f($mode) [rf::cdiv $out($mode) $tank($mode)]
+    set table [rf::read_table [file join $folder whole_$mode.txt] 3]
+    set whole($mode) [complex_at_f0 $table whole]
+    set gain_db($mode) [rf::db20 [rf::cabs $whole($mode)]]
 
     set noise [rf::read_table [file join $folder noise_$mode.txt] 3]
     set total [at_f0 $noise onoise_spectrum]
-    set source [at_f0 $noise onoise_rs_whole]
+    set source [at_f0 $noise onoise_rs]
     set nf($mode) [rf::noise_figure $total $source $temp_c]
+
+    # Gm per volt of available source voltage
+    set gm($mode) [rf::cdiv $short($mode) {0.5 0.0}]
 }
 set k [rf::cdiv $gm(lg) $gm(hg)]
 
@@ -211,7 +339,6 @@ set k [rf::cdiv $gm(lg) $gm(hg)]
 foreach mode {hg lg} factor [list {1.0 0.0} $k] {
     set a1_complex($mode) [rf::cmul [rf::cmul [rf::cmul $gm(hg) $factor] $z($mode)] $a_f($mode)]
     set a1($mode) [rf::cabs $a1_complex($mode)]
-    set gain_db($mode) [rf::db20 [rf::cabs $whole($mode)]]
 }
 
 # Cubic fit of each sweep
@@ -263,6 +390,18 @@ rf::emit z_tank_ohm [rf::cabs $z(hg)]
 rf::emit z_tank_lg_ohm [rf::cabs $z(lg)]
 rf::emit a_f_db [rf::db20 [rf::cabs $a_f(hg)]]
 rf::emit a_f_lg_db [rf::db20 [rf::cabs $a_f(lg)]]
+
+# Block admittances as a conductance beside a capacitance at 2.44 GHz
+set omega [expr {2.0 * acos(-1.0) * $f0}]
+foreach mode {hg lg} {
+    foreach block {core follower} admittance [list $y_core($mode) $y_follower($mode)] {
+        rf::emit y_${block}_${mode}_g_ms [expr {1e3 * [lindex $admittance 0]}]
+        rf::emit c_${block}_${mode}_ff [expr {1e15 * [lindex $admittance 1] / $omega}]
+    }
+    rf::emit tank_dc_${mode}_v $dc(tank,$mode)
+}
+rf::emit vbias_f_v $dc(vbias_f,hg)
+
 foreach mode {hg lg} {
     rf::emit a1_$mode $a1($mode)
     rf::emit a1_fit_$mode $a1_fit($mode)
