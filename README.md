@@ -61,7 +61,7 @@ The datasheet (doc/datasheet.rst) gathers these figures with the pins, the opera
 
 ### Model and linearity
 
-model/lna.sv is a real-number SystemVerilog model of both modes: y = a1·x + a3·x³ with an input-referred noise source, where x is the source's available voltage and y the voltage across the mixer load. The command testbench `model` (benches/model.tcl) takes its parameters at each corner from block runs of the netlist that signoff simulates. a1 is the product of Gm (the core into the tank, held at AC to its own supply node), the steering share k, Z_tank (driven between that node and the tank, with the core, follower, mixer load and package attached) and the follower's gain. a3 is fitted with rf::fit_cubic to a single-tone compression sweep of the whole LNA, and the noise factor comes from .noise. The model then runs in Icarus, and its IIP3 is read from its own two-tone run at 2.40 GHz. At tt, Gm is 89.8 mS, k 0.251, Z_tank 121 ohm and the follower −1.81 dB.
+model/lna.sv is a real-number SystemVerilog model of both modes: y = a1·x + a3·x³ with an input-referred noise source, where x is the source's available voltage and y the voltage across the mixer load. The command testbench `model` (benches/model.tcl) takes its parameters at each corner from runs of the cells that signoff simulates, and each factor of a1 = Gm·k·Z_tank·A_f comes from its own block run. The core run drives the input stage, the core and the protection on the package from the 50 ohm source with the tank held to vdd_tank at AC, and gives Gm, the steering share k and, with the held port driven instead, the core's drain admittance. The follower and the mixer load stay on the tank in that run, because their return currents bounce the package grounds and M1 turns the bounce into drain current, about 0.8 mS of drain conductance in high gain. The follower run drives lna_follower alone, with the vdd decap on its pins, at the tank's DC voltage and the core run's vbias_f, and gives A_f and the gate admittance. The tank run loads lna_load with both admittances, as a conductance beside a capacitance, and injects 1 A from vdd_tank for Z_tank. A whole run of the LNA gives the gain that the model is judged against and the noise factor from .noise. a3 is fitted with rf::fit_cubic to a single-tone compression sweep of the whole LNA. The model then runs in Icarus, and its IIP3 is read from its own two-tone run at 2.40 GHz. In the model run at tt on the extracted core and follower, Gm is 89.5 mS, k 0.251, Z_tank 119 ohm (127 ohm in low gain) and the follower −1.94 dB. The core's drain admittance is 0.85 mS beside 190 fF and the follower's gate −0.57 mS beside 208 fF. The model's gain reads 0.12 dB below the whole run in high gain and 0.28 dB in low gain (0.30 dB at ss_hot, the worst corner), mostly because the product leaves out the tank riding on vdd_tank, which M1's own current moves through the vss downbond.
 
 The extracted two-tone run at tt (`make two-tone`, doc/two_tone.rst) reads −3.2 dBm in high gain and 1.6 dBm in low gain. The model reads 1.5 dB higher in high gain, because a real cubic fitted to one tone's compression leaves out the part of the third-order term in quadrature with the gain. Under the planted follower fault (its sink at L 5 instead of 0.5), the fault run of `signoff run signoff/lna.toml` reads the model's high-gain IIP3 at −17.7 dBm at tt and below −15 dBm at three of the four corners.
 
@@ -124,10 +124,10 @@ rf_out, gain and ibias meet the mixer, the receiver's control and its bias gener
 | crossings/ | configuration and script of the crossing runs outside CI (`make crossings`, written to doc/crossings.rst) |
 | records/ | configuration and scripts of the extracted two-tone record and the datasheet curves, outside CI (`make two-tone` and `make plots`) |
 | sizing/size_input.tcl | gm/ID sweep of nfet_01v8 and the choice of M1, Ls and Lg, counting the protection's capacitance at rf_in (sizing/shunt.tcl; writes doc/sizing.rst and sizing/choice.tcl) |
-| benches/ | ngspice testbenches (ac, noise, sparam, tran, follower, and esd, esd_out and ramp for the protection), the model's command testbench (model.tcl), the differential testbenches (diff_*), their fixtures and Tcl post scripts |
+| benches/ | ngspice testbenches (ac, noise, sparam, tran, follower, and esd, esd_out and ramp for the protection), the model's command testbench (model.tcl) with the deck pieces of its block runs (model_blocks.tcl), the differential testbenches (diff_*), their fixtures and Tcl post scripts |
 | measure/rf.tcl | noise figure, Rollett K and delta, band worst cases, tone amplitude and settling, cubic fit for IIP3, two-tone intercept of the model's output |
 | measure/mixed.tcl | mixed-mode conversion of a 3-port to its differential and common-mode two-ports, and their renormalisation |
-| tests/ | tcltest cases of the measurement package and of the netlists against the sizing choice, inputs in tests/cases/, the planted steering, follower and layout faults in tests/faults/ |
+| tests/ | tcltest cases of the measurement package, of the model's block decks and of the netlists against the sizing choice, inputs in tests/cases/, the planted steering, follower and layout faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the whole LNA, the differential version, and the drawn core and followers of kind analog), the locked limits and the list of open items |
 | doc/ | the datasheet, the design review table, the design failures met so far, the differential version, the generated sizing, crossing and two-tone pages, and the curves and pictures of the drawn core and follower |
 
