@@ -180,8 +180,9 @@ foreach mode {hg lg} {
 # lna_follower into the mixer load, one copy per mode, its gate driven at
 # the tank's DC voltage and its sink bias held at vbias_f, both from the core
 # run. The vdd decap stays on its pins, because the follower's drain current
-# closes through it, and on the bond wire alone its gate conductance reads
-# 10 % more negative than on the whole LNA.
+# closes through it. On the bond wire alone, the run at tt read a gate
+# conductance of -0.63 mS, against -0.57 mS with the decap and -0.54 mS in
+# the whole LNA.
 set text [deck_head "model follower: A_f and the gate admittance at 2.44 GHz"]
 foreach mode {hg lg} {
     append text "
@@ -219,8 +220,8 @@ foreach mode {hg lg} {
 
 # lna_load with the tank wire on its package pins, and the core's and the
 # follower's admittances as lumped loads, one copy per mode. 1 A goes from
-# vdd_tank into the tank, the core's current in the core run. The tank's
-# parts are linear, so its own DC point serves.
+# vdd_tank into the tank, the path of the core's current in the core run.
+# The tank's parts are linear, so its own DC point serves.
 set text [deck_head "model tank: Z_tank at 2.44 GHz"]
 foreach mode {hg lg} {
     append text "
