@@ -5,7 +5,8 @@ package require Tcl 8.6
 namespace eval rf {
     namespace export finite read_table column check_band worst band_worst \
         at db10 db20 complex cadd csub cmul cdiv cabs rollett stability \
-        noise_figure fit_cubic iip3_dbm emit fundamental settle mean
+        noise_figure fit_cubic fit_cubic_complex iip3_dbm emit fundamental \
+        phasor settle mean
 
     # Band edge tolerance, relative
     variable reltol 1e-9
@@ -393,15 +394,13 @@ proc rf::noise_figure {total source temp_c} {
 
 # Third-order intercept
 
-# Fit of F(A) = a1*A + (3/4)*a3*A^3
-proc rf::fit_cubic {amplitudes fundamentals} {
-    SameLength $amplitudes $fundamentals
+proc rf::CubicAmplitudes {amplitudes outputs} {
+    SameLength $amplitudes $outputs
     set n [llength $amplitudes]
     if {$n < 3} {
         error "rf: cubic fit needs at least 3 points, got $n"
     }
     set inputs [FiniteList $amplitudes amplitudes]
-    set outputs [FiniteList $fundamentals fundamentals]
     foreach a $inputs {
         if {$a <= 0} {
             error "rf: amplitudes must be positive, got $a"
@@ -410,7 +409,11 @@ proc rf::fit_cubic {amplitudes fundamentals} {
     if {[llength [lsort -real -unique $inputs]] != $n} {
         error "rf: amplitudes must be distinct: $inputs"
     }
+    return $inputs
+}
 
+# Least squares of y = a1*A + (3/4)*a3*A^3, returned as {a1 a3}
+proc rf::CubicSolve {inputs outputs} {
     # We fit y = p*u + q*u^3 with u = A/scale. This keeps the normal
     # equations well conditioned at millivolt amplitudes.
     set scale [tcl::mathfunc::max {*}$inputs]
@@ -432,9 +435,46 @@ proc rf::fit_cubic {amplitudes fundamentals} {
     }
     set p [expr {($b1 * $s22 - $b2 * $s12) / $det}]
     set q [expr {($s11 * $b2 - $s12 * $b1) / $det}]
-    set a1 [expr {$p / $scale}]
-    set a3 [expr {$q / (0.75 * $scale * $scale * $scale)}]
-    return [dict create a1 [finite $a1 a1] a3 [finite $a3 a3]]
+    list [finite [expr {$p / $scale}] a1] \
+        [finite [expr {$q / (0.75 * $scale * $scale * $scale)}] a3]
+}
+
+# Fit of F(A) = a1*A + (3/4)*a3*A^3
+proc rf::fit_cubic {amplitudes fundamentals} {
+    set inputs [CubicAmplitudes $amplitudes $fundamentals]
+    lassign [CubicSolve $inputs [FiniteList $fundamentals fundamentals]] a1 a3
+    return [dict create a1 $a1 a3 $a3]
+}
+
+# Fit of the fundamental's phasor Y(A) = (a1 + (3/4)*a3*A^2) * A, that is of
+# the gain Y/A, with complex a1 and a3. The real and imaginary parts are
+# fitted apart, each as rf::fit_cubic fits a real sweep. The result holds
+# |a1| as a1, its phase as a1_deg, and a3 turned into a1's frame: its part in
+# phase with a1 as a3 and its part 90 degrees ahead as b3. A sweep with no
+# phase therefore gives rf::fit_cubic's a1 and a3 and a b3 of zero.
+proc rf::fit_cubic_complex {amplitudes phasors} {
+    set inputs [CubicAmplitudes $amplitudes $phasors]
+    set index 0
+    set reals {}
+    set imaginaries {}
+    foreach phasor $phasors {
+        lassign [Parts $phasor "phasor $index"] re im
+        lappend reals $re
+        lappend imaginaries $im
+        incr index
+    }
+    lassign [CubicSolve $inputs $reals] a1_re a3_re
+    lassign [CubicSolve $inputs $imaginaries] a1_im a3_im
+    set a1 [expr {hypot($a1_re, $a1_im)}]
+    if {$a1 == 0} {
+        error "rf: the fitted a1 is zero, a3 has no frame"
+    }
+
+    # a3 * conj(a1) / |a1|
+    set a3 [expr {($a3_re * $a1_re + $a3_im * $a1_im) / $a1}]
+    set b3 [expr {($a3_im * $a1_re - $a3_re * $a1_im) / $a1}]
+    return [dict create a1 $a1 a1_deg [expr {atan2($a1_im, $a1_re) * 180.0 / acos(-1.0)}] \
+        a3 $a3 b3 $b3]
 }
 
 # The intercept amplitude A is the peak available voltage of a matched r0
@@ -496,8 +536,10 @@ proc rf::ToneInputs {times values freq} {
     list [Scale $times] [FiniteList $values values] [ToneFrequency $freq]
 }
 
+# The phasor {re im} of the tone, v(t) = re * cos(w t) - im * sin(w t), with
+# t = 0 as the reference so that every window of a steady tone reads alike.
 # The lists arrive checked, because rf::settle calls this once per period.
-proc rf::Fundamental {times values freq t0 t1} {
+proc rf::Phasor {times values freq t0 t1} {
     set first [lindex $times 0]
     set last [lindex $times end]
     if {![LessEq $first $t0] || ![LessEq $t1 $last]} {
@@ -535,7 +577,7 @@ proc rf::Fundamental {times values freq t0 t1} {
     set sine_sum 0.0
     set previous_t {}
     foreach t $points v $samples {
-        set phase [expr {$omega * ($t - $t0)}]
+        set phase [expr {$omega * $t}]
         set in_phase [expr {$v * cos($phase)}]
         set quadrature [expr {$v * sin($phase)}]
         if {$previous_t ne ""} {
@@ -547,7 +589,12 @@ proc rf::Fundamental {times values freq t0 t1} {
         set previous_in_phase $in_phase
         set previous_quadrature $quadrature
     }
-    return [expr {2.0 / ($t1 - $t0) * hypot($cosine_sum, $sine_sum)}]
+    set scale [expr {2.0 / ($t1 - $t0)}]
+    return [list [expr {$scale * $cosine_sum}] [expr {-$scale * $sine_sum}]]
+}
+
+proc rf::Fundamental {times values freq t0 t1} {
+    return [cabs [Phasor $times $values $freq $t0 $t1]]
 }
 
 proc rf::fundamental {times values freq t0 t1} {
@@ -555,6 +602,13 @@ proc rf::fundamental {times values freq t0 t1} {
     set t0 [finite $t0 "window start"]
     set t1 [finite $t1 "window end"]
     return [Fundamental $times $values $freq $t0 $t1]
+}
+
+proc rf::phasor {times values freq t0 t1} {
+    lassign [ToneInputs $times $values $freq] times values freq
+    set t0 [finite $t0 "window start"]
+    set t1 [finite $t1 "window end"]
+    return [Phasor $times $values $freq $t0 $t1]
 }
 
 proc rf::settle {times values freq t_event t_end tol_db} {
@@ -624,7 +678,8 @@ proc rf::mean {times values t0 t1} {
 # Model runs
 
 namespace eval rf {
-    namespace export fit_residual read_tones two_tone_iip3 model_noise_figure
+    namespace export fit_residual fit_residual_complex read_tones wake_delay \
+        two_tone_iip3 model_noise_figure
 }
 
 # Largest relative deviation of the points from a fit of rf::fit_cubic
@@ -639,6 +694,34 @@ proc rf::fit_residual {fit amplitudes fundamentals} {
             error "rf: the fit is zero at amplitude $a"
         }
         set worst [expr {max($worst, abs($y / $model - 1.0))}]
+    }
+    return $worst
+}
+
+# Largest relative distance of the phasors from a fit of
+# rf::fit_cubic_complex, the distance taken as the magnitude of the difference
+proc rf::fit_residual_complex {fit amplitudes phasors} {
+    SameLength $amplitudes $phasors
+    foreach name {a1 a1_deg a3 b3} {
+        if {![dict exists $fit $name]} {
+            error "rf: the fit has no $name"
+        }
+        set $name [finite [dict get $fit $name] $name]
+    }
+    set turn [expr {$a1_deg * acos(-1.0) / 180.0}]
+    set frame [list [expr {cos($turn)}] [expr {sin($turn)}]]
+    set worst 0.0
+    set index 0
+    foreach a [FiniteList $amplitudes amplitudes] phasor $phasors {
+        set measured [Parts $phasor "phasor $index"]
+        set gain [list [expr {$a1 + 0.75 * $a3 * $a * $a}] [expr {0.75 * $b3 * $a * $a}]]
+        set model [cmul [cmul $frame $gain] [list $a 0.0]]
+        set size [cabs $model]
+        if {$size == 0} {
+            error "rf: the fit is zero at amplitude $a"
+        }
+        set worst [expr {max($worst, [cabs [csub $measured $model]] / $size)}]
+        incr index
     }
     return $worst
 }
@@ -659,6 +742,46 @@ proc rf::read_tones {path levels} {
         incr row
     }
     return $table
+}
+
+# Wake-up table written by model/lna_tb.sv, one row per clock: the largest
+# output while en is low, and the time from the rise of en to the first
+# output that is not zero. en must start low, rise once and stay high.
+proc rf::wake_delay {path} {
+    set table [read_table $path]
+    set off_peak ""
+    set rise ""
+    set delay ""
+    set row 0
+    foreach time [column $table time_ns] enable [column $table en] output [column $table vout] {
+        if {$enable != 0 && $enable != 1} {
+            error "rf: $path row $row has en $enable, not 0 or 1"
+        }
+        if {$enable == 0} {
+            if {$rise ne ""} {
+                error "rf: $path: en falls again at $time ns"
+            }
+            set off_peak [expr {$off_peak eq "" ? abs($output) : max($off_peak, abs($output))}]
+        } else {
+            if {$off_peak eq ""} {
+                error "rf: $path: en is high from the first row"
+            }
+            if {$rise eq ""} {
+                set rise $time
+            }
+            if {$delay eq "" && $output != 0} {
+                set delay [expr {$time - $rise}]
+            }
+        }
+        incr row
+    }
+    if {$rise eq ""} {
+        error "rf: $path: en never rises"
+    }
+    if {$delay eq ""} {
+        error "rf: $path: the output stays zero after en rises"
+    }
+    return [dict create off_peak $off_peak delay_ns $delay]
 }
 
 # Third-order intercept from a two-tone sweep: input levels in dBm per tone,

@@ -68,53 +68,10 @@ proc tones::two_tone {times out t0 t1 pin_dbm} {
         iip3_dbm [expr {$pin_dbm + ($fund_dbm - $im3_dbm) / 2.0}]
 }
 
-# Phasor {re im} of a signal at one frequency, by a DFT over a window that
-# holds a whole number of its periods, with cos(2 pi f t) as the reference.
-# The window's ends are interpolated between samples.
+# Phasor {re im} of a signal at one frequency, with cos(2 pi f t) as the
+# reference (rf::phasor)
 proc tones::phasor {times values freq t0 t1} {
-    set periods [expr {($t1 - $t0) * $freq}]
-    if {$periods < 1.0 - 1e-3 || abs($periods - round($periods)) > 1e-3} {
-        error "tones: window $t0 to $t1 holds [format %.6g $periods] periods of $freq Hz, not a whole number"
-    }
-    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
-        error "tones: window $t0 to $t1 is not inside the samples [lindex $times 0] to [lindex $times end]"
-    }
-    set points {}
-    set samples {}
-    set previous_time {}
-    set previous_value {}
-    foreach time $times value $values {
-        if {$previous_time ne "" && $previous_time < $t0 && $time > $t0} {
-            lappend points $t0
-            lappend samples [expr {$previous_value + ($value - $previous_value) * ($t0 - $previous_time) / ($time - $previous_time)}]
-        }
-        if {$previous_time ne "" && $previous_time < $t1 && $time > $t1} {
-            lappend points $t1
-            lappend samples [expr {$previous_value + ($value - $previous_value) * ($t1 - $previous_time) / ($time - $previous_time)}]
-        }
-        if {$time >= $t0 && $time <= $t1} {
-            lappend points $time
-            lappend samples [rf::finite $value sample]
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    if {[llength $points] < 8 * round($periods)} {
-        error "tones: window $t0 to $t1 holds [llength $points] samples, at least 8 a period needed"
-    }
-
-    # trapezoid sums
-    set omega [expr {2.0 * acos(-1.0) * $freq}]
-    set real 0.0
-    set imaginary 0.0
-    foreach time [lrange $points 1 end] before [lrange $points 0 end-1] \
-            value [lrange $samples 1 end] earlier [lrange $samples 0 end-1] {
-        set half [expr {0.5 * ($time - $before)}]
-        set real [expr {$real + $half * ($value * cos($omega * $time) + $earlier * cos($omega * $before))}]
-        set imaginary [expr {$imaginary - $half * ($value * sin($omega * $time) + $earlier * sin($omega * $before))}]
-    }
-    set scale [expr {2.0 / ($t1 - $t0)}]
-    list [expr {$scale * $real}] [expr {$scale * $imaginary}]
+    rf::phasor $times $values $freq $t0 $t1
 }
 
 # Phase of one phasor against another, in degrees within (-180, 180]

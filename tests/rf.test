@@ -598,6 +598,136 @@ test rf-fundamental-11 {edges between samples of a coarse grid} -body {
     }
 } -match near -result {{0.25 5e-4} {0.25 5e-4} {0.25 5e-4}}
 
+# Phasors
+
+test rf-phasor-1 {a tone's amplitude and phase, with offset, on an uneven grid} -body {
+    set v [waveform $::grid "0.8 + 0.25 * cos($::omega * \$t + 30.0 * acos(-1.0) / 180.0)"]
+    lassign [rf::phasor $::grid $v $::f0 $::from $::to] re im
+    list $re $im [expr {atan2($im, $re) * 180.0 / acos(-1.0)}]
+} -match near -result {{0.216506 2.5e-4} {0.125 2.5e-4} {30.0 0.05}}
+
+test rf-phasor-2 {a steady tone reads alike in any window} -body {
+    set v [waveform $::grid "0.25 * sin($::omega * \$t)"]
+    set first [rf::phasor $::grid $v $::f0 $::from $::to]
+    set second [rf::phasor $::grid $v $::f0 [expr {3.7 * $::period}] [expr {7.7 * $::period}]]
+    list {*}$first {*}$second
+} -match near -result {{0.0 2.5e-4} {-0.25 2.5e-4} {0.0 2.5e-4} {-0.25 2.5e-4}}
+
+test rf-phasor-3 {the amplitude of the phasor is the fundamental} -body {
+    set v [waveform $::grid "0.25 * sin($::omega * \$t + 1.1) + 0.1 * cos(3.0 * $::omega * \$t)"]
+    expr {[rf::cabs [rf::phasor $::grid $v $::f0 $::from $::to]]
+        - [rf::fundamental $::grid $v $::f0 $::from $::to]}
+} -match near -result {{0.0 1e-15}}
+
+test rf-phasor-4 {garbled input fails} -body {
+    set v [waveform $::grid "sin($::omega * \$t)"]
+    list [catch {rf::phasor $::grid [lreplace $v 5 5 nan] $::f0 $::from $::to} m1] $m1 \
+        [catch {rf::phasor $::grid [lreplace $v 5 5 volts] $::f0 $::from $::to} m2] $m2 \
+        [catch {rf::phasor $::grid [lrange $v 1 end] $::f0 $::from $::to} m3] $m3 \
+        [catch {rf::phasor $::grid $v $::f0 $::from [expr {$::from + 2.5 * $::period}]} m4] $m4
+} -match glob -result {1 {rf: values element 5 is not a finite number*}\
+    1 {rf: values element 5 is not a finite number*}\
+    1 {rf: scale has 801 points but values have 800}\
+    1 {rf: window * holds 2.5 periods, not a whole number}}
+
+# Cubic with phase
+
+# a1 = 5 at 40 degrees and a3 = -200 - j 300 in a1's frame, so that
+# |a3| = 360.555, A^2 = (4/3) * 5 / 360.555 = 0.01849 V^2 and
+# IIP3 = 10 * log10(0.01849 / 100 / 1e-3) = -7.3306 dBm. The in-phase part
+# alone would give -4.7712 dBm.
+set ampm_amplitudes {0.002 0.003 0.005 0.007 0.01 0.014}
+proc ampm_phasors {a1 degrees a3 b3 amplitudes} {
+    set turn [expr {$degrees * acos(-1.0) / 180.0}]
+    set frame [list [expr {cos($turn)}] [expr {sin($turn)}]]
+    lmap a $amplitudes {
+        rf::cmul $frame [list [expr {($a1 + 0.75 * $a3 * $a * $a) * $a}] [expr {0.75 * $b3 * $a * $a * $a}]]
+    }
+}
+
+test rf-ampm-1 {a known cubic with a quadrature term is recovered} -body {
+    set fit [rf::fit_cubic_complex $::ampm_amplitudes [ampm_phasors 5.0 40.0 -200.0 -300.0 $::ampm_amplitudes]]
+    list [dict get $fit a1] [dict get $fit a1_deg] [dict get $fit a3] [dict get $fit b3] \
+        [rf::iip3_dbm [dict get $fit a1] [expr {hypot([dict get $fit a3], [dict get $fit b3])}]]
+} -match near -result {{5.0 1e-9} {40.0 1e-9} {-200.0 1e-6} {-300.0 1e-6} {-7.3306 1e-3}}
+
+test rf-ampm-2 {read from waveforms, the intercept lands within 0.1 dB} -body {
+    # output cos(wt + phase) against a source sin(wt), both through rf::phasor
+    set phasors [ampm_phasors 5.0 40.0 -200.0 -300.0 $::ampm_amplitudes]
+    set source [rf::phasor $::grid [waveform $::grid "sin($::omega * \$t)"] $::f0 $::from $::to]
+    set turn [rf::cdiv {0.0 -1.0} $source]
+    set read {}
+    foreach a $::ampm_amplitudes phasor $phasors {
+        lassign $phasor re im
+        set v [waveform $::grid "$re * sin($::omega * \$t + acos(0.0)) + $im * sin($::omega * \$t + 2.0 * acos(0.0))"]
+        lappend read [rf::cmul [rf::phasor $::grid $v $::f0 $::from $::to] $turn]
+    }
+    set fit [rf::fit_cubic_complex $::ampm_amplitudes $read]
+    rf::iip3_dbm [dict get $fit a1] [expr {hypot([dict get $fit a3], [dict get $fit b3])}]
+} -match near -result {{-7.3306 0.1}}
+
+test rf-ampm-3 {a sweep with no phase gives fit_cubic's a1 and a3 and no b3} -body {
+    set fundamentals [cubic_fundamentals 5.0 -40.0 $::amps]
+    set real [rf::fit_cubic $::amps $fundamentals]
+    set fit [rf::fit_cubic_complex $::amps [lmap y $fundamentals {list $y 0.0}]]
+    list [expr {[dict get $fit a1] - [dict get $real a1]}] [expr {[dict get $fit a3] - [dict get $real a3]}] \
+        [dict get $fit b3] [dict get $fit a1_deg]
+} -match near -result {{0.0 1e-12} {0.0 1e-9} {0.0 1e-12} {0.0 1e-12}}
+
+test rf-ampm-4 {a term ahead of a1 and one behind it, in both orders} -body {
+    set ahead [rf::fit_cubic_complex $::ampm_amplitudes [ampm_phasors 5.0 -120.0 -100.0 250.0 $::ampm_amplitudes]]
+    set behind [rf::fit_cubic_complex $::ampm_amplitudes [ampm_phasors 5.0 -120.0 -100.0 -250.0 $::ampm_amplitudes]]
+    list [dict get $ahead b3] [dict get $behind b3] [dict get $ahead a3] [dict get $behind a3]
+} -match near -result {{250.0 1e-6} {-250.0 1e-6} {-100.0 1e-6} {-100.0 1e-6}}
+
+test rf-ampm-5 {garbled and missing input fails} -body {
+    set good [ampm_phasors 5.0 40.0 -200.0 -300.0 {0.01 0.02 0.03}]
+    list [catch {rf::fit_cubic_complex {0.01 x 0.03} $good} m1] $m1 \
+        [catch {rf::fit_cubic_complex {0.01 0.02 0.03} [lreplace $good 1 1 {0.1 nan}]} m2] $m2 \
+        [catch {rf::fit_cubic_complex {0.01 0.02 0.03} [lreplace $good 2 2 {0.1 volts}]} m3] $m3 \
+        [catch {rf::fit_cubic_complex {0.01 0.02} [lrange $good 0 1]} m4] $m4 \
+        [catch {rf::fit_cubic_complex {0.01 0.02 0.03 0.04} $good} m5] $m5 \
+        [catch {rf::fit_cubic_complex {0.01 0.02 0.02} $good} m6] $m6 \
+        [catch {rf::fit_cubic_complex {0.01 0.02 0.03} [lreplace $good 0 0 {0.1 0.2 0.3}]} m7] $m7 \
+        [catch {rf::fit_cubic_complex {0.01 0.02 0.03} [lreplace $good 0 0 {}]} m8] $m8 \
+        [catch {rf::fit_cubic_complex {0.01 0.02 0.03} {{0 0} {0 0} {0 0}}} m9] $m9
+} -match glob -result {1 {rf: amplitudes element 1 is not a finite number*}\
+    1 {rf: phasor 1 imaginary part is not a finite number*}\
+    1 {rf: phasor 2 imaginary part is not a finite number*}\
+    1 {rf: cubic fit needs at least 3 points, got 2}\
+    1 {rf: scale has 4 points but values have 3}\
+    1 {rf: amplitudes must be distinct*}\
+    1 {rf: phasor 0 must be a list {re im}*}\
+    1 {rf: phasor 0 must be a list {re im}*}\
+    1 {rf: the fitted a1 is zero, a3 has no frame}}
+
+test rf-ampm-6 {an exact complex cubic has no residual} -body {
+    set phasors [ampm_phasors 5.0 40.0 -200.0 -300.0 $::ampm_amplitudes]
+    rf::fit_residual_complex [rf::fit_cubic_complex $::ampm_amplitudes $phasors] $::ampm_amplitudes $phasors
+} -match near -result {{0.0 1e-12}}
+
+# Against a1 = 10 at 0 degrees and no cubic, one point off by 1 % and
+# another by 3 %, the larger first and then last
+test rf-ampm-7 {residual, largest point first} -body {
+    rf::fit_residual_complex {a1 10.0 a1_deg 0.0 a3 0.0 b3 0.0} {0.1 0.2 0.3} {{1.0 0.03} {2.0 0.02} {3.0 0.0}}
+} -match near -result {{0.03 1e-12}}
+
+test rf-ampm-8 {residual, largest point last} -body {
+    rf::fit_residual_complex {a1 10.0 a1_deg 0.0 a3 0.0 b3 0.0} {0.1 0.2 0.3} {{1.0 0.01} {2.0 0.0} {3.09 0.0}}
+} -match near -result {{0.03 1e-12}}
+
+test rf-ampm-9 {residual against a turned a1} -body {
+    rf::fit_residual_complex {a1 10.0 a1_deg 90.0 a3 0.0 b3 0.0} {0.1 0.2} {{0.0 1.0} {0.0 2.04}}
+} -match near -result {{0.02 1e-12}}
+
+test rf-ampm-10 {residual of a fit without b3, or of garbled phasors, fails} -body {
+    list [catch {rf::fit_residual_complex {a1 10.0 a1_deg 0.0 a3 0.0} {0.1 0.2} {{1 0} {2 0}}} m1] $m1 \
+        [catch {rf::fit_residual_complex {a1 10.0 a1_deg 0.0 a3 0.0 b3 0.0} {0.1 0.2} {{1 0} {2 nan}}} m2] $m2 \
+        [catch {rf::fit_residual_complex {a1 10.0 a1_deg 0.0 a3 0.0 b3 0.0} {0.1 0.2 0.3} {{1 0} {2 0}}} m3] $m3
+} -match glob -result {1 {rf: the fit has no b3}\
+    1 {rf: phasor 1 imaginary part is not a finite number*}\
+    1 {rf: scale has 3 points but values have 2}}
+
 # Settling after an event at 2.7 periods, with 70 periods after it at 40
 # samples per period and tau = 5.3 periods. An envelope
 # A_f * (1 + 0.5 * exp(-(t - t_event) / tau)) is within 0.1 dB after
