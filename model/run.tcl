@@ -2,7 +2,8 @@
 
 namespace eval model {
     variable here [file dirname [file normalize [info script]]]
-    variable names {A1_HIGH A3_HIGH F_HIGH A1_LOW A3_LOW F_LOW SAMPLE_RATE SEED}
+    variable names {A1_HIGH A3_HIGH B3_HIGH F_HIGH A1_LOW A3_LOW B3_LOW F_LOW SAMPLE_RATE
+        WAKE_NS SEED}
 }
 
 # Compiles the testbench with the given parameters into folder/lna_tb.vvp.
@@ -52,4 +53,10 @@ proc model::tones {program name high levels} {
 # Noise run in one mode with no input
 proc model::noise {program name high blocks} {
     model::run $program $name [list +run=noise +gain=$high +blocks=$blocks]
+}
+
+# One tone with en low for before_ns, then high for after_ns
+proc model::wake {program name high before_ns after_ns} {
+    model::run $program $name [list +run=wake +gain=$high \
+        +before=[rf::finite $before_ns before_ns] +after=[rf::finite $after_ns after_ns]]
 }

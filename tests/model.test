@@ -109,6 +109,97 @@ test model-path-10 {a noise factor below 1 stops the run} -body {
     file mkdir [file join $work low]
 } -returnCodes error -match glob -result {model: vvp failed for noise_low*}
 
+# Quadrature term
+
+# Q{x^3} has the gain sin(2 pi f / 40 GHz) / sin(2 pi 2.44 GHz / 40 GHz) at f,
+# so the product at 2.40 GHz is (3/4) |a3 + j b3 r(2.40)| A^3 and the one at
+# 2.52 GHz takes r(2.52). Two tones at -70 dBm each have A = 1e-4 V.
+proc quadrature_gain {frequency} {
+    set pi [expr {acos(-1.0)}]
+    expr {sin(2.0 * $pi * $frequency / 40e9) / sin(2.0 * $pi * 2.44e9 / 40e9)}
+}
+
+proc product {a3 b3 frequency} {
+    expr {0.75 * hypot($a3, $b3 * [quadrature_gain $frequency]) * 1e-12}
+}
+
+set quadrature_folder [file join $work quadrature]
+file mkdir $quadrature_folder
+set quadrature [model::build $quadrature_folder [dict create \
+    A1_HIGH 5.0 A3_HIGH 0.0 B3_HIGH -500.0 A1_LOW 1.25 A3_LOW -300.0 B3_LOW 400.0 \
+    SAMPLE_RATE 40e9 SEED 1]]
+
+test model-ampm-1 {a quadrature term alone makes the products of its equation} -body {
+    set tones [rf::read_tones [model::tones $quadrature ampm_hg 1 $levels] $levels]
+    list [expr {[lindex [rf::column $tones out_2400] 0] / [product 0.0 -500.0 2.40e9]}] \
+        [expr {[lindex [rf::column $tones out_2520] 0] / [product 0.0 -500.0 2.52e9]}] \
+        [expr {[lindex [rf::column $tones out_2440] 0] / [lindex [rf::column $tones in_2440] 0]}]
+} -match near -result {{1.0 1e-6} {1.0 1e-6} {5.0 1e-6}}
+
+test model-ampm-2 {in-phase and quadrature terms add at right angles} -body {
+    set tones [rf::read_tones [model::tones $quadrature ampm_lg 0 $levels] $levels]
+    list [expr {[lindex [rf::column $tones out_2400] 0] / [product -300.0 400.0 2.40e9]}] \
+        [expr {[lindex [rf::column $tones out_2520] 0] / [product -300.0 400.0 2.52e9]}]
+} -match near -result {{1.0 1e-6} {1.0 1e-6}}
+
+# |a3 + j b3| = sqrt(2) |a3| for the intercept at -15 dBm with a1 = 5. The
+# 1.56 % lower gain of Q at 2.40 GHz raises it by 0.034 dB, to -14.966 dBm,
+# read at the lowest level, where the fundamental is not yet compressed.
+test model-ampm-3 {the intercept follows the whole third-order term} -body {
+    set part [expr {[cubic_a3 5.0 -15.0] / sqrt(2.0)}]
+    set folder [file join $work intercept]
+    file mkdir $folder
+    set program [model::build $folder [dict create A1_HIGH 5.0 A3_HIGH $part B3_HIGH $part]]
+    set tones [rf::read_tones [model::tones $program ampm_iip3 1 $levels] $levels]
+    expr {[lindex $levels 0] + 10.0 * log10([lindex [rf::column $tones out_2440] 0]
+        / [lindex [rf::column $tones out_2400] 0])}
+} -match near -result {{-14.966 0.001}}
+
+# Enable and wake-up
+
+set wake_folder [file join $work wake]
+file mkdir $wake_folder
+set waking [model::build $wake_folder [dict create \
+    A1_HIGH 5.0 A3_HIGH [cubic_a3 5.0 -15.0] B3_HIGH -200.0 A1_LOW 1.25 WAKE_NS 2.0 SEED 1]]
+
+test model-wake-1 {the output is zero with en low and for WAKE_NS after it rises} -body {
+    set reading [rf::wake_delay [model::wake $waking wake_hg 1 1.0 3.0]]
+    list [dict get $reading off_peak] [dict get $reading delay_ns]
+} -match near -result {{0.0 0} {2.0 0.025}}
+
+test model-wake-2 {after the wake-up the output is the mode's own} -body {
+    set table [rf::read_table [model::wake $waking wake_lg 0 1.0 3.0]]
+    set peak 0.0
+    foreach time [rf::column $table time_ns] output [rf::column $table vout] {
+        if {$time > 2.5} {
+            set peak [expr {max($peak, abs($output))}]
+        }
+    }
+    # -30 dBm is 0.01 V peak, and low gain has a1 = 1.25 and no cubic
+    expr {$peak / 0.0125}
+} -match near -result {{1.0 0.01}}
+
+test model-wake-3 {with no wake-up time the output follows at once} -body {
+    set reading [rf::wake_delay [model::wake $program wake_now 1 0.5 0.5]]
+    list [dict get $reading off_peak] [dict get $reading delay_ns]
+} -match near -result {{0.0 0} {0.0 0}}
+
+test model-wake-4 {the two-tone run waits for the wake-up} -body {
+    set awake [rf::read_tones [model::tones $waking wake_tones 1 $levels] $levels]
+    set folder [file join $work no_wake]
+    file mkdir $folder
+    set plain [model::build $folder [dict create \
+        A1_HIGH 5.0 A3_HIGH [cubic_a3 5.0 -15.0] B3_HIGH -200.0 SEED 1]]
+    set reference [rf::read_tones [model::tones $plain plain_tones 1 $levels] $levels]
+    expr {[rf::column $awake out_2400] eq [rf::column $reference out_2400]}
+} -result 1
+
+test model-wake-5 {a negative wake-up time stops the run} -body {
+    set folder [file join $work negative]
+    file mkdir $folder
+    model::wake [model::build $folder [dict create WAKE_NS -1.0]] wake_negative 1 1.0 1.0
+} -returnCodes error -match glob -result {model: vvp failed for wake_negative*}
+
 # Reading the Icarus table
 
 test model-read-1 {reads a two-tone table} -body {
@@ -139,6 +230,36 @@ test model-read-6 {levels other than those asked for fail} -body {
 test model-read-7 {a missing row fails} -body {
     rf::read_tones [case tones_good.txt] {-60 -50 -40 -30}
 } -returnCodes error -match glob -result {rf: *has 3 data rows, expected 4}
+
+# Reading the wake-up table
+
+test model-wake-read-1 {reads the delay to the first output after the rise} -body {
+    set reading [rf::wake_delay [case wake_good.txt]]
+    list [dict get $reading off_peak] [dict get $reading delay_ns]
+} -match near -result {{0.0 0} {0.075 1e-12}}
+
+test model-wake-read-2 {the largest output while off, first and last} -body {
+    list [dict get [rf::wake_delay [case wake_leak_first.txt]] off_peak] \
+        [dict get [rf::wake_delay [case wake_leak_last.txt]] off_peak]
+} -match near -result {{3e-6 1e-18} {3e-6 1e-18}}
+
+test model-wake-read-3 {a table that cannot show a wake-up fails} -body {
+    lmap name {wake_never wake_no_rise wake_high wake_falls wake_half} {
+        list [catch {rf::wake_delay [case $name.txt]} message] $message
+    }
+} -match glob -result {{1 {rf: *wake_never.txt: the output stays zero after en rises}}\
+    {1 {rf: *wake_no_rise.txt: en never rises}}\
+    {1 {rf: *wake_high.txt: en is high from the first row}}\
+    {1 {rf: *wake_falls.txt: en falls again at 0.025 ns}}\
+    {1 {rf: *wake_half.txt row 1 has en 0.5, not 0 or 1}}}
+
+test model-wake-read-4 {a missing, garbled or cut table fails} -body {
+    lmap name {no_such_wake wake_garbled wake_cut} {
+        list [catch {rf::wake_delay [case $name.txt]} message] $message
+    }
+} -match glob -result {{1 {rf: no such file: *no_such_wake.txt}}\
+    {1 {rf: *line 4 column vout is not a finite number*}}\
+    {1 {rf: *line 4 has 2 fields, header has 3*}}}
 
 # Intercept from tone amplitudes
 
