@@ -168,7 +168,7 @@ Cl out 0 300f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(out)
+save v(src) v(out)
 "
 set period [expr {1.0 / $f0}]
 set stop [expr {($read_from + $read_periods) * $period}]
@@ -180,7 +180,7 @@ foreach mode {hg lg} {
         set emf [expr {2.0 * sqrt(2.0 * 50.0 * 1e-3 * 10.0 ** ($level / 10.0))}]
         append text [format "alter @vs\[sin\] = \[ 0 %.9e 2.44g \]\n" $emf]
         append text [format "tran 5p %.6gn 0 5p\n" [expr {$stop * 1e9 + 0.02}]]
-        append text "wrdata sweep_${mode}_[string map {- m} $level].txt v(out)\n"
+        append text "wrdata sweep_${mode}_[string map {- m} $level].txt v(src) v(out)\n"
     }
 }
 append text ".endc\n.end\n"
@@ -216,31 +216,39 @@ foreach mode {hg lg} factor [list {1.0 0.0} $k] {
 
 # Cubic fit of each sweep
 
+# The output's phasor is taken against the source's, turned but not scaled by
+# it, so its size is the fundamental that rf::fundamental reads.
 foreach mode {hg lg} {
     set amplitudes {}
-    set fundamentals {}
+    set phasors {}
     foreach level $sweep_levels {
         set table [rf::read_table [file join $folder sweep_${mode}_[string map {- m} $level].txt]]
         set times [rf::column $table time]
         rf::check_band $times 0 $stop
+        set start [expr {$read_from * $period}]
+        set output [rf::phasor $times [rf::column $table v(out)] $f0 $start $stop]
+        set reference [rf::phasor $times [rf::column $table v(src)] $f0 $start $stop]
         lappend amplitudes [expr {sqrt(2.0 * 50.0 * 1e-3 * 10.0 ** ($level / 10.0))}]
-        lappend fundamentals [rf::fundamental $times [rf::column $table v(out)] $f0 \
-            [expr {$read_from * $period}] $stop]
+        lappend phasors [rf::cdiv $output [rf::cdiv $reference [list [rf::cabs $reference] 0.0]]]
     }
-    set fit [rf::fit_cubic $amplitudes $fundamentals]
-    set residual($mode) [rf::fit_residual $fit $amplitudes $fundamentals]
+    set fit [rf::fit_cubic_complex $amplitudes $phasors]
+    set residual($mode) [rf::fit_residual_complex $fit $amplitudes $phasors]
     set a1_fit($mode) [dict get $fit a1]
+    set turn [rf::cdiv [lindex $phasors end] [lindex $phasors 0]]
+    set ampm($mode) [expr {atan2([lindex $turn 1], [lindex $turn 0]) * 180.0 / acos(-1.0)}]
 
-    # The model's a1 comes from the block runs, so a3 is scaled with it to keep
-    # the sweep's ratio a3 / a1, and with it the compression, unchanged.
+    # The model's a1 comes from the block runs, so both parts of a3 are scaled
+    # with it to keep the sweep's ratio a3 / a1, and with it the compression
+    # and the AM-PM, unchanged.
     set a3($mode) [expr {[dict get $fit a3] * $a1($mode) / $a1_fit($mode)}]
+    set b3($mode) [expr {[dict get $fit b3] * $a1($mode) / $a1_fit($mode)}]
 }
 
 # Model runs
 
 set program [model::build $folder [dict create \
-    A1_HIGH $a1(hg) A3_HIGH $a3(hg) F_HIGH [expr {10.0 ** ($nf(hg) / 10.0)}] \
-    A1_LOW $a1(lg) A3_LOW $a3(lg) F_LOW [expr {10.0 ** ($nf(lg) / 10.0)}] \
+    A1_HIGH $a1(hg) A3_HIGH $a3(hg) B3_HIGH $b3(hg) F_HIGH [expr {10.0 ** ($nf(hg) / 10.0)}] \
+    A1_LOW $a1(lg) A3_LOW $a3(lg) B3_LOW $b3(lg) F_LOW [expr {10.0 ** ($nf(lg) / 10.0)}] \
     SAMPLE_RATE $sample_rate SEED 1]]
 foreach mode {hg lg} high {1 0} {
     set tones [rf::read_tones [model::tones $program tones_$mode $high $tone_levels] $tone_levels]
@@ -267,6 +275,8 @@ foreach mode {hg lg} {
     rf::emit a1_$mode $a1($mode)
     rf::emit a1_fit_$mode $a1_fit($mode)
     rf::emit a3_$mode $a3($mode)
+    rf::emit a3_quadrature_$mode $b3($mode)
+    rf::emit ampm_${mode}_deg $ampm($mode)
     rf::emit fit_residual_${mode}_ppm [expr {1e6 * $residual($mode)}]
     rf::emit nf_${mode}_db $nf($mode)
     rf::emit gain_${mode}_db $gain_db($mode)
@@ -274,6 +284,7 @@ foreach mode {hg lg} {
     rf::emit gain_error_${mode}_db [expr {abs($model_db($mode) - $gain_db($mode))}]
     rf::emit iip3_${mode}_dbm [dict get $intercept($mode) iip3_dbm]
     rf::emit iip3_${mode}_level_dbm [dict get $intercept($mode) level_dbm]
+    rf::emit iip3_in_phase_${mode}_dbm [rf::iip3_dbm $a1($mode) $a3($mode)]
 }
 rf::emit nf_model_db $nf_model(hg)
 rf::emit nf_model_lg_db $nf_model(lg)
