@@ -33,62 +33,37 @@ foreach level $levels {
     }
 }
 
-# least-squares line y = c0 + c1 x, as {c0 c1}
-proc line_fit {xs ys} {
-    set count [llength $xs]
-    set scale [tcl::mathfunc::max {*}[lmap x $xs {expr {abs($x)}}]]
-    lassign {0.0 0.0 0.0 0.0} sx sxx sy sxy
-    foreach x $xs y $ys {
-        set u [expr {$x / $scale}]
-        set sx [expr {$sx + $u}]
-        set sxx [expr {$sxx + $u * $u}]
-        set sy [expr {$sy + $y}]
-        set sxy [expr {$sxy + $u * $y}]
-    }
-    set det [expr {$count * $sxx - $sx * $sx}]
-    if {!($det > 1e-12 * $count * $sxx)} {
-        error "two_tone: line fit is singular for $xs"
-    }
-    set slope [expr {($count * $sxy - $sx * $sy) / $det}]
-    list [expr {($sy - $slope * $sx) / $count}] [expr {$slope / $scale}]
-}
-
-# The model's own method on the extracted core: a cubic fitted to the
-# fundamental of one tone against half its EMF, the voltage that the source
-# puts on a matched port, which is what rf::iip3_dbm takes.
+# The model's own method on the extracted core: a cubic with phase
+# (rf::fit_cubic_complex) fitted to the output phasor of one tone against
+# half its EMF, the voltage that the source puts on a matched port, which is
+# what rf::iip3_dbm takes. The cubic fitted to the amplitude alone, which the
+# model used before it had a quadrature term, stands beside it.
 set fits {}
 foreach mode [dict keys $modes] {
     set amplitudes {}
     set outputs {}
+    set phasors {}
     foreach level $fit_levels {
         set label pin_dbm=[format %.1f $level]
         set matched [expr {[tones::emf [runs::figure $compression $label pin_${mode}_dbm]] / 2.0}]
+        set output [expr {$matched * 10 ** ([runs::figure $compression $label gain_${mode}_db] / 20.0)}]
+        set radians [expr {[runs::figure $compression $label phase_${mode}_deg] * acos(-1.0) / 180.0}]
         lappend amplitudes $matched
-        lappend outputs [expr {$matched * 10 ** ([runs::figure $compression $label gain_${mode}_db] / 20.0)}]
+        lappend outputs $output
+        lappend phasors [list [expr {$output * cos($radians)}] [expr {$output * sin($radians)}]]
     }
     set cubic [rf::fit_cubic $amplitudes $outputs]
     dict set fits $mode iip3 [rf::iip3_dbm [dict get $cubic a1] [dict get $cubic a3]]
     dict set fits $mode expands [expr {[dict get $cubic a3] / [dict get $cubic a1] > 0}]
 
-    # The same runs with their phase. The gain g = a1 + (3/4) a3 A^2 is fitted
-    # as a straight line in A^2 for its real and imaginary parts.
-    set squares {}
-    set parts {}
-    foreach level $fit_levels amplitude $amplitudes output $outputs {
-        set label pin_dbm=[format %.1f $level]
-        set radians [expr {[runs::figure $compression $label phase_${mode}_deg] * acos(-1.0) / 180.0}]
-        lappend squares [expr {$amplitude ** 2}]
-        lappend parts [list [expr {$output / $amplitude * cos($radians)}] [expr {$output / $amplitude * sin($radians)}]]
-    }
-    lassign [line_fit $squares [lmap part $parts {lindex $part 0}]] real_0 real_1
-    lassign [line_fit $squares [lmap part $parts {lindex $part 1}]] imaginary_0 imaginary_1
-    dict set fits $mode phase_iip3 [rf::iip3_dbm [expr {hypot($real_0, $imaginary_0)}] \
-        [expr {4.0 / 3.0 * hypot($real_1, $imaginary_1)}]]
+    set cubic [rf::fit_cubic_complex $amplitudes $phasors]
+    dict set fits $mode phase_iip3 [rf::iip3_dbm [dict get $cubic a1] \
+        [expr {hypot([dict get $cubic a3], [dict get $cubic b3])}]]
     dict set fits $mode ampm [expr {[runs::figure $compression pin_dbm=[format %.1f [lindex $fit_levels end]] phase_${mode}_deg] \
         - [runs::figure $compression pin_dbm=[format %.1f [lindex $fit_levels 0]] phase_${mode}_deg]}]
 }
 
-# model at tt, which must print both intercepts
+# model at tt, which must print its intercepts and its sweep's AM-PM
 set model {}
 set model_failure ""
 set model_netlist "a netlist that signoff did not name"
@@ -97,11 +72,14 @@ if {[catch {runs::simulate signoff/lna.toml model $out/model} result]} {
 } else {
     catch {set model_netlist [runs::origin $result]}
     foreach mode [dict keys $modes] {
-        if {[catch {runs::figure $result "" iip3_${mode}_dbm} value]} {
-            set model_failure $value
-            break
+        foreach {name figure} [list iip3 iip3_${mode}_dbm in_phase iip3_in_phase_${mode}_dbm ampm ampm_${mode}_deg] {
+            if {[catch {runs::figure $result "" $figure} value]} {
+                set model_failure $value
+                break
+            }
+            dict set model $mode $name $value
         }
-        dict set model $mode $value
+        if {$model_failure ne ""} break
     }
 }
 set minutes [expr {([clock seconds] - $started) / 60.0}]
@@ -136,8 +114,8 @@ proc dbm {value} {
 }
 
 set commit [exec git rev-parse --short HEAD]
-set changed [exec git status --porcelain -- circuits benches/fixture.sp measure signoff records]
-set tree "The working tree had no local changes in circuits/, benches/fixture.sp, measure/, signoff/ or records/."
+set changed [exec git status --porcelain -- circuits benches/fixture.sp benches/model.tcl measure model signoff records]
+set tree "The working tree had no local changes in circuits/, benches/fixture.sp, benches/model.tcl, measure/, model/, signoff/ or records/."
 if {$changed ne ""} {
     set paths [lmap line [split $changed \n] {string range $line 3 end}]
     set tree "The working tree had local changes in [join $paths {, }]."
@@ -148,7 +126,7 @@ set text {}
 lappend text ".. Generated by records/two_tone.tcl (make two-tone). Edit the script, not this page." ""
 lappend text "Two-tone run on the extracted core" "==================================" ""
 lappend text [join [list \
-    "The specification judges the third-order intercept of mudlark-gain on its real-number model, whose cubic coefficient is fitted from a single-tone compression sweep." \
+    "The specification judges the third-order intercept of mudlark-gain on its real-number model, whose cubic is fitted, in phase with the gain and in quadrature with it, to a single-tone compression sweep." \
     "This page records the check on transistors at typical." \
     "Two equal tones at 2.44 and 2.48 GHz drive the whole LNA, with its core extracted from the layout, and the third-order product is read at 2.40 GHz in each gain mode."]] ""
 
@@ -207,57 +185,56 @@ lappend text [join $words " "] ""
 lappend text "Against the model" "-----------------" ""
 set lines {}
 foreach mode [dict keys $modes] {
-    set line [list [dict get $modes $mode] [dbm [dict get $summary $mode iip3]] [dbm [dict get $fits $mode iip3]] [dbm [dict get $fits $mode phase_iip3]]]
+    set line [list [dict get $modes $mode] [dbm [dict get $summary $mode iip3]]]
     if {$model_failure eq ""} {
-        lappend line [dbm [dict get $model $mode]] [format %+.2f [expr {[dict get $model $mode] - [dict get $summary $mode iip3]}]]
+        lappend line [dbm [dict get $model $mode iip3]] \
+            [string map {- −} [format %+.2f [expr {[dict get $model $mode iip3] - [dict get $summary $mode iip3]}]]]
     } else {
         lappend line "none" "none"
     }
+    lappend line [dbm [dict get $fits $mode phase_iip3]] [dbm [dict get $fits $mode iip3]]
     lappend lines $line
 }
 lappend text [join [list \
-    "The model's intercepts come from ``$model_command``, which builds the model from block runs of $model_netlist." \
-    "Beside them stands the model's own method applied to the extracted core, a cubic (rf::fit_cubic) fitted to the amplitude of one 2.44 GHz tone from [dbm [lindex $fit_levels 0]] to [dbm [lindex $fit_levels end]] dBm in 3 dB steps, read as in the two-tone run from ``[dict get $compression command]``." \
-    "The fit with phase takes the same runs, but fits the gain as a complex number, so that the output's phase shift with level (AM-PM) counts as well." \
-    "Intercepts are in dBm, and the last column is in dB."]] ""
-lappend text [rst::table {Mode "Two-tone" "Single-tone fit" "Fit with phase" "Model" "Model less two-tone"} $lines] ""
+    "The model's intercepts come from its own two-tone run in ``$model_command``, which builds the model from block runs of $model_netlist." \
+    "Its cubic has a part in phase with the gain and a part in quadrature, both fitted to the phasor of one 2.44 GHz tone (rf::fit_cubic_complex) from [dbm [lindex $fit_levels 0]] to [dbm [lindex $fit_levels end]] dBm in 3 dB steps." \
+    "Beside them stands that method applied to the extracted core, read as in the two-tone run from ``[dict get $compression command]``, and a cubic fitted to the amplitude alone (rf::fit_cubic), as the model was before it had a quadrature term." \
+    "The aim is a model within 0.5 dB of the two-tone run in each mode." \
+    "Intercepts are in dBm, and the difference is in dB."]] ""
+lappend text [rst::table {Mode "Two-tone" "Model" "Model less two-tone" "Fit with phase" "Amplitude fit"} $lines] ""
 if {$model_failure ne ""} {
     lappend text "The model run failed, so this page gives no model figure. signoff sim reported: $model_failure" ""
 }
 
-# differences over 1 dB, with their cause
+# each mode against the 0.5 dB aim, a miss with its cause
 dict for {mode name} $modes {
     if {$model_failure ne ""} break
     set measured [dict get $summary $mode iip3]
     set fitted [dict get $fits $mode iip3]
     set phased [dict get $fits $mode phase_iip3]
-    set modelled [dict get $model $mode]
+    set modelled [dict get $model $mode iip3]
     set gap [expr {abs($modelled - $measured)}]
-    if {$gap <= 1.0} {
-        lappend text [format "In %s the model lies %.2f dB from the two-tone run, within 1 dB." [string tolower $name] $gap] ""
+    set words [list [format "In %s the model's sweep turns the output by %s degrees from %s to %s dBm, against %s degrees on the extracted core." \
+        [string tolower $name] [string map {- −} [format %.2f [dict get $model $mode ampm]]] \
+        [dbm [lindex $fit_levels 0]] [dbm [lindex $fit_levels end]] [string map {- −} [format %.2f [dict get $fits $mode ampm]]]]]
+    lappend words [format "The in-phase part of the model's cubic alone would put the intercept at %s dBm." \
+        [dbm [dict get $model $mode in_phase]]]
+    if {$gap <= 0.5} {
+        lappend words [format "With the quadrature part the model lies %.2f dB from the two-tone run, within the aim." $gap]
+        lappend text [join $words " "] ""
         continue
     }
-    set words [list [format "In %s the model reads %s dBm and the two-tone run %s dBm, %.1f dB apart." \
-        [string tolower $name] [dbm $modelled] [dbm $measured] $gap]]
-    if {abs($modelled - $fitted) <= 0.5} {
-        lappend words [format "The cubic fitted to the extracted core's own compression gives %s dBm, within %.2f dB of the model, so the model carries its fit faithfully and the gap lies in the method." \
-            [dbm $fitted] [expr {abs($modelled - $fitted)}]]
+    lappend words [format "With the quadrature part the model reads %s dBm and the two-tone run %s dBm, %.2f dB apart, so the aim is missed." \
+        [dbm $modelled] [dbm $measured] $gap]
+    if {abs($modelled - $phased) <= 0.5} {
+        lappend words [format "The fit with phase on the extracted core's own compression gives %s dBm, within %.2f dB of the model, so the model carries its sweep faithfully, and the gap lies between one tone and two." \
+            [dbm $phased] [expr {abs($modelled - $phased)}]]
     } else {
-        lappend words [format "The cubic fitted to the extracted core's own compression gives %s dBm, %.1f dB from the model on the same netlist, so part of the gap lies in the model's own sweep or in its two-tone run." \
-            [dbm $fitted] [expr {abs($modelled - $fitted)}]]
-    }
-    lappend words "The compression of one tone sees only the part of the third-order term that is in phase with the gain, while the product at 2.40 GHz takes its whole size."
-    lappend words [format "From %s to %s dBm the output phase turns by %s degrees, and the fit with phase gives %s dBm." \
-        [dbm [lindex $fit_levels 0]] [dbm [lindex $fit_levels end]] [string map {- −} [format %.2f [dict get $fits $mode ampm]]] [dbm $phased]]
-    if {abs($phased - $measured) <= 0.5} {
-        lappend words [format "That is within %.2f dB of the two-tone run, so the cause is the quadrature part of the third-order term (AM-PM), which a real cubic leaves out." \
-            [expr {abs($phased - $measured)}]]
-    } else {
-        lappend words [format "That still leaves %.1f dB to the two-tone run, which this page does not resolve." [expr {abs($phased - $measured)}]]
-        lappend words "Second-order products that return through the bias and supply networks at the 40 MHz spacing, which one tone never excites, are the likely remainder."
+        lappend words [format "The fit with phase on the extracted core's own compression gives %s dBm, %.2f dB from the model on the same netlist, so part of the gap lies in the model's own sweep or in its two-tone run." \
+            [dbm $phased] [expr {abs($modelled - $phased)}]]
     }
     if {[dict get $fits $mode expands]} {
-        lappend words "In this mode the gain of one tone rises slightly with level, so the fitted cubic expands."
+        lappend words "In this mode the gain of one tone rises slightly with level, so the cubic fitted to the amplitude expands."
     }
     lappend text [join $words " "] ""
 }
@@ -269,8 +246,13 @@ close $stream
 # summary
 puts "two-tone: [format %.1f $minutes] minutes, $page written"
 dict for {mode name} $modes {
-    puts [format "two-tone: %s IIP3 %.2f dBm (spread %.2f dB), single-tone fit %.2f dBm" \
-        $name [dict get $summary $mode iip3] [dict get $summary $mode spread] [dict get $fits $mode iip3]]
+    puts [format "two-tone: %s IIP3 %.2f dBm (spread %.2f dB), fit with phase %.2f dBm, amplitude fit %.2f dBm" \
+        $name [dict get $summary $mode iip3] [dict get $summary $mode spread] \
+        [dict get $fits $mode phase_iip3] [dict get $fits $mode iip3]]
+    if {$model_failure eq ""} {
+        puts [format "two-tone: %s model IIP3 %.2f dBm, %+.2f dB from the two-tone run" \
+            $name [dict get $model $mode iip3] [expr {[dict get $model $mode iip3] - [dict get $summary $mode iip3]}]]
+    }
 }
 if {$model_failure ne ""} {
     puts "FAILED: the model run, $model_failure"
