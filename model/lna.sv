@@ -31,8 +31,7 @@ module lna #(
     localparam real PI = 3.141592653589793;
     localparam real CARRIER = 2.44e9;
 
-    // A central difference turns x^3 by exactly 90 degrees, at unity gain at
-    // the carrier and within 2 % of it at 2.40 and 2.48 GHz, for one clock of delay.
+    // A central difference is exactly 90 degrees, unity gain at the carrier and within 2 % at 2.40 and 2.48 GHz.
     localparam real QUADRATURE_SCALE = 1.0 / (2.0 * $sin(2.0 * PI * CARRIER / SAMPLE_RATE));
 
     // Source noise reference: k * T0 * Rs, 290 K and 50 ohm
