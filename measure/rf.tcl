@@ -394,11 +394,11 @@ proc rf::noise_figure {total source temp_c} {
 
 # Third-order intercept
 
-proc rf::CubicAmplitudes {amplitudes outputs} {
+proc rf::CubicAmplitudes {amplitudes outputs least} {
     SameLength $amplitudes $outputs
     set n [llength $amplitudes]
-    if {$n < 3} {
-        error "rf: cubic fit needs at least 3 points, got $n"
+    if {$n < $least} {
+        error "rf: cubic fit needs at least $least points, got $n"
     }
     set inputs [FiniteList $amplitudes amplitudes]
     foreach a $inputs {
@@ -412,36 +412,64 @@ proc rf::CubicAmplitudes {amplitudes outputs} {
     return $inputs
 }
 
-# Least squares of y = a1*A + (3/4)*a3*A^3, returned as {a1 a3}
-proc rf::CubicSolve {inputs outputs} {
-    # We fit y = p*u + q*u^3 with u = A/scale. This keeps the normal
-    # equations well conditioned at millivolt amplitudes.
+# Least squares of y = a1*A + (3/4)*a3*A^3, and + (5/8)*a5*A^5 when fifth
+# is set, returned as {a1 a3} or {a1 a3 a5}
+proc rf::CubicSolve {inputs outputs {fifth 0}} {
+    # We fit in u = A/scale. This keeps the normal equations well
+    # conditioned at millivolt amplitudes.
     set scale [tcl::mathfunc::max {*}$inputs]
-    set s11 0.0; set s12 0.0; set s22 0.0; set b1 0.0; set b2 0.0
+    set powers [expr {$fifth ? {1 3 5} : {1 3}}]
+    set size [llength $powers]
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set vector [lrepeat $size 0.0]
     foreach a $inputs y $outputs {
         set u [expr {$a / $scale}]
-        set u3 [expr {$u * $u * $u}]
-        set s11 [expr {$s11 + $u * $u}]
-        set s12 [expr {$s12 + $u * $u3}]
-        set s22 [expr {$s22 + $u3 * $u3}]
-        set b1 [expr {$b1 + $u * $y}]
-        set b2 [expr {$b2 + $u3 * $y}]
+        set terms [lmap power $powers {expr {$u ** $power}}]
+        for {set i 0} {$i < $size} {incr i} {
+            lset vector $i [expr {[lindex $vector $i] + [lindex $terms $i] * $y}]
+            for {set j 0} {$j < $size} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] + [lindex $terms $i] * [lindex $terms $j]}]
+            }
+        }
     }
 
-    # Solve and unscale
-    set det [expr {$s11 * $s22 - $s12 * $s12}]
-    if {!($det > 1e-12 * $s11 * $s22)} {
-        error "rf: cubic fit is singular for amplitudes $inputs"
+    # Elimination without pivoting, since the normal matrix is positive
+    # definite. A pivot that has lost all but 1e-12 of its diagonal means
+    # that the points cannot tell the terms apart.
+    set diagonal [lmap k [lsearch -all $powers *] {lindex $matrix $k $k}]
+    for {set k 0} {$k < $size} {incr k} {
+        if {!([lindex $matrix $k $k] > 1e-12 * [lindex $diagonal $k])} {
+            error "rf: cubic fit is singular for amplitudes $inputs"
+        }
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            set factor [expr {[lindex $matrix $i $k] / [lindex $matrix $k $k]}]
+            for {set j $k} {$j < $size} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $k $j]}]
+            }
+            lset vector $i [expr {[lindex $vector $i] - $factor * [lindex $vector $k]}]
+        }
     }
-    set p [expr {($b1 * $s22 - $b2 * $s12) / $det}]
-    set q [expr {($s11 * $b2 - $s12 * $b1) / $det}]
-    list [finite [expr {$p / $scale}] a1] \
-        [finite [expr {$q / (0.75 * $scale * $scale * $scale)}] a3]
+    set solution [lrepeat $size 0.0]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $vector $i]
+        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $solution $j]}]
+        }
+        lset solution $i [expr {$sum / [lindex $matrix $i $i]}]
+    }
+
+    # Unscale
+    set coefficients {}
+    foreach power $powers weight {1.0 0.75 0.625} name {a1 a3 a5} value $solution {
+        if {$power eq ""} break
+        lappend coefficients [finite [expr {$value / ($weight * $scale ** $power)}] $name]
+    }
+    return $coefficients
 }
 
 # Fit of F(A) = a1*A + (3/4)*a3*A^3
 proc rf::fit_cubic {amplitudes fundamentals} {
-    set inputs [CubicAmplitudes $amplitudes $fundamentals]
+    set inputs [CubicAmplitudes $amplitudes $fundamentals 3]
     lassign [CubicSolve $inputs [FiniteList $fundamentals fundamentals]] a1 a3
     return [dict create a1 $a1 a3 $a3]
 }
@@ -452,8 +480,15 @@ proc rf::fit_cubic {amplitudes fundamentals} {
 # |a1| as a1, its phase as a1_deg, and a3 turned into a1's frame: its part in
 # phase with a1 as a3 and its part 90 degrees ahead as b3. A sweep with no
 # phase therefore gives rf::fit_cubic's a1 and a3 and a b3 of zero.
-proc rf::fit_cubic_complex {amplitudes phasors} {
-    set inputs [CubicAmplitudes $amplitudes $phasors]
+#
+# With fifth set, the gain takes (5/8)*a5*A^4 as well, returned as a5 and b5
+# in the same frame. This term takes up the compression above third order,
+# so that a3 and b3 keep their small-signal values over a wider sweep.
+proc rf::fit_cubic_complex {amplitudes phasors {fifth 0}} {
+    if {$fifth ni {0 1}} {
+        error "rf: fifth must be 0 or 1, got \"$fifth\""
+    }
+    set inputs [CubicAmplitudes $amplitudes $phasors [expr {$fifth ? 4 : 3}]]
     set index 0
     set reals {}
     set imaginaries {}
@@ -463,18 +498,22 @@ proc rf::fit_cubic_complex {amplitudes phasors} {
         lappend imaginaries $im
         incr index
     }
-    lassign [CubicSolve $inputs $reals] a1_re a3_re
-    lassign [CubicSolve $inputs $imaginaries] a1_im a3_im
+    lassign [CubicSolve $inputs $reals $fifth] a1_re a3_re a5_re
+    lassign [CubicSolve $inputs $imaginaries $fifth] a1_im a3_im a5_im
     set a1 [expr {hypot($a1_re, $a1_im)}]
     if {$a1 == 0} {
         error "rf: the fitted a1 is zero, a3 has no frame"
     }
 
-    # a3 * conj(a1) / |a1|
-    set a3 [expr {($a3_re * $a1_re + $a3_im * $a1_im) / $a1}]
-    set b3 [expr {($a3_im * $a1_re - $a3_re * $a1_im) / $a1}]
-    return [dict create a1 $a1 a1_deg [expr {atan2($a1_im, $a1_re) * 180.0 / acos(-1.0)}] \
-        a3 $a3 b3 $b3]
+    # Each term times conj(a1) / |a1|
+    set fit [dict create a1 $a1 a1_deg [expr {atan2($a1_im, $a1_re) * 180.0 / acos(-1.0)}] \
+        a3 [expr {($a3_re * $a1_re + $a3_im * $a1_im) / $a1}] \
+        b3 [expr {($a3_im * $a1_re - $a3_re * $a1_im) / $a1}]]
+    if {$fifth} {
+        dict set fit a5 [expr {($a5_re * $a1_re + $a5_im * $a1_im) / $a1}]
+        dict set fit b5 [expr {($a5_im * $a1_re - $a5_re * $a1_im) / $a1}]
+    }
+    return $fit
 }
 
 # The intercept amplitude A is the peak available voltage of a matched r0
@@ -702,7 +741,13 @@ proc rf::fit_residual {fit amplitudes fundamentals} {
 # rf::fit_cubic_complex, the distance taken as the magnitude of the difference
 proc rf::fit_residual_complex {fit amplitudes phasors} {
     SameLength $amplitudes $phasors
-    foreach name {a1 a1_deg a3 b3} {
+    set names {a1 a1_deg a3 b3}
+    if {[dict exists $fit a5] || [dict exists $fit b5]} {
+        lappend names a5 b5
+    } else {
+        lassign {0.0 0.0} a5 b5
+    }
+    foreach name $names {
         if {![dict exists $fit $name]} {
             error "rf: the fit has no $name"
         }
@@ -714,7 +759,9 @@ proc rf::fit_residual_complex {fit amplitudes phasors} {
     set index 0
     foreach a [FiniteList $amplitudes amplitudes] phasor $phasors {
         set measured [Parts $phasor "phasor $index"]
-        set gain [list [expr {$a1 + 0.75 * $a3 * $a * $a}] [expr {0.75 * $b3 * $a * $a}]]
+        set square [expr {$a * $a}]
+        set gain [list [expr {$a1 + 0.75 * $a3 * $square + 0.625 * $a5 * $square * $square}] \
+            [expr {0.75 * $b3 * $square + 0.625 * $b5 * $square * $square}]]
         set model [cmul [cmul $frame $gain] [list $a 0.0]]
         set size [cabs $model]
         if {$size == 0} {

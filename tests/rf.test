@@ -728,6 +728,33 @@ test rf-ampm-10 {residual of a fit without b3, or of garbled phasors, fails} -bo
     1 {rf: phasor 1 imaginary part is not a finite number*}\
     1 {rf: scale has 3 points but values have 2}}
 
+# The same cubic with a fifth-order term of -4e5 + j 2e5 in a1's frame, which
+# pulls a cubic fitted alone 0.25 dB low
+test rf-ampm-11 {a fifth-order term is fitted apart from the cubic} -body {
+    set phasors {}
+    foreach a $::ampm_amplitudes phasor [ampm_phasors 5.0 40.0 -200.0 -300.0 $::ampm_amplitudes] {
+        set fifth [rf::cmul {0.766044443 0.642787610} [list [expr {0.625 * -4e5 * $a ** 5}] [expr {0.625 * 2e5 * $a ** 5}]]]
+        lappend phasors [rf::cadd $phasor $fifth]
+    }
+    set fit [rf::fit_cubic_complex $::ampm_amplitudes $phasors 1]
+    set cubic [rf::fit_cubic_complex $::ampm_amplitudes $phasors]
+    list [dict get $fit a1] [dict get $fit a3] [dict get $fit b3] [dict get $fit a5] [dict get $fit b5] \
+        [rf::iip3_dbm [dict get $fit a1] [expr {hypot([dict get $fit a3], [dict get $fit b3])}]] \
+        [rf::iip3_dbm [dict get $cubic a1] [expr {hypot([dict get $cubic a3], [dict get $cubic b3])}]] \
+        [rf::fit_residual_complex $fit $::ampm_amplitudes $phasors]
+} -match near -result {{5.0 1e-6} {-200.0 0.01} {-300.0 0.01} {-4e5 50} {2e5 50} {-7.3306 1e-3} {-7.5817 1e-3} {0.0 1e-9}}
+
+test rf-ampm-12 {a fifth-order fit needs 4 points and a flag of 0 or 1} -body {
+    set good [ampm_phasors 5.0 40.0 -200.0 -300.0 {0.01 0.02 0.03}]
+    list [catch {rf::fit_cubic_complex {0.01 0.02 0.03} $good 1} m1] $m1 \
+        [catch {rf::fit_cubic_complex {0.01 0.02 0.03} $good yes} m2] $m2
+} -match glob -result {1 {rf: cubic fit needs at least 4 points, got 3}\
+    1 {rf: fifth must be 0 or 1, got "yes"}}
+
+test rf-ampm-13 {residual of a fit with a5 but no b5 fails} -body {
+    rf::fit_residual_complex {a1 10.0 a1_deg 0.0 a3 0.0 b3 0.0 a5 1.0} {0.1 0.2} {{1 0} {2 0}}
+} -returnCodes error -result {rf: the fit has no b5}
+
 # Settling after an event at 2.7 periods, with 70 periods after it at 40
 # samples per period and tau = 5.3 periods. An envelope
 # A_f * (1 + 0.5 * exp(-(t - t_event) / tau)) is within 0.1 dB after
