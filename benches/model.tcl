@@ -12,8 +12,11 @@ set f0 2.44e9
 set sample_rate 40.0e9
 
 # Compression sweep, available power per level at the input. The sweep stops
-# about 12 dB under the 1 dB point (near -13 dBm at tt), because from -22 dBm
-# up the fifth-order term moves the fitted intercept by 0.1 dB or more.
+# about 12 dB under the 1 dB point (near -13 dBm at tt). The fit still takes
+# a fifth-order term, and only a1 and the cubic go to the model. In this
+# sweep at tt, with the core and follower extracted, a plain cubic put the
+# high-gain intercept at -6.77 dBm and the fit with the fifth-order term at
+# -6.40 dBm, while the extracted two-tone run read -6.18 dBm.
 set sweep_levels {-40 -37 -34 -31 -28 -25}
 
 # Each level runs 28 periods, and the last 8 are read. The tank and the input
@@ -231,7 +234,7 @@ foreach mode {hg lg} {
         lappend amplitudes [expr {sqrt(2.0 * 50.0 * 1e-3 * 10.0 ** ($level / 10.0))}]
         lappend phasors [rf::cdiv $output [rf::cdiv $reference [list [rf::cabs $reference] 0.0]]]
     }
-    set fit [rf::fit_cubic_complex $amplitudes $phasors]
+    set fit [rf::fit_cubic_complex $amplitudes $phasors 1]
     set residual($mode) [rf::fit_residual_complex $fit $amplitudes $phasors]
     set a1_fit($mode) [dict get $fit a1]
     set turn [rf::cdiv [lindex $phasors end] [lindex $phasors 0]]
