@@ -33,6 +33,7 @@ proc runs::simulate {config bench out args} {
     set problems {}
     foreach line [split $output \n] {
         if {[regexp "^$bench tt(?: (\\S+))?: (.*)$" $line -> label summary]} {
+            regsub { and [0-9]+ more$} $summary {} summary
             set figures {}
             foreach part [split $summary ,] {
                 if {[regexp {^\s*(\w+)=(\S+)$} $part -> name value] && [string is double -strict $value]} {
@@ -49,20 +50,25 @@ proc runs::simulate {config bench out args} {
             dict set result source $source
         }
     }
-    # The summary line rounds to five digits, so the figures are taken again
-    # from each run's post.log, which must agree with it.
+    # The summary line rounds to five digits and leaves out the figures past
+    # its thirtieth ("and 4 more"), so the figures are taken again from each
+    # run's post.log, or command.log for a command bench, which must agree
+    # with it.
     dict for {label figures} [dict get $result runs] {
         set folder [file join $out spec $bench [string map {= _ " " _} [string trim "tt $label"]]]
-        set path [file join $folder post.log]
-        if {![file isfile $path]} continue
+        set paths [glob -nocomplain -type f [file join $folder post.log] [file join $folder command.log]]
+        if {![llength $paths]} continue
+        set path [lindex $paths 0]
         set stream [open $path]
         set lines [split [read $stream] \n]
         close $stream
         foreach line $lines {
-            if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![dict exists $figures $name]} continue
-            set printed [dict get $figures $name]
-            if {abs($value - $printed) > 1e-4 * max(abs($printed), 1e-30)} {
-                lappend problems "$name reads $value in $path but $printed on the summary line"
+            if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} continue
+            if {[dict exists $figures $name]} {
+                set printed [dict get $figures $name]
+                if {abs($value - $printed) > 1e-4 * max(abs($printed), 1e-30)} {
+                    lappend problems "$name reads $value in $path but $printed on the summary line"
+                }
             }
             dict set result runs $label $name $value
         }

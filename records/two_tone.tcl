@@ -33,11 +33,11 @@ foreach level $levels {
     }
 }
 
-# The model's own method on the extracted core: a cubic with phase
-# (rf::fit_cubic_complex) fitted to the output phasor of one tone against
-# half its EMF, the voltage that the source puts on a matched port, which is
-# what rf::iip3_dbm takes. The cubic fitted to the amplitude alone, which the
-# model used before it had a quadrature term, stands beside it.
+# The model's own method on the extracted core: a cubic with phase and a
+# fifth-order term (rf::fit_cubic_complex) fitted to the output phasor of one
+# tone against half its EMF, the voltage that the source puts on a matched
+# port, which is what rf::iip3_dbm takes. The cubic fitted to the amplitude
+# alone, which the model used before it had a quadrature term, stands beside it.
 set fits {}
 foreach mode [dict keys $modes] {
     set amplitudes {}
@@ -56,7 +56,7 @@ foreach mode [dict keys $modes] {
     dict set fits $mode iip3 [rf::iip3_dbm [dict get $cubic a1] [dict get $cubic a3]]
     dict set fits $mode expands [expr {[dict get $cubic a3] / [dict get $cubic a1] > 0}]
 
-    set cubic [rf::fit_cubic_complex $amplitudes $phasors]
+    set cubic [rf::fit_cubic_complex $amplitudes $phasors 1]
     dict set fits $mode phase_iip3 [rf::iip3_dbm [dict get $cubic a1] \
         [expr {hypot([dict get $cubic a3], [dict get $cubic b3])}]]
     dict set fits $mode ampm [expr {[runs::figure $compression pin_dbm=[format %.1f [lindex $fit_levels end]] phase_${mode}_deg] \
@@ -198,6 +198,7 @@ foreach mode [dict keys $modes] {
 lappend text [join [list \
     "The model's intercepts come from its own two-tone run in ``$model_command``, which builds the model from block runs of $model_netlist." \
     "Its cubic has a part in phase with the gain and a part in quadrature, both fitted to the phasor of one 2.44 GHz tone (rf::fit_cubic_complex) from [dbm [lindex $fit_levels 0]] to [dbm [lindex $fit_levels end]] dBm in 3 dB steps." \
+    "The fit takes a fifth-order term as well, so that the compression above third order leaves the cubic at its small-signal value, and the model gets the cubic alone." \
     "Beside them stands that method applied to the extracted core, read as in the two-tone run from ``[dict get $compression command]``, and a cubic fitted to the amplitude alone (rf::fit_cubic), as the model was before it had a quadrature term." \
     "The aim is a model within 0.5 dB of the two-tone run in each mode." \
     "Intercepts are in dBm, and the difference is in dB."]] ""
