@@ -230,7 +230,7 @@ dict for {mode name} $modes {
     if {abs($modelled - $phased) <= 0.5} {
         lappend words [format "The fit with phase on the extracted core's own compression gives %s dBm, within %.2f dB of the model, so the model carries its sweep faithfully, and the gap lies between one tone and two." \
             [dbm $phased] [expr {abs($modelled - $phased)}]]
-        lappend words [format "The extracted products at 2.40 and 2.52 GHz differ by up to %.1f dB, which a cubic without memory cannot give, so the transistors respond to the 40 MHz beat of the two tones in a way that one tone never shows." \
+        lappend words [format "The extracted products at 2.40 and 2.52 GHz differ by up to %.1f dB. Such an asymmetry comes from the circuit's response at the 40 MHz beat of the two tones, which one tone never excites and the model does not carry." \
             [dict get $summary $mode upper]]
     } else {
         lappend words [format "The fit with phase on the extracted core's own compression gives %s dBm, %.2f dB from the model on the same netlist, so part of the gap lies in the model's own sweep or in its two-tone run." \
