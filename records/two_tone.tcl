@@ -215,7 +215,7 @@ dict for {mode name} $modes {
     set phased [dict get $fits $mode phase_iip3]
     set modelled [dict get $model $mode iip3]
     set gap [expr {abs($modelled - $measured)}]
-    set words [list [format "In %s the model's sweep turns the output by %s degrees from %s to %s dBm, against %s degrees on the extracted core." \
+    set words [list [format "In %s the model's sweep turns the output by %s degrees from %s to %s dBm, against %s degrees in the compression run of this page." \
         [string tolower $name] [string map {- −} [format %.2f [dict get $model $mode ampm]]] \
         [dbm [lindex $fit_levels 0]] [dbm [lindex $fit_levels end]] [string map {- −} [format %.2f [dict get $fits $mode ampm]]]]]
     lappend words [format "The in-phase part of the model's cubic alone would put the intercept at %s dBm." \
