@@ -1,8 +1,9 @@
-* diff_fixture: package, bench supply, reference current and gain drive around one lna_diff
+* diff_fixture: package, bench supply, reference current, gain and enable drives around one lna_diff
 
 * One vdd bond (1 nH, 0.5 ohm) and one downbond each for vss and vss_out
-* (0.3 nH, 0.1 ohm) serve both halves. The reference current is drawn from
-* the same source, so its current is the whole power.
+* (0.3 nH, 0.1 ohm) serve both halves. The reference current and the enable
+* drive are drawn from the same source, so its current is the whole power.
+* en is held high, so the LNA is on.
 .param lbond_vdd=1n rbond_vdd=0.5 lbond_gnd=0.3n rbond_gnd=0.1
 .subckt lna_diff_bench rf_in out_p out_n level
 Vsupply supply 0 {vdd}
@@ -14,5 +15,22 @@ Lgnd_out vss_out gnd_out {lbond_gnd}
 Rgnd_out gnd_out 0 {rbond_gnd}
 Iref supply ibias 100u
 Rgain level gain 1k
-Xdut rf_in out_p out_n gain ibias vdd vss vss_out lna_diff
+Ren supply en 1k
+Xdut rf_in out_p out_n gain en ibias vdd vss vss_out lna_diff
 .ends lna_diff_bench
+
+* en and the reference under the testbench's control, as in fixture.sp
+.subckt lna_diff_bench_switched rf_in out_p out_n level enable
+Vsupply supply 0 {vdd}
+Lbond supply bond {lbond_vdd}
+Rbond bond vdd {rbond_vdd}
+Lgnd vss gnd_in {lbond_gnd}
+Rgnd gnd_in 0 {rbond_gnd}
+Lgnd_out vss_out gnd_out {lbond_gnd}
+Rgnd_out gnd_out 0 {rbond_gnd}
+Bref supply ibias i = 100u * max(0, min(1, v(enable) / {vdd}))
++ * max(0, min(1, (v(vdd, ibias) - 0.25) / 0.05))
+Rgain level gain 1k
+Ren enable en 1k
+Xdut rf_in out_p out_n gain en ibias vdd vss vss_out lna_diff
+.ends lna_diff_bench_switched

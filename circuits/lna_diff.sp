@@ -6,10 +6,10 @@
 .include "lna_decap.sp"
 .include "lna_esd.sp"
 
-.subckt lna_diff rf_in out_p out_n gain ibias vdd vss vss_out
+.subckt lna_diff rf_in out_p out_n gain en ibias vdd vss vss_out
 
 Xinput rf_in gate source vss lna_input
-Xcore gate source tank gain ibias vbias_f vdd vss lna_core
+Xcore gate source tank gain en ibias vbias_f vdd vss lna_core
 Xload tank sec_p sec_n vdd vss lna_diff_load
 
 * Each follower gate is fed through the secondary's leakage inductance, and

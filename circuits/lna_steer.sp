@@ -3,7 +3,7 @@
 * B feeds the tank with A in high gain, and C dumps three quarters of the
 * signal current into a local dump node in low gain. Every unit matches lna_gm's unit A
 * and stays its own instance, so mismatch draws per device.
-.subckt lna_steer x tank gain vcas vdd vss
+.subckt lna_steer x tank gain en vcas vdd vss
 
 * group B, gates on gb
 XMB1 tank gb x vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
@@ -69,5 +69,6 @@ XMPC gc gain vcas vcas sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.0
 XMNC gc gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * weak pull-down, at most 13 uA, so a floating pin selects low gain
-XMNpin gain vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
+* Its gate is on en, so a gain pin held high draws nothing while the LNA is off.
+XMNpin gain en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.0 ps=1.0
 .ends lna_steer
