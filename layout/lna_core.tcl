@@ -36,7 +36,7 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # The channel: one metal 2 track for each net, bottom to top, with its width
 set tracks {vss 1.0 gate 0.5 ga 0.5 gb 0.5 gc 0.5 dump 2.0 ibias 0.5 xr 0.5 vcasq 0.5 vcas 1.0
-            pb 0.5 vbias_f 0.5 vx 0.5 gain 0.5 gainb 0.5 vdd 2.0}
+            pb 0.5 vbias_f 0.5 vx 0.5 gain 0.5 gainb 0.5 en 0.5 enb 0.5 xc 0.5 pn 0.5 rb 0.5 vdd 2.0}
 set y 14.2
 foreach {net width} $tracks {
     set ::track($net) [expr {$y + $width / 2.0}]
@@ -253,14 +253,21 @@ proc group {kind tie devices} {
 
 # nfets on vss
 group p vss {
-    XMcr   nfet_01v8 7    0.25 1 vcasq   xr    ibias
-    XMn1   nfet_01v8 10   0.15 2 ibias   vss   pb
-    XMvc   nfet_01v8 21   0.25 3 vcas    vx    vcas
-    XMfb   nfet_01v8 4    0.5  1 vbias_f vss   vbias_f
-    XMNI   nfet_01v8 1    0.15 1 gain    vss   gainb
-    XMNB   nfet_01v8 1    0.5  1 gainb   vss   gb
-    XMNC   nfet_01v8 1    1.5  1 gain    vss   gc
-    XMNpin nfet_01v8 0.42 8    1 vdd     vss   gain
+    XMcr   nfet_01v8     7    0.25 1 vcasq   xc    ibias
+    XMsr   nfet_01v8     20   0.15 4 en      xr    xc
+    XMn1   nfet_01v8     10   0.15 2 ibias   vss   pn
+    XMsn   nfet_01v8     10   0.15 2 en      pn    pb
+    XMrs   nfet_01v8_lvt 10   0.15 2 en      ibias rb
+    XMvc   nfet_01v8     21   0.25 3 vcas    vx    vcas
+    XMfb   nfet_01v8     4    0.5  1 vbias_f vss   vbias_f
+    XMNI   nfet_01v8     1    0.15 1 gain    vss   gainb
+    XMNB   nfet_01v8     1    0.5  1 gainb   vss   gb
+    XMNC   nfet_01v8     1    1.5  1 gain    vss   gc
+    XMNpin nfet_01v8     0.42 8    1 en      vss   gain
+    XMei_n nfet_01v8     0.5  0.15 1 en      vss   enb
+    XMen   nfet_01v8     0.42 8    1 vdd     vss   en
+    XMvd   nfet_01v8     2    0.15 1 enb     vss   vcas
+    XMfd   nfet_01v8     0.42 0.15 1 enb     vss   vbias_f
 }
 
 # pfets with their n-well on vcas
@@ -273,11 +280,20 @@ group n vcas {
 
 # pfets with their n-well on vdd
 set x1 [group n vdd {
-    XMp0 pfet_01v8 80  0.5 16 pb vdd pb
-    XMp1 pfet_01v8 240 0.5 48 pb vdd vcas
-    XMp2 pfet_01v8 80  0.5 16 pb vdd vbias_f
+    XMp0   pfet_01v8 80   0.5  16 pb vdd pb
+    XMp1   pfet_01v8 240  0.5  48 pb vdd vcas
+    XMp2   pfet_01v8 80   0.5  16 pb vdd vbias_f
+    XMpu   pfet_01v8 0.42 0.15 1  en vdd pb
+    XMei_p pfet_01v8 1    0.15 1  en vdd enb
 }]
 set devices_end [expr {$x1 + 2.0}]
+
+# M1's gate pull-down stands left of the core, under the span that the gate track already has,
+# because a longer gate track adds about 20 fF to the gate.
+set cursor [expr {$XL - 14.615}]
+group p vss {
+    XMgd nfet_01v8 0.42 0.15 1 enb vss gate
+}
 
 # ================================================================ resistors, above the channel on the left
 set ybase [expr {$channel_top + 1.5}]
@@ -293,7 +309,7 @@ proc upright {name gen x lo hi args} {
     return $x2
 }
 set x [expr {$XL - 18.0}]
-set x [expr {[upright XRB sky130_fd_pr__res_high_po_0p69 $x gate ibias l $rb_l] + 2.5}]
+set x [expr {[upright XRB sky130_fd_pr__res_high_po_0p69 $x gate rb l $rb_l] + 2.5}]
 set x [expr {[upright XRq sky130_fd_pr__res_high_po_0p69 $x vcas vcasq l $rq_l] + 2.5}]
 set x [expr {[upright XRvx sky130_fd_pr__res_high_po_2p85 $x vss vx l $rvx_l] + 2.5}]
 # XRdump: vdd on its bottom contact, dump on its top one, four drops each
@@ -389,7 +405,7 @@ foreach {net width} $tracks {
     set xb [expr {[tcl::mathfunc::max {*}$span($net)] + 0.5}]
     rect m2 $xa [expr {$track($net) - $width / 2.0}] $xb [expr {$track($net) + $width / 2.0}]
 }
-foreach net {ibias vbias_f gain vdd} {
+foreach net {ibias vbias_f gain en vdd} {
     label_at $net m2 [tcl::mathfunc::min {*}$span($net)] $track($net)
 }
 
