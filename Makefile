@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sparam tran follower esd esd_out ramp
 
-.PHONY: all typical check test signoff sizing layout layout-plot crossings two-tone plots clean
+.PHONY: all typical check test signoff sizing layout layout-plot crossings two-tone wake-tone wake-windows plots clean
 
 all: typical
 
@@ -53,6 +53,16 @@ crossings:
 # Extracted two-tone run at tt outside CI, recorded in doc/two_tone.rst
 two-tone: layout
 	tclsh records/two_tone.tcl
+
+# The wake-up with a -40 dBm tone throughout, at tt outside CI (about half an hour), recorded in doc/failures.rst
+wake-tone: layout
+	signoff sim benches/wake.toml wake_tone --corner tt --samples 0
+
+# The power-down testbenches' windows, found once at tt; their figures are written into
+# benches/powerdown.sp and benches/diff_powerdown.sp by hand.
+wake-windows: layout
+	signoff sim benches/wake.toml windows --corner tt --samples 0
+	signoff sim benches/diff_wake.toml windows --corner tt --samples 0
 
 # Datasheet plots of the extracted core at tt, drawn by gnuplot into doc/
 plots: layout-plot

@@ -62,8 +62,6 @@ let const.vcas_0 = v(xlna.xdut.xcore.vcas)
 let const.x_0 = v(xlna.xdut.xcore.x)
 let const.tank_0 = v(xlna.xdut.xload.vdd_tank)
 let const.bias_0 = v(xlna.xdut.vbias_f)
-ac lin 1 2.44g 2.44g
-let const.g_0 = db(v(out_p) - v(out_n))
 
 * Each node is forced at its settled value, then moved in 5 mV steps in each
 * direction until the gain has moved by limit_db, and the last step is halved

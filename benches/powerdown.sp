@@ -117,9 +117,10 @@ print ibias_on_v ibias_headroom_v m1_on_ma sink_on_ma
 
 * Wake-up windows, each the move that costs 0.1 dB of high gain, so the five
 * together cost at most 0.5 dB. They come from benches/powerdown_windows.sp
-* at tt on the extracted core. M1's and the sink's current are in percent,
-* the others in mV. x moved alone takes the cascodes' current away from
-* M1's, which the wake-up never does, so its window is the tightest.
+* at tt on the extracted core (make wake-windows). M1's and the sink's
+* current are in percent, the others in mV. x moved alone takes the
+* cascodes' current away from M1's, which the wake-up never does, so its
+* window is the tightest.
 let m1_down = 2.50
 let m1_up = 2.61
 let vcas_down = 265
