@@ -375,3 +375,73 @@ The protection block is an addition to the architecture, so its plan (the sizes 
      - minor
      - The datasheet states the least power-up time (3 us keeps the clamp under 20 uA at every corner), and the ramp testbench adds a 100 ns power-up with a latch check.
      - ``ramp`` prints ``fast_peak_ma`` and ``fast_after_ua`` (the clamp 5 us after the ramp) at every corner, with a 1 uA goal on the latter.
+
+Review of the power-down mode
+-----------------------------
+
+The power-down mode is an addition to the architecture, so its plan (the devices of the first cut, the testbench and the planted fault) went to one reviewer who had no part in it, with only the requirements and the plan. The reviewer worked the switches, the wake-up and the off-state currents by hand and in decks of its own on the kit's models. The figures in the last column come from ``signoff sim`` runs of the named testbenches on the extracted core and follower, one corner at a time, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A series nfet between the ibias pin and the mirror has almost no gate drive, because the pin sits at Mref's Vgs (0.76 V at tt, 0.83 V at ss_cold): 27 mV of drop at tt, and at ss and −20 C it passes at most 36 uA. An ideal reference hides this by pushing the pin to 5.5 V.
+     - serious
+     - No switch at the pin. Each mirror leg opens in its drain instead of under Mref's source, as the review proposed: XMsr (20 um) between the replica cascode and Mref's drain, and XMsn (10 um) between pb and Mn1's drain. Their drop (6.6 mV across XMsr at tt) lands in Vds, where it moves the current far less than in Vgs, Mref keeps the source that M1 has, and Mref stays in M1's drawn row as it was. Their sources sit near 0.45 to 0.7 V, which leaves 1.16 V of gate drive at ss_cold (84 ohm for XMsr). R_B's own switch met the same problem at the gate's 0.83 V and is a low-threshold nfet (doc/failures.rst). The power-down testbenches' reference cannot pull the pin above vdd − 0.25 V, and they print the pin's voltage and headroom with en high.
+     - ``powerdown``: ``ibias_on_v`` 0.776 V at tt with 1.02 V of headroom, 0.833 V with 0.784 V at ss_cold, so the limited reference gives its whole 100 uA, and ``m1_on_ma`` is 3.32 to 3.40 mA over the corners, as with the ideal source. ``ac`` and ``noise`` at tt and ss_hot, before and after: high gain 14.931 to 14.934 dB and NF 3.664 to 3.664 dB at ss_hot.
+   * - W2
+     - The gate's wake-up estimate of 1.2 us is about half the real figure, near 2.0 us at tt and 2.6 us at ss_cold with high R and C.
+     - moderate
+     - The wake-up is measured, not estimated.
+     - ``powerdown``: ``wake_us`` 1.99 us at tt, 2.62 at ss_hot, 2.67 at ss_cold, 1.49 at ff_cold, against a 5 us goal. lna_diff reads 2.03, 2.65, 2.71 and 1.53 us.
+   * - W3
+     - Until vcasq rises, the reference has no path, the ibias node runs up and drags M1's gate up through R_B, and with a slow filter M1's current could overshoot to tens of mA and sag the tank supply.
+     - moderate
+     - vcasq's filter stays near 23 ns. The ibias node does run up to the reference's limit for some 20 ns (1.53 V at tt), but M1's gate, behind R_B and 11 pF, does not follow it.
+     - ``powerdown`` at every corner: M1's gate peaks at its settled value (0.7758 V at tt), M1's current peaks at its settled 3.365 mA, and vdd_tank never falls below its settled value. The ibias node peaks at 1.36 V at ss and 1.69 V at ff_cold.
+   * - W4
+     - Shortly after en falls, the average mostly measures each follower recharging C_out through its own subthreshold current (0.57 uA at 1 us, 11 nA at 50 us), and lna_diff has two followers.
+     - moderate
+     - The off state is held 50 us before a 10 us reading window, with steps of up to 20 ns, and the supply, the gain drive and the en drive are separate sources, each counted once.
+     - ``powerdown``: ``off_current_ua`` 0.0104 uA at tt and 0.0196 uA at ff_cold and 85 C (0.020 and 0.029 uA for lna_diff). The tail reads 77, 25, 13 and 10 nA at 6, 21, 41 and 56 us, so the figure is the followers' recharge rather than leakage (doc/failures.rst).
+   * - W5
+     - A stretch row gates nothing, so a planted keeper fault must be aimed at something that gates. The keeper left on vdd draws about 7.1 uA at tt.
+     - moderate
+     - signoff lets a planted fault fail a check, and goals are no such check, so the off current at tt is a binding row of the project's own (at most 1 uA), and the fault ``keeper_left_on_vdd`` (tests/faults/keeper_on_vdd.patch) is aimed at that row. The wake-up rows keep a stretch row and a goal each.
+     - ``signoff run signoff/lna.toml --only faults``.
+   * - W6
+     - Once the tank trim lands, every testbench calibrates its own code, and windows taken once at tt would go stale.
+     - moderate
+     - Open until the trim is built. The windows are moves of the bias (M1's current, vcas, x, vdd_tank, the sinks), found on the fixed tank. With the trim, the power-down testbenches calibrate the code in their own deck like the others (their burst sources then need an ac magnitude), and ``make wake-windows`` is run again with the calibrated code.
+     - Not run yet.
+   * - W7
+     - The method is not self-checking: the settled values, the follower, low gain and a direct check of the gain.
+     - moderate
+     - The settled values are the operating point of the same run with en high. The sink current is watched through a copy of one of its fingers. Each window costs 0.1 dB of high gain, so the five together stay within 0.5 dB. Low gain is not run: it takes its gain from the same bias through a width ratio, so the same settling covers it. A -40 dBm burst 5 us after en rises is compared with one at the end at every corner, and a transient with the tone throughout the wake-up is a make target (``make wake-tone``). Each testbench takes 34 to 46 s a corner, so the five runs of each configuration (four corners and ff_cold at 85 C) add about 3.5 minutes to CI for lna and 3.6 minutes for lna_diff.
+     - ``powerdown``: ``gain_error_at_5us_db`` at most 0.003 dB at every corner in both versions, against a 0.5 dB goal. The tone run is recorded in doc/failures.rst.
+   * - W8
+     - A floating en half-biases the enable inverter and leaves the LNA half on.
+     - minor
+     - A weak pull-down on en (0.42/8, gate on vdd, about 7 uA while en is high). With en low, every gate on the gain pin runs from vcas, which is held at vss.
+     - ``signoff sim benches/wake.toml float`` (outside CI): with en open, en settles at 0 V and the LNA draws 0.31 nA at tt; with en low and the gain pin open, the same.
+   * - W9
+     - An L 0.15 pfet with the whole supply across it while off leaks 33 nA/um at ff, 85 C and 1.98 V, enough to put the hot figure in the uA range.
+     - minor
+     - No L 0.15 pfet holds the supply while off: the inverter's pfet and the pb pull-up are on, and the steering pfets sit on vcas at vss. The mirror's copies are at L 0.5 and the clamp trigger's pfet at L 0.25. The hot print names them.
+     - ``powerdown`` at ff_cold and 85 C: clamp 7.80 nA, trigger pfet 0.044 nA, mirror pfets 0.0007 nA, of 19.6 nA in all.
+   * - W10
+     - The model has no enable.
+     - minor
+     - Handled with the model's own change.
+     - Not part of this change.
+   * - W11
+     - lna_diff needs its own windows and twice the follower recharge, and the drawn core needs DRC, LVS and the extracted reruns of every locked row in both versions.
+     - minor
+     - lna_diff has its own testbench and windows (benches/diff_powerdown.sp, benches/diff_powerdown_windows.sp) and watches both sinks. The core is redrawn with the new devices.
+     - ``signoff run signoff/lna_core.toml``. ``ac``, ``noise``, ``sparam`` and ``tran`` of both versions at tt and at their worst corners, before and after: single-ended high gain 18.732 to 18.726 dB at tt and 14.931 to 14.934 dB at ss_hot, NF 3.664 dB at ss_hot both times, worst S11 −19.715 to −19.729 dB, least K 2.204 to 2.208 (ff_cold), power 12.347 to 12.341 mW, M1's margin at ss_cold 314.6 to 312.2 mV. Differential high gain 18.078 to 18.072 dB and NF 3.957 to 3.958 dB at ss_hot, S11 at ff_cold −19.13 to −19.27 dB, power 12.366 to 12.360 mW.

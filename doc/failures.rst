@@ -187,3 +187,33 @@ Transient slowed by the drawn follower
 --------------------------------------
 
 The drawn follower is extracted as 88 fingers (the follower, its sink and their dummies), where the schematic had two devices, and the core already brings 292. Each Newton iteration of the transient then costs about 60 % more: 100 ns of the toggle run took 20.9 s with the extracted follower against 12.8 s with the schematic one, at the same 15,800 iterations. The tran testbench went from about 47 s to about 70 s at tt, and ``make`` now prints the typical table in 83 s, against an aim of 60 s (listed in signoff/pending). A reltol of 2e-3 in the toggle run saves about a fifth of it, with settling, droop, margin and the returned gain within one period, 0.05 mV and 0.003 dB of the default at every corner. Shorter runs at 6 ps were tried and read the tank's ring-up (0.6 dB low at tt at 10.5 ns), and device bypass stopped the toggle run at ss_hot.
+
+Power-down
+----------
+
+The power-down mode was brought up on the schematic with ``signoff sim`` runs of benches/powerdown.sp, then on the extracted core and follower. The figures below say which.
+
+R_B's switch starved at the slow corner
+---------------------------------------
+
+The first switch in series with R_B was a plain nfet of 2 um. It carries no current, but it sits at M1's gate voltage with its body at vss, so its threshold rises with the body effect. At ss_cold its gate drive was 0.78 V against a threshold of 0.93 V, and it conducted 6.7 uS (150 kohm, an operating point of the schematic). After en rose, M1's gate then charged through it rather than through R_B, and 10 us later M1's current still read 1.8 % low, so the testbench found no wake-up time at ss_cold. A DC run of candidate switches at 0.83 V gave, for 2 um, 107 kohm for the plain nfet and 13 kohm for the low-threshold nfet (nfet_01v8_lvt) at ss_cold, and 2.3 and 1.2 kohm at tt. The switch is now a low-threshold nfet of 10 um, about 2.6 kohm at ss_cold beside R_B's 29 kohm, and the wake-up at ss_cold reads 2.67 us on the extracted core.
+
+M1's gate pull-down on a long gate track
+----------------------------------------
+
+The first drawing put the gate pull-down in the row of bias devices, right of the core, and the gate's metal 2 track ran out to it. The extracted gate net grew from 84.8 to 108.9 fF, and the high gain at tt fell from 18.732 to 18.582 dB (``signoff sim signoff/lna.toml ac``). The pull-down now stands in its own ring left of the core, under the span that the gate track already had, and the gate net carries 87.0 fF. The high gain at tt reads 18.726 dB.
+
+A probe on a net inside lna_bias
+--------------------------------
+
+The first testbench probed pb, the pfet mirror's gate, as ``xlna.xdut.xcore.xbias.pb``. In the extracted core that net is called ``xbias_pb``, so the probe's control node was a new node with nothing else on it, and the operating point failed. The testbench now probes only nets of lna_core's own level (vcas, x) and of the follower, and the copies of the mirror's pfets take vdd on their gates, which is where the pull-up holds pb while the LNA is off.
+
+Tone bursts skipped by the step control
+---------------------------------------
+
+The testbench runs 71 us with steps of up to 20 ns, and its two -40 dBm bursts first got one or two points each. The tone is too small for ngspice's step control to notice, and a 1 V tone on a spare RC that starts in the middle of a 10 ns step was missed as well (three points in 20 ns in a deck of its own). A zero-valued PWL with two corners 10 ps apart at the start of each pacer tone cuts the step there, and the step control then holds the steps near 13 ps for a tone at four times 2.44 GHz, which gives 30 points a period.
+
+Off current read as the followers' recharge
+-------------------------------------------
+
+With en low each follower's source climbs toward its gate through the follower's own subthreshold current and charges C_out, and that current falls about as 1/t. On the extracted LNA at tt the supply current averaged 77, 25, 13 and 10 nA over 6 to 11, 21 to 26, 41 to 46 and 56 to 61 us after en fell. ``off_current_ua`` is read from 50 to 60 us after en falls, so it is mostly this tail and overstates the leakage. The operating point with en low (benches/float.sp) reads 0.31 nA at tt and 9.2 nA at ff and 85 C on the schematic.
