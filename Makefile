@@ -1,6 +1,6 @@
 # mudlark-gain
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise sparam tran follower esd esd_out ramp
+BENCHES := ac noise sparam tran follower esd esd_out ramp powerdown
 
 .PHONY: all typical check test signoff sizing layout layout-plot crossings two-tone wake-tone wake-windows plots clean
 
