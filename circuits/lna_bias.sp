@@ -10,7 +10,7 @@ XMref xr ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 XMcr ibias vcasq xc vss sky130_fd_pr__nfet_01v8 w=7 l=0.25 nf=1
 + ad=2.03 as=2.03 pd=7.58 ps=7.58
 
-* reference leg switch, 20 um for about 5 mV at 100 uA
+* reference leg switch, 20 um for about 7 mV at 100 uA
 * It sits between the replica and Mref's drain rather than under Mref's
 * source, so its drop lands in Mref's Vds and Mref keeps the source that M1 has.
 XMsr xc en xr vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4
@@ -29,7 +29,7 @@ XRB rb gate vss sky130_fd_pr__res_high_po w=0.69 l=60
 * R_B's switch, which leaves the ibias pin with no path to M1's gate
 * pull-down when off. It carries no DC current, but it sits at the gate's
 * 0.83 V with its body at vss, so a plain nfet of 2 um is 107 kohm at
-* ss_cold. The low-threshold nfet at 10 um is 2.6 kohm there and 240 ohm at tt.
+* ss_cold. The low-threshold nfet at 10 um is about 2.6 kohm there and 240 ohm at tt.
 XMrs rb en ibias vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2
 + ad=1.45 as=2.9 pd=0.58 ps=11.16
 

@@ -289,7 +289,8 @@ set x1 [group n vdd {
 set devices_end [expr {$x1 + 2.0}]
 
 # M1's gate pull-down stands left of the core, under the span that the gate track already has,
-# because a longer gate track adds about 20 fF to the gate.
+# because a longer gate track adds about 20 fF to the gate. Its place keeps its drops clear of
+# those that come down from the resistors above the channel.
 set cursor [expr {$XL - 14.615}]
 group p vss {
     XMgd nfet_01v8 0.42 0.15 1 enb vss gate
