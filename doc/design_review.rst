@@ -414,7 +414,7 @@ The power-down mode is an addition to the architecture, so its plan (the devices
      - A stretch row gates nothing, so a planted keeper fault must be aimed at something that gates. The keeper left on vdd draws about 7.1 uA at tt.
      - moderate
      - signoff lets a planted fault fail a check, and goals are no such check, so the off current at tt is a binding row of the project's own (at most 1 uA), and the fault ``keeper_left_on_vdd`` (tests/faults/keeper_on_vdd.patch) is aimed at that row. The wake-up rows keep a stretch row and a goal each.
-     - ``signoff run signoff/lna.toml --only faults``.
+     - ``signoff run signoff/lna.toml --only faults``: the fault reads 7.05 uA at tt and is caught by powerdown_off_current.
    * - W6
      - Once the tank trim lands, every testbench calibrates its own code, and windows taken once at tt would go stale.
      - moderate
@@ -423,13 +423,13 @@ The power-down mode is an addition to the architecture, so its plan (the devices
    * - W7
      - The method is not self-checking: the settled values, the follower, low gain and a direct check of the gain.
      - moderate
-     - The settled values are the operating point of the same run with en high. The sink current is watched through a copy of one of its fingers. Each window costs 0.1 dB of high gain, so the five together stay within 0.5 dB. Low gain is not run: it takes its gain from the same bias through a width ratio, so the same settling covers it. A -40 dBm burst 5 us after en rises is compared with one at the end at every corner, and a transient with the tone throughout the wake-up is a make target (``make wake-tone``). Each testbench takes 34 to 46 s a corner, so the five runs of each configuration (four corners and ff_cold at 85 C) add about 3.5 minutes to CI for lna and 3.6 minutes for lna_diff.
-     - ``powerdown``: ``gain_error_at_5us_db`` at most 0.003 dB at every corner in both versions, against a 0.5 dB goal. The tone run is recorded in doc/failures.rst.
+     - The settled values are the operating point of the same run with en high. The sink current is watched through a copy of one of its fingers. Each window costs 0.1 dB of high gain, so the five together stay within 0.5 dB. Low gain is not run: it takes its gain from the same bias through a width ratio, so the same settling covers it. A -40 dBm burst 5 us after en rises is compared with one at the end at every corner, and a transient with the tone throughout the wake-up is a make target (``make wake-tone``). Each testbench takes 34 to 46 s a corner, so the five runs of each configuration (four corners and ff_cold at 85 C) add about 3.2 minutes to CI for lna and 3.6 minutes for lna_diff, and the keeper fault's run at tt about 40 s more.
+     - ``powerdown``: ``gain_error_at_5us_db`` at most 0.003 dB at every corner in both versions, against a 0.5 dB goal. The tone run at tt came within 0.5 dB 1.48 us after en rose, against ``wake_us`` of 1.99 us (doc/failures.rst).
    * - W8
      - A floating en half-biases the enable inverter and leaves the LNA half on.
      - minor
      - A weak pull-down on en (0.42/8, gate on vdd, about 7 uA while en is high). With en low, every gate on the gain pin runs from vcas, which is held at vss.
-     - ``signoff sim benches/wake.toml float`` (outside CI): with en open, en settles at 0 V and the LNA draws 0.31 nA at tt; with en low and the gain pin open, the same.
+     - ``signoff sim benches/wake.toml float`` (outside CI): with en open, en settles at 0 V and the LNA draws 0.79 nA at tt and 10.0 nA at ff_cold and 85 C; with en low and the gain pin open, the same.
    * - W9
      - An L 0.15 pfet with the whole supply across it while off leaks 33 nA/um at ff, 85 C and 1.98 V, enough to put the hot figure in the uA range.
      - minor

@@ -216,4 +216,9 @@ The testbench runs 71 us with steps of up to 20 ns, and its two -40 dBm bursts f
 Off current read as the followers' recharge
 -------------------------------------------
 
-With en low each follower's source climbs toward its gate through the follower's own subthreshold current and charges C_out, and that current falls about as 1/t. On the extracted LNA at tt the supply current averaged 77, 25, 13 and 10 nA over 6 to 11, 21 to 26, 41 to 46 and 56 to 61 us after en fell. ``off_current_ua`` is read from 50 to 60 us after en falls, so it is mostly this tail and overstates the leakage. The operating point with en low (benches/float.sp) reads 0.31 nA at tt and 9.2 nA at ff and 85 C on the schematic.
+With en low each follower's source climbs toward its gate through the follower's own subthreshold current and charges C_out, and that current falls about as 1/t. On the extracted LNA at tt the supply current averaged 77, 25, 13 and 10 nA over 6 to 11, 21 to 26, 41 to 46 and 56 to 61 us after en fell. ``off_current_ua`` is read from 50 to 60 us after en falls, so it is mostly this tail and overstates the leakage. The operating point with en low (benches/float.sp, ``signoff sim benches/wake.toml float``) reads 0.79 nA at tt and 10.0 nA at ff and 85 C on the extracted core.
+
+Wake-up checked with a tone
+---------------------------
+
+``wake_us`` is read from five bias quantities, each against the move that costs 0.1 dB of high gain, rather than from the gain itself. It was checked once against a transient with a -40 dBm tone at 2.44 GHz throughout the wake-up (``make wake-tone``, benches/wake_tone.sp), which starts from the operating point with en low and raises en at 50 ns. On the extracted core and follower at tt, the tone's amplitude at rf_out came within 0.5 dB of its value at the end of the run 1.48 us after en rose, and within 0.1 dB after 2.03 us, where ``signoff sim signoff/lna.toml powerdown`` reads ``wake_us`` as 1.99 us. The testbench's figure therefore errs on the late side, by about 0.5 us against the 0.5 dB that the goal names. The tone run took 24 minutes.
