@@ -444,4 +444,4 @@ The power-down mode is an addition to the architecture, so its plan (the devices
      - lna_diff needs its own windows and twice the follower recharge, and the drawn core needs DRC, LVS and the extracted reruns of every locked row in both versions.
      - minor
      - lna_diff has its own testbench and windows (benches/diff_powerdown.sp, benches/diff_powerdown_windows.sp) and watches both sinks. The core is redrawn with the new devices.
-     - ``signoff run signoff/lna_core.toml``. ``ac``, ``noise``, ``sparam`` and ``tran`` of both versions at tt and at their worst corners, before and after: single-ended high gain 18.732 to 18.726 dB at tt and 14.931 to 14.934 dB at ss_hot, NF 3.664 dB at ss_hot both times, worst S11 −19.715 to −19.729 dB, least K 2.204 to 2.208 (ff_cold), power 12.347 to 12.341 mW, M1's margin at ss_cold 314.6 to 312.2 mV. Differential high gain 18.078 to 18.072 dB and NF 3.957 to 3.958 dB at ss_hot, S11 at ff_cold −19.13 to −19.27 dB, power 12.366 to 12.360 mW.
+     - ``signoff run signoff/lna_core.toml`` (SIGNOFF PASS, 119 devices and 9 ports matched). The clean copy of ``signoff run signoff/lna.toml --only faults`` met all 17 binding rows at every corner and over the 16 mismatch samples. ``ac``, ``noise``, ``sparam`` and ``tran`` of both versions at tt and at their worst corners, before and after: single-ended high gain 18.732 to 18.726 dB at tt and 14.931 to 14.934 dB at ss_hot, NF 3.664 dB at ss_hot both times, worst S11 −19.715 to −19.729 dB, least K 2.204 to 2.208 (ff_cold), power 12.347 to 12.341 mW, M1's margin at ss_cold 314.6 to 312.2 mV. Differential high gain 18.078 to 18.072 dB and NF 3.957 to 3.958 dB at ss_hot, S11 at ff_cold −19.13 to −19.27 dB, power 12.366 to 12.360 mW.
