@@ -44,16 +44,19 @@ proc lna_text {} {
     return [join $kept \n]
 }
 
-proc deck_head {title} {
+proc deck_head {title {options "reltol=1e-4"}} {
     global header netlist root vdd temp_c
-    return [join [list "* $title" \
+    set lines [list "* $title" \
         ".include \"$header\"" \
         ".include \"$netlist\"" \
         [lna_text] \
         ".include \"[file join $root benches fixture.sp]\"" \
         ".param vdd=$vdd" \
-        ".temp $temp_c" \
-        ".options reltol=1e-4"] \n]
+        ".temp $temp_c"]
+    if {$options ne ""} {
+        lappend lines ".options $options"
+    }
+    return [join $lines \n]
 }
 
 # One ngspice run. A deck that stops early leaves files short or missing,
@@ -109,7 +112,7 @@ set tank_wire [blocks::tank_wire [lna_text]]
 # current. Without them, the run at tt on the extracted core read a
 # high-gain drain conductance of 0.07 mS in place of 0.85 mS, and an a1
 # 0.85 dB above the whole run.
-set core_instance "Xcore gate source drain gain ibias vbias_f vdd vss lna_core"
+set core_instance "Xcore gate source drain gain en ibias vbias_f vdd vss lna_core"
 
 set text [deck_head "model core: Gm, k and the drain admittance at 2.44 GHz"]
 append text "
@@ -117,6 +120,7 @@ append text "
 Iref supply ibias 100u
 Vlevel level 0 {vdd}
 Rgain level gain 1k
+Ren supply en 1k
 Xdecap vdd vss_out lna_decap
 Xesd rf_in vdd vss vss_out lna_esd
 
@@ -375,12 +379,29 @@ foreach mode {hg lg} {
     set b3($mode) [expr {[dict get $fit b3] * $a1($mode) / $a1_fit($mode)}]
 }
 
+# Wake-up run
+
+# The power-down testbench itself on this corner's netlist, at its own
+# tolerances, gives the model its wake-up delay.
+set channel [open [file join $root benches powerdown.sp]]
+set lines [lrange [split [read $channel] \n] 1 end]
+close $channel
+set kept [lsearch -all -inline -not -regexp $lines {^\s*(\.include\s|\.param\s+vdd\s*=)}]
+spice wake "[deck_head {model wake-up: the power-down testbench} {}]\n[join $kept \n]"
+set channel [open [file join $folder wake.log]]
+set log [read $channel]
+close $channel
+if {![regexp -line {^\s*wake_us\s*=\s*(\S+)\s*$} $log -> wake_us]} {
+    error "model: the wake-up run printed no wake_us, see [file join $folder wake.log]"
+}
+set wake_us [rf::finite $wake_us wake_us]
+
 # Model runs
 
 set program [model::build $folder [dict create \
     A1_HIGH $a1(hg) A3_HIGH $a3(hg) B3_HIGH $b3(hg) F_HIGH [expr {10.0 ** ($nf(hg) / 10.0)}] \
     A1_LOW $a1(lg) A3_LOW $a3(lg) B3_LOW $b3(lg) F_LOW [expr {10.0 ** ($nf(lg) / 10.0)}] \
-    SAMPLE_RATE $sample_rate SEED 1]]
+    SAMPLE_RATE $sample_rate WAKE_NS [expr {1e3 * $wake_us}] SEED 1]]
 foreach mode {hg lg} high {1 0} {
     set tones [rf::read_tones [model::tones $program tones_$mode $high $tone_levels] $tone_levels]
     set intercept($mode) [rf::two_tone_iip3 [rf::column $tones level_dbm] \
@@ -429,5 +450,6 @@ foreach mode {hg lg} {
     rf::emit iip3_${mode}_level_dbm [dict get $intercept($mode) level_dbm]
     rf::emit iip3_in_phase_${mode}_dbm [rf::iip3_dbm $a1($mode) $a3($mode)]
 }
+rf::emit model_wake_us $wake_us
 rf::emit nf_model_db $nf_model(hg)
 rf::emit nf_model_lg_db $nf_model(lg)

@@ -278,8 +278,8 @@ The single-ended LNA, drawn and meeting every row, and the lattice version were 
    * - R18
      - model_gain_hg and model_gain_lg cannot catch a wrong Gm, Z_tank or A_f, because all three come from copies of the whole LNA, and the model's IIP3 reads 1.5 dB above the extracted two-tone run at tt.
      - moderate
-     - Open. Each factor is to come from its own block run with its neighbours as lumped loads, and the cubic is to gain a quadrature term.
-     - None yet. The item stands in signoff/pending.
+     - Each factor comes from its own block run. The core run drives the input stage, the core and the protection from the 50 ohm source with the tank held to vdd_tank, and gives Gm, k and the core's drain admittance. The follower run drives lna_follower alone into the mixer load and gives A_f and its gate admittance. The tank run loads lna_load with both admittances as lumped elements and gives Z_tank. The whole LNA is simulated separately and compared. The follower stays on the held tank in the core run, because its return currents bounce the package grounds into M1's drain current (0.85 mS against 0.07 mS of drain conductance without it). The cubic takes a quadrature term fitted from the phase of the single-tone sweep (rf::fit_cubic_complex, with a fifth-order term that keeps the cubic at its small-signal value), and model/lna.sv applies it through a 90 degree shift at the carrier.
+     - ``model`` of signoff/lna.toml at every corner (gain_error_hg_db and gain_error_lg_db against 0.5 dB, now a test of the breakdown), and ``make two-tone`` (doc/two_tone.rst): at tt the model reads −6.37 dBm in high gain against −6.18 dBm on transistors, and 0.48 dBm in low gain against 0.81 dBm.
    * - R19
      - ESD. No pin has a diode or a rail clamp, so rf_in reaches M1's gate oxide through C_in and Lg alone. This blocks tape-out.
      - moderate
@@ -436,10 +436,10 @@ The power-down mode is an addition to the architecture, so its plan (the devices
      - No L 0.15 pfet holds the supply while off: the inverter's pfet and the pb pull-up are on, and the steering pfets sit on vcas at vss. The mirror's copies are at L 0.5 and the clamp trigger's pfet at L 0.25. The hot print names them.
      - ``powerdown`` at ff_cold and 85 C: clamp 7.80 nA, trigger pfet 0.044 nA, mirror pfets 0.0007 nA, of 19.6 nA in all.
    * - W10
-     - The model has no enable.
+     - The model's enable: a pulse on en shorter than the wake-up could switch the output on, an unknown en has no defined output, and a missing wake-up time could silently read as zero.
      - minor
-     - Handled with the model's own change.
-     - Not part of this change.
+     - model/lna.sv times the wake-up from the last rise of en, gives a NaN output while en is unknown, and stops at start-up unless WAKE_NS is given and not negative. The model testbench takes WAKE_NS from the corner's own run of the power-down testbench.
+     - tests/model.test: ``model-wake-1`` to ``model-wake-8`` (zero output while en is low and for WAKE_NS after it rises, a 1.5 ns pulse against a 2 ns wake-up, an unknown en, a missing and a negative WAKE_NS). ``model`` prints ``model_wake_us`` at every corner.
    * - W11
      - lna_diff needs its own windows and twice the follower recharge, and the drawn core needs DRC, LVS and the extracted reruns of every locked row in both versions.
      - minor

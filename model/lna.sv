@@ -3,7 +3,8 @@
 // sample when noise is enabled, goes through y = a1*x + a3*x^3 + b3*Q{x^3}
 // with the coefficients of the mode that the gain input selects, where Q turns
 // the carrier by 90 degrees. The output is the voltage across the mixer load,
-// and it is held at zero while en is low and for WAKE_NS after en rises.
+// and it is held at zero while en is low and for WAKE_NS after en rises. An
+// unknown en gives a NaN output.
 
 `timescale 1ps / 1fs
 
@@ -17,7 +18,7 @@ module lna #(
     parameter real B3_LOW = 0.0,
     parameter real F_LOW = 1.0,
     parameter real SAMPLE_RATE = 40.0e9,
-    parameter real WAKE_NS = 0.0,
+    parameter real WAKE_NS = -1.0,
     parameter integer SEED = 1
 ) (
     input  logic clk,
@@ -49,16 +50,17 @@ module lna #(
     initial begin
         if (F_HIGH < 1.0 || F_LOW < 1.0)
             $fatal(1, "lna: noise factors must be at least 1, got %g and %g", F_HIGH, F_LOW);
-        if (WAKE_NS < 0.0)
-            $fatal(1, "lna: WAKE_NS must not be negative, got %g", WAKE_NS);
+        if (!(WAKE_NS >= 0.0))
+            $fatal(1, "lna: WAKE_NS, the wake-up time in ns, must be given and not negative, got %g", WAKE_NS);
     end
 
     function automatic real cube(input real x);
         return x * x * x;
     endfunction
 
-    // Wake-up
+    // Wake-up, timed from the last rise, so a pulse shorter than WAKE_NS never wakes it
     realtime rose_at = 0.0;
+    real unknown = $bitstoreal(64'h7ff8000000000000);
     always @(posedge en)
         rose_at = $realtime;
 
@@ -80,7 +82,9 @@ module lna #(
             x_next = x_next + sigma * $itor($dist_normal(seed, 0, NORMAL_SCALE)) / NORMAL_SCALE;
 
         quadrature = (cube(x_next) - cube(x_last)) * QUADRATURE_SCALE;
-        if (en && $realtime - rose_at >= WAKE_NS * 1.0e3)
+        if ($isunknown(en))
+            vout <= unknown;
+        else if (en && $realtime - rose_at >= WAKE_NS * 1.0e3)
             vout <= a1 * x + a3 * cube(x) + b3 * quadrature;
         else
             vout <= 0.0;

@@ -12,7 +12,7 @@ module lna_tb #(
     parameter real B3_LOW = 0.0,
     parameter real F_LOW = 1.0,
     parameter real SAMPLE_RATE = 40.0e9,
-    parameter real WAKE_NS = 0.0,
+    parameter real WAKE_NS = -1.0,
     parameter integer SEED = 1
 ) ();
 
@@ -105,18 +105,23 @@ module lna_tb #(
 
     // One 2.44 GHz tone at the given available power, with en low for
     // before_ns and high for after_ns, one row per clock. Time is taken from
-    // the rise of en.
+    // the rise of en. A pulse of pulse_ns opens the low time, and with unknown
+    // set the rest of the low time drives en as x.
     task automatic wake(input integer file, input real level_dbm, input real before_ns,
-                        input real after_ns);
+                        input real after_ns, input real pulse_ns, input integer unknown);
         real amplitude, t, y;
-        integer n, rise, count;
+        integer n, rise, pulse, count;
 
         amplitude = $sqrt(2.0 * R_SOURCE * 1.0e-3 * $pow(10.0, level_dbm / 10.0));
         rise = $rtoi(before_ns * 1.0e-9 * SAMPLE_RATE + 0.5);
+        pulse = $rtoi(pulse_ns * 1.0e-9 * SAMPLE_RATE + 0.5);
         count = rise + $rtoi(after_ns * 1.0e-9 * SAMPLE_RATE + 0.5);
         for (n = 0; n < count; n++) begin
             t = n / SAMPLE_RATE;
-            en = (n >= rise);
+            if (n >= rise || n < pulse)
+                en = 1'b1;
+            else
+                en = unknown ? 1'bx : 1'b0;
             step(amplitude * $cos(2.0 * PI * TONE_LOW * t), y);
             $fwrite(file, "%.6f %0d %.12e\n", (n - rise) * 1.0e9 / SAMPLE_RATE, en, y);
         end
@@ -145,7 +150,8 @@ module lna_tb #(
 
     string run, path;
     integer file, count, blocks, level_index, high;
-    real first, spacing, level, before_ns, after_ns;
+    real first, spacing, level, before_ns, after_ns, pulse_ns;
+    integer unknown;
 
     initial begin
         if (SAMPLES * BIN_SPACING != SAMPLE_RATE || SAMPLE_RATE < 16.0e9)
@@ -179,8 +185,10 @@ module lna_tb #(
             if (!$value$plusargs("level=%f", level)) level = -30.0;
             if (!$value$plusargs("before=%f", before_ns)) before_ns = 1.0;
             if (!$value$plusargs("after=%f", after_ns)) after_ns = WAKE_NS + 1.0;
+            if (!$value$plusargs("pulse=%f", pulse_ns)) pulse_ns = 0.0;
+            if (!$value$plusargs("unknown=%d", unknown)) unknown = 0;
             $fwrite(file, "time_ns en vout\n");
-            wake(file, level, before_ns, after_ns);
+            wake(file, level, before_ns, after_ns, pulse_ns, unknown);
         end else begin
             $fatal(1, "lna_tb: unknown run %s", run);
         end

@@ -55,8 +55,10 @@ proc model::noise {program name high blocks} {
     model::run $program $name [list +run=noise +gain=$high +blocks=$blocks]
 }
 
-# One tone with en low for before_ns, then high for after_ns
-proc model::wake {program name high before_ns after_ns} {
+# One tone with en low for before_ns, then high for after_ns. A pulse of
+# pulse_ns opens the low time, and unknown drives the rest of it as x.
+proc model::wake {program name high before_ns after_ns {pulse_ns 0.0} {unknown 0}} {
     model::run $program $name [list +run=wake +gain=$high \
-        +before=[rf::finite $before_ns before_ns] +after=[rf::finite $after_ns after_ns]]
+        +before=[rf::finite $before_ns before_ns] +after=[rf::finite $after_ns after_ns] \
+        +pulse=[rf::finite $pulse_ns pulse_ns] +unknown=[expr {$unknown ? 1 : 0}]]
 }

@@ -44,7 +44,7 @@ set levels {-70 -65 -60 -55 -50 -45 -40 -35 -30}
 set program [model::build $work [dict create \
     A1_HIGH 5.0 A3_HIGH [cubic_a3 5.0 -15.0] F_HIGH 2.0 \
     A1_LOW 1.25 A3_LOW [cubic_a3 1.25 -5.0] F_LOW 4.0 \
-    SAMPLE_RATE 40e9 SEED 1]]
+    SAMPLE_RATE 40e9 WAKE_NS 0.0 SEED 1]]
 
 proc model_iip3 {program name high} {
     set tones [rf::read_tones [model::tones $program $name $high $::levels] $::levels]
@@ -127,7 +127,7 @@ set quadrature_folder [file join $work quadrature]
 file mkdir $quadrature_folder
 set quadrature [model::build $quadrature_folder [dict create \
     A1_HIGH 5.0 A3_HIGH 0.0 B3_HIGH -500.0 A1_LOW 1.25 A3_LOW -300.0 B3_LOW 400.0 \
-    SAMPLE_RATE 40e9 SEED 1]]
+    SAMPLE_RATE 40e9 WAKE_NS 0.0 SEED 1]]
 
 test model-ampm-1 {a quadrature term alone makes the products of its equation} -body {
     set tones [rf::read_tones [model::tones $quadrature ampm_hg 1 $levels] $levels]
@@ -149,7 +149,7 @@ test model-ampm-3 {the intercept follows the whole third-order term} -body {
     set part [expr {[cubic_a3 5.0 -15.0] / sqrt(2.0)}]
     set folder [file join $work intercept]
     file mkdir $folder
-    set program [model::build $folder [dict create A1_HIGH 5.0 A3_HIGH $part B3_HIGH $part]]
+    set program [model::build $folder [dict create A1_HIGH 5.0 A3_HIGH $part B3_HIGH $part WAKE_NS 0.0]]
     set tones [rf::read_tones [model::tones $program ampm_iip3 1 $levels] $levels]
     expr {[lindex $levels 0] + 10.0 * log10([lindex [rf::column $tones out_2440] 0]
         / [lindex [rf::column $tones out_2400] 0])}
@@ -189,7 +189,7 @@ test model-wake-4 {the two-tone run waits for the wake-up} -body {
     set folder [file join $work no_wake]
     file mkdir $folder
     set plain [model::build $folder [dict create \
-        A1_HIGH 5.0 A3_HIGH [cubic_a3 5.0 -15.0] B3_HIGH -200.0 SEED 1]]
+        A1_HIGH 5.0 A3_HIGH [cubic_a3 5.0 -15.0] B3_HIGH -200.0 WAKE_NS 0.0 SEED 1]]
     set reference [rf::read_tones [model::tones $plain plain_tones 1 $levels] $levels]
     expr {[rf::column $awake out_2400] eq [rf::column $reference out_2400]}
 } -result 1
@@ -199,6 +199,47 @@ test model-wake-5 {a negative wake-up time stops the run} -body {
     file mkdir $folder
     model::wake [model::build $folder [dict create WAKE_NS -1.0]] wake_negative 1 1.0 1.0
 } -returnCodes error -match glob -result {model: vvp failed for wake_negative*}
+
+test model-wake-6 {a model built without its wake-up time stops the run} -body {
+    set folder [file join $work no_wake_time]
+    file mkdir $folder
+    model::wake [model::build $folder [dict create A1_HIGH 5.0]] wake_missing 1 1.0 1.0
+} -returnCodes error -match glob -result {model: vvp failed for wake_missing*}
+
+# en high for 1.5 ns, shorter than the 2 ns wake-up, then low for 1.5 ns
+# before the rise that counts
+test model-wake-7 {a pulse shorter than the wake-up never wakes it, and the next rise starts again} -body {
+    set table [rf::read_table [model::wake $waking wake_pulse 1 3.0 3.0 1.5]]
+    set peak_before 0.0
+    set first ""
+    foreach time [rf::column $table time_ns] output [rf::column $table vout] {
+        if {$time < 0} {
+            set peak_before [expr {max($peak_before, abs($output))}]
+        } elseif {$first eq "" && $output != 0} {
+            set first $time
+        }
+    }
+    list $peak_before $first
+} -match near -result {{0.0 0} {2.0 0.025}}
+
+test model-wake-8 {an unknown en gives an unknown output} -body {
+    set channel [open [model::wake $waking wake_unknown 1 1.0 3.0 0.0 1]]
+    set lines [lrange [split [string trim [read $channel]] \n] 1 end]
+    close $channel
+    set unknown 0
+    set known_while_unknown 0
+    foreach line $lines {
+        lassign $line time enable output
+        if {$enable eq "x"} {
+            if {[string match -nocase *nan* $output]} {
+                incr unknown
+            } else {
+                incr known_while_unknown
+            }
+        }
+    }
+    list [expr {$unknown > 30}] $known_while_unknown
+} -result {1 0}
 
 # Reading the Icarus table
 
