@@ -10,7 +10,7 @@ set doc doc
 set compression_levels {-40 -30 -25 -20 -17 -14 -11 -8 -5 -2 1}
 set two_tone_levels {-50 -40 -30 -25 -20 -15}
 set reference -40
-set pictures {lna_response lna_noise lna_compression lna_two_tone}
+set pictures {lna_response lna_noise lna_compression lna_two_tone lna_wake}
 
 # The footnotes name the extracted core, so every run must have used it.
 proc extracted {result} {
@@ -32,6 +32,14 @@ foreach name {response noise} {
     }
     file copy -force $path $data
 }
+
+# bias settling after en rises
+set wake [extracted [runs::simulate $config wake $out/wake]]
+set path [file join $out/wake spec wake tt wake.dat]
+if {![file isfile $path]} {
+    error "plots: $path was not written"
+}
+file copy -force $path $data
 
 # one tone at each level
 set compression [extracted [runs::simulate $config compression $out/compression -j 2 --at pin_dbm=[join $compression_levels ,]]]

@@ -1,0 +1,36 @@
+* wake: bias settling after en rises, for the datasheet's wake-up curve
+.include "../circuits/lna.sp"
+.include "../benches/fixture.sp"
+.param vdd=1.8
+
+* on from the operating point, off from 1 us, on again at 11 us, no tone
+.param t_off=1u t_on=11u t_end=17u
+Vlevel level 0 {vdd}
+Ven enable 0 pwl(0 {vdd} {t_off} {vdd} {t_off + 1n} 0 {t_on} 0 {t_on + 1n} {vdd})
+Rs in 0 50
+Xlna in out level enable lna_bench_switched
+Rl out 0 500
+Cl out 0 300f
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save i(l.xlna.xdut.xinput.xls.l1) v(xlna.xdut.xcore.vcas) v(xlna.xdut.gate) v(xlna.xdut.xcore.x)
+tran 1n 17u 0 20n
+
+* each quantity as a share of its value with en high, at the operating point
+let after_us = (time - 11e-6) * 1e6
+let m1 = i(l.xlna.xdut.xinput.xls.l1)
+let vcas = v(xlna.xdut.xcore.vcas)
+let gate = v(xlna.xdut.gate)
+let x = v(xlna.xdut.xcore.x)
+let m1_share = m1 / m1[0]
+let vcas_share = vcas / vcas[0]
+let gate_share = gate / gate[0]
+let x_share = x / x[0]
+let m1_ma = 1e3 * m1
+print m1_ma[0] vcas[0] gate[0] x[0]
+wrdata wake.dat after_us m1_share vcas_share gate_share x_share
+.endc
+.end
