@@ -29,8 +29,11 @@ let m1_share = m1 / m1[0]
 let vcas_share = vcas / vcas[0]
 let gate_share = gate / gate[0]
 let x_share = x / x[0]
-let m1_ma = 1e3 * m1
-print m1_ma[0] vcas[0] gate[0] x[0]
+let m1_on_ma = 1e3 * m1[0]
+let vcas_on_v = vcas[0]
+let gate_on_v = gate[0]
+let x_on_v = x[0]
+print m1_on_ma vcas_on_v gate_on_v x_on_v
 wrdata wake.dat after_us m1_share vcas_share gate_share x_share
 .endc
 .end

@@ -8,6 +8,8 @@ The tank and the dump node each hang on their own supply node, fed through 20 oh
 
 The pins that reach a pad are protected by lna_esd: a pw2nd diode to vss and a pd2nw diode to vdd at rf_in, back-to-back diodes between vss and vss_out, and an RC-triggered rail clamp (3000 um of nfet, driven through an inverter from 270 kohm and 3.7 pF) between vdd and vss. The pad and the diodes add 119.5 fF at rf_in at tt, which the sizing script measures and counts in the input match by lengthening Lg to 6.19 nH.
 
+The en pin turns the LNA off for the receiver's idle time, and the receiver's bias generator turns the 100 uA reference off with it. With en low, lna_bias opens both legs of the reference mirror in their drains and R_B's end at the ibias node, so the ibias pin has no path. It pulls M1's gate and vcas to vss, which turns every cascode off because vcas also supplies their drivers, pulls vbias_f to vss, so the follower's sink turns off through its filter, and pulls the pfet mirror's gate to vdd. The gain pin's weak pull-down is gated by en, and a weak pull-down on en turns the LNA off when en is left open. Every one of these switches is a kit transistor in the drawn core. On again, the bias settles within about 2 to 2.7 us, set mostly by M1's gate charging through R_B into C_in.
+
 ```
  vdd pin ─┬─ 60 pF decap, damped by 2 ohm ── vss_out
           │
@@ -24,7 +26,7 @@ The pins that reach a pad are protected by lna_esd: a pw2nd diode to vss and a p
           └── follower (gate on tank, sink on vss_out) ── C_out ── rf_out   (500 ohm ∥ 300 fF in the testbench)
 ```
 
-The core (the bias mirror, M1, the seven cascode units and the steering drivers, with their decaps) is drawn in Magic from the kit's device generators by layout/lna_core.tcl. M1 and its mirror slice share one row with dummies at both ends. The cascode units are split into pieces of two fingers and interleaved in one row, mirrored about its centre so that the centroids of A, B and C coincide, again with dummies. The pfets whose n-well sits at vcas have their own well, and guard rings surround both rows. The core measures 533.6 by 213.6 um (114,000 um², mostly its 81 MIM units) and carries 7.73 pF of extracted wiring capacitance, most of it on the decap nets.
+The core (the bias mirror, M1, the seven cascode units and the steering drivers, with their decaps) is drawn in Magic from the kit's device generators by layout/lna_core.tcl. M1 and its mirror slice share one row with dummies at both ends. The cascode units are split into pieces of two fingers and interleaved in one row, mirrored about its centre so that the centroids of A, B and C coincide, again with dummies. The pfets whose n-well sits at vcas have their own well, and guard rings surround both rows. The core measures 533.6 by 218.6 um (116,700 um², mostly its 81 MIM units) and carries 7.92 pF of extracted wiring capacitance, most of it on the decap nets. M1's gate pull-down for the power-down mode stands left of the core, under the span that the gate track already has, because a gate track run out to the bias row added 24 fF to the gate and cost 0.15 dB of gain.
 
 ![Drawn core](doc/lna_core_layout.png)
 
@@ -106,28 +108,29 @@ The cascodes take 0.21 of that, more than planned, because the extracted node x 
 | rf_in | yes | 50 ohm RF input, DC blocked by C_in |
 | rf_out | no | to the passive-mixer input, DC blocked by C_out |
 | gain | no | high (vdd) selects high gain, low selects low gain |
+| en | no | high (vdd) runs the LNA, low turns it off |
 | ibias | no | 100 uA reference current into the pin |
 | vdd | yes | 1.62 to 1.98 V supply |
 | vss | yes | ground of the input stage, the bias and the core; Ls returns here |
 | vss_out | yes | ground of the follower's sink and the vdd decap |
 
-rf_out, gain and ibias meet the mixer, the receiver's control and its bias generator on chip, so only the four pins with a pad carry protection.
+rf_out, gain, en and ibias meet the mixer, the receiver's control and its bias generator on chip, so only the four pins with a pad carry protection.
 
 ## Design files
 
 | Path | Contents |
 |---|---|
 | circuits/ | one hand-written subcircuit a file: coil, lna_bias, lna_gm, lna_steer, lna_core, lna_input, lna_load, lna_follower, lna_decap, lna_esd, lna, and for the differential version balun, lna_diff_load, lna_diff_follower and lna_diff |
-| model/ | the real-number model (lna.sv), its two-tone and noise testbench (lna_tb.sv) and the Icarus runner (run.tcl) |
+| model/ | the real-number model (lna.sv), its two-tone, noise and wake-up testbench (lna_tb.sv) and the Icarus runner (run.tcl) |
 | layout/lna_core.tcl, layout/lna_follower.tcl | Magic scripts that draw lna_core, lna_follower and lna_diff_follower from the kit's device generators, with the helpers they share in layout/draw.tcl (`make layout`, written to build/layout/) |
 | layout/plot.py | pictures of the drawn core and follower, doc/lna_core_layout.png and doc/lna_follower_layout.png (`make layout-plot`) |
 | crossings/ | configuration and script of the crossing runs outside CI (`make crossings`, written to doc/crossings.rst) |
 | records/ | configuration and scripts of the extracted two-tone record and the datasheet curves, outside CI (`make two-tone` and `make plots`) |
 | sizing/size_input.tcl | gm/ID sweep of nfet_01v8 and the choice of M1, Ls and Lg, counting the protection's capacitance at rf_in (sizing/shunt.tcl; writes doc/sizing.rst and sizing/choice.tcl) |
-| benches/ | ngspice testbenches (ac, noise, sparam, tran, follower, and esd, esd_out and ramp for the protection), the model's command testbench (model.tcl) with the deck pieces of its block runs (model_blocks.tcl), the differential testbenches (diff_*), their fixtures and Tcl post scripts |
-| measure/rf.tcl | noise figure, Rollett K and delta, band worst cases, tone amplitude and settling, cubic fit for IIP3, two-tone intercept of the model's output |
+| benches/ | ngspice testbenches (ac, noise, sparam, tran, follower, esd, esd_out and ramp for the protection, and powerdown for the off current and the wake-up), the model's command testbench (model.tcl) with the deck pieces of its block runs (model_blocks.tcl), the differential testbenches (diff_*), their fixtures and Tcl post scripts, and the power-down runs outside CI (wake.toml and diff_wake.toml: the wake-up with a tone throughout, `make wake-tone`, the wake-up windows, `make wake-windows`, and the open en and gain pins) |
+| measure/rf.tcl | noise figure, Rollett K and delta, band worst cases, tone amplitude, phase and settling, cubic fits for IIP3 (with and without the phase), two-tone intercept and wake-up of the model's output |
 | measure/mixed.tcl | mixed-mode conversion of a 3-port to its differential and common-mode two-ports, and their renormalisation |
-| tests/ | tcltest cases of the measurement package, of the model's block decks and of the netlists against the sizing choice, inputs in tests/cases/, the planted steering, follower and layout faults in tests/faults/ |
+| tests/ | tcltest cases of the measurement package, of the model's block decks and of the netlists against the sizing choice, inputs in tests/cases/, the planted steering, follower, keeper and layout faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the whole LNA, the differential version, and the drawn core and followers of kind analog), the locked limits and the list of open items |
 | doc/ | the datasheet, the design review table, the design failures met so far, the differential version, the generated sizing, crossing and two-tone pages, and the curves and pictures of the drawn core and follower |
 
