@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sparam tran follower esd esd_out ramp powerdown
 
-.PHONY: all typical check test signoff sizing layout layout-plot crossings two-tone wake-tone wake-windows plots clean
+.PHONY: all typical check test signoff sizing layout layout-plot crossings two-tone wake-tone wake-windows plots wake-plot clean
 
 all: typical
 
@@ -69,6 +69,12 @@ plots: layout-plot
 	@command -v gnuplot > /dev/null || if [ "$$(id -u)" = 0 ]; then apt-get install -y gnuplot-nox; \
 		else sudo apt-get install -y gnuplot-nox; fi
 	tclsh records/plots.tcl
+
+# The wake-up curve alone, while the compression record's large tones do not run (signoff/pending)
+wake-plot: layout-plot
+	@command -v gnuplot > /dev/null || if [ "$$(id -u)" = 0 ]; then apt-get install -y gnuplot-nox; \
+		else sudo apt-get install -y gnuplot-nox; fi
+	tclsh records/plots.tcl wake
 
 clean:
 	rm -rf build

@@ -85,20 +85,3 @@ plot data."/two_tone.dat" using 1:2 with points ls 1 pt 7 ps 0.7 title "2.44 GHz
      im3_hg + 3 * (x - reference) with lines ls 3 notitle, \
      fund_lg + (x - reference) with lines ls 4 notitle, \
      im3_lg + 3 * (x - reference) with lines ls 4 notitle
-unset label 2
-unset label 3
-
-# bias settling after en rises
-set output doc."/lna_wake.png"
-set title "Wake-up: bias after en rises, extracted core, tt"
-set label 1 footnote."; signoff sim records/lna.toml wake" at screen 0.01, 0.025 font ",8"
-set xrange [-0.5:5]
-set yrange [0:1.2]
-set xlabel "Time after en rises (us)"
-set ylabel "Share of the settled value"
-set key default
-set key box opaque samplen 2 bottom right
-plot data."/wake.dat" using 2:3 with lines ls 1 title "M1 current", \
-     "" using 2:4 with lines ls 2 title "vcas", \
-     "" using 2:5 with lines ls 3 title "M1 gate", \
-     "" using 2:6 with lines ls 4 title "Node x"

@@ -12,6 +12,15 @@ set two_tone_levels {-50 -40 -30 -25 -20 -15}
 set reference -40
 set pictures {lna_response lna_noise lna_compression lna_two_tone lna_wake}
 
+# With the argument wake, only the wake-up curve is run and drawn.
+set only_wake [expr {$argv eq "wake"}]
+if {!$only_wake && $argv ne ""} {
+    error "plots: the only argument is wake, got \"$argv\""
+}
+if {$only_wake} {
+    set pictures {lna_wake}
+}
+
 # The footnotes name the extracted core, so every run must have used it.
 proc extracted {result} {
     if {"lna_core" ni [dict get $result extracted]} {
@@ -20,8 +29,40 @@ proc extracted {result} {
     return $result
 }
 
+proc check_pictures {} {
+    global doc pictures started
+    foreach name $pictures {
+        set path $doc/$name.png
+        if {![file isfile $path] || [file size $path] == 0} {
+            error "plots: gnuplot wrote no $path"
+        }
+        if {[file size $path] > 60 * 1024} {
+            error "plots: $path is larger than 60 kB"
+        }
+        puts [format "plots: %s, %.1f kB" $path [expr {[file size $path] / 1024.0}]]
+    }
+    puts [format "plots: %.1f minutes" [expr {([clock seconds] - $started) / 60.0}]]
+}
+
 set started [clock seconds]
 file mkdir $data
+foreach name $pictures {
+    file delete $doc/$name.png
+}
+
+# bias settling after en rises
+set wake [extracted [runs::simulate $config wake $out/wake]]
+set path [file join $out/wake spec wake tt wake.dat]
+if {![file isfile $path]} {
+    error "plots: $path was not written"
+}
+file copy -force $path $data
+
+if {$only_wake} {
+    exec gnuplot -e "data='$data'; doc='$doc'" records/wake.gp 2>@1
+    check_pictures
+    exit
+}
 
 # gain, match and noise against frequency
 set sweep [extracted [runs::simulate $config sweep $out/sweep]]
@@ -32,14 +73,6 @@ foreach name {response noise} {
     }
     file copy -force $path $data
 }
-
-# bias settling after en rises
-set wake [extracted [runs::simulate $config wake $out/wake]]
-set path [file join $out/wake spec wake tt wake.dat]
-if {![file isfile $path]} {
-    error "plots: $path was not written"
-}
-file copy -force $path $data
 
 # one tone at each level
 set compression [extracted [runs::simulate $config compression $out/compression -j 2 --at pin_dbm=[join $compression_levels ,]]]
@@ -100,18 +133,6 @@ foreach mode {hg lg} {
 }
 
 # pictures
-foreach name $pictures {
-    file delete $doc/$name.png
-}
 exec gnuplot -e [join $settings "; "] records/plots.gp 2>@1
-foreach name $pictures {
-    set path $doc/$name.png
-    if {![file isfile $path] || [file size $path] == 0} {
-        error "plots: gnuplot wrote no $path"
-    }
-    if {[file size $path] > 60 * 1024} {
-        error "plots: $path is larger than 60 kB"
-    }
-    puts [format "plots: %s, %.1f kB" $path [expr {[file size $path] / 1024.0}]]
-}
-puts [format "plots: %.1f minutes" [expr {([clock seconds] - $started) / 60.0}]]
+exec gnuplot -e "data='$data'; doc='$doc'" records/wake.gp 2>@1
+check_pictures

@@ -42,30 +42,34 @@ The figures below come from `signoff run signoff/lna.toml`, in which the core an
 |---|---|---|---|
 | High-gain gain (AC) | at least 11 dB | 18.7 dB | 14.9 dB (ss_hot) |
 | Transient high-gain gain of a −40 dBm tone | at least 11 dB | 18.7 dB | 14.9 dB (ss_hot) |
-| Gain step | 10 to 14 dB | 11.29 dB | 11.29 dB (tt), highest 11.64 dB (ff_cold) |
-| Gain step, 16 mismatch samples of one die at tt | 10 to 14 dB | 11.14 to 11.37 dB | |
+| Gain step | 10 to 14 dB | 11.28 dB | 11.28 dB (tt), highest 11.63 dB (ff_cold) |
+| Gain step, 16 mismatch samples of one die at tt | 10 to 14 dB | 11.15 to 11.43 dB | |
 | High-gain NF | at most 4.5 dB | 2.80 dB | 3.66 dB (ss_hot) |
-| S11 over 2.40 to 2.48 GHz, high gain | at most −7 dB | −20.1 dB | −19.7 dB (ss_cold) |
-| S11 over 2.40 to 2.48 GHz, low gain | at most −7 dB | −24.8 dB | −21.4 dB (ff_cold) |
-| Least Rollett K, 0.1 to 10 GHz, both modes | above 1 | 2.51 | 2.20 (ff_cold) |
-| Greatest abs(delta), 0.1 to 10 GHz, both modes | below 1 | 0.830 | 0.893 (ff_cold) |
+| S11 over 2.40 to 2.48 GHz, high gain | at most −7 dB | −20.0 dB | −19.7 dB (ff_cold) |
+| S11 over 2.40 to 2.48 GHz, low gain | at most −7 dB | −25.3 dB | −21.6 dB (ff_cold) |
+| Least Rollett K, 0.1 to 10 GHz, both modes | above 1 | 2.53 | 2.21 (ff_cold) |
+| Greatest abs(delta), 0.1 to 10 GHz, both modes | below 1 | 0.829 | 0.893 (ff_cold) |
 | High-gain power | at most 15 mW | 12.3 mW | |
-| High-gain IIP3 (model) | at least −15 dBm | −4.5 dBm | −6.0 dBm (ss_cold) |
-| Low-gain IIP3 (model, stretch) | at least −10 dBm | 1.7 dBm | −2.1 dBm (ff_cold) |
-| Model gain error, high gain | at most 0.5 dB | 0.07 dB | 0.14 dB (ss_hot) |
-| Model gain error, low gain | at most 0.5 dB | 0.21 dB | 0.23 dB (ss_hot) |
+| High-gain IIP3 (model) | at least −15 dBm | −6.4 dBm | −7.1 dBm (ss_cold) |
+| Low-gain IIP3 (model, stretch) | at least −10 dBm | 0.4 dBm | −2.7 dBm (ff_cold) |
+| Model gain error, high gain | at most 0.5 dB | 0.12 dB | 0.19 dB (ss_hot) |
+| Model gain error, low gain | at most 0.5 dB | 0.28 dB | 0.30 dB (ss_hot) |
 
-The same run prints figures that no row judges. At tt the low-gain NF is 7.7 dB. The step on the package differs from the step with the vdd bond set to zero by 0.19 dB at most, and with every bond set to zero the step reads 12.04 to 12.11 dB, so the ground downbonds take 0.4 to 0.8 dB of it (doc/failures.rst). After each gain toggle the tone settles to 0.1 dB within 92 ns (ff_cold), vcas droops by 70 mV at most, and M1 keeps at least 315 mV above its saturation voltage (ss_cold). Compared with the run before the follower was drawn and the protection added, the high gain is 0.3 dB lower at tt and 0.6 dB lower at ss_hot, because the drawn follower's gate wiring adds about 31 fF to the tank, and the model's IIP3 is 2 to 3 dB lower, because the follower source carries about 0.2 pF of wiring and the follower compresses sooner. The crossing runs (`make crossings`, outside CI) in doc/crossings.rst were made before the follower was drawn and the protection added, and have not been repeated.
+The same run prints figures that no row judges. At tt the low-gain NF is 7.7 dB. The step on the package differs from the step with the vdd bond set to zero by 0.19 dB at most, and with every bond set to zero the step reads 12.04 to 12.11 dB, so the ground downbonds take 0.4 to 0.8 dB of it (doc/failures.rst). After each gain toggle the tone settles to 0.1 dB within 92 ns (ff_cold), vcas droops by 70 mV at most, and M1 keeps at least 312 mV above its saturation voltage (ss_cold). Compared with the run before the follower was drawn and the protection added, the high gain is 0.3 dB lower at tt and 0.6 dB lower at ss_hot, because the drawn follower's gate wiring adds about 31 fF to the tank, and the model's IIP3 was 2 to 3 dB lower, because the follower source carries about 0.2 pF of wiring and the follower compresses sooner. The model's quadrature term then took it about 2 dB lower again (see below). The crossing runs (`make crossings`, outside CI) in doc/crossings.rst were made before the follower was drawn and the protection added, and have not been repeated.
 
 The protection has rows of its own in signoff/lna.toml, each a stretch row with a goal that gates (doc/datasheet.rst gives the bounds' reasons). In the same run, a 2 kV HBM-like zap into the unpowered LNA puts at most 4.02 V across M1's gate oxide (bound 6 V), 1.13 V across C_in and 4.12 V from vdd to a ground pin, and 1.29 A through a diode, with the kit's 1.11 ohm of ESD diode resistance in series with every diode. The clamp draws at most 0.13 uA on a 10 us power-up, and the block leaks 8.0 nA at ff, 1.98 V and 85 C.
+
+The power-down mode has rows of its own in signoff/lna.toml and signoff/lna_diff.toml. With en low for 50 us, the LNA draws 0.010 uA at tt from the supply, the gain pin held high and the en pin together (a binding row of the project's own, at most 1 uA), and 0.020 uA at ff, 1.98 V and 85 C. Most of that is each follower still charging C_out through its own subthreshold current, and the DC leakage alone is 0.79 nA at tt. After en rises, M1's current, vcas, node x, vdd_tank and the follower's sink current are all inside windows that each move the high gain by at most 0.1 dB within 1.99 us at tt and 2.67 us at ss_cold, the slowest corner (goal 5 us). A −40 dBm burst 5 us after en rises reads within 0.001 dB of one at the end of the run at every corner. The differential version reads 0.020 uA and 2.03 to 2.71 us. A transient with the tone throughout the wake-up at tt (`make wake-tone`) comes within 0.5 dB of its settled gain 1.48 us after en rises, so the bias windows are the stricter reading (doc/failures.rst).
 
 The datasheet (doc/datasheet.rst) gathers these figures with the pins, the operating conditions and the curves.
 
 ### Model and linearity
 
-model/lna.sv is a real-number SystemVerilog model of both modes: y = a1·x + a3·x³ with an input-referred noise source, where x is the source's available voltage and y the voltage across the mixer load. The command testbench `model` (benches/model.tcl) takes its parameters at each corner from runs of the cells that signoff simulates, and each factor of a1 = Gm·k·Z_tank·A_f comes from its own block run. The core run drives the input stage, the core and the protection on the package from the 50 ohm source with the tank held to vdd_tank at AC, and gives Gm, the steering share k and, with the held port driven instead, the core's drain admittance. The follower and the mixer load stay on the tank in that run, because their return currents bounce the package grounds and M1 turns the bounce into drain current, about 0.8 mS of drain conductance in high gain. The follower run drives lna_follower alone, with the vdd decap on its pins, at the tank's DC voltage and the core run's vbias_f, and gives A_f and the gate admittance. The tank run loads lna_load with both admittances, as a conductance beside a capacitance, and injects 1 A from vdd_tank for Z_tank. A whole run of the LNA gives the gain that the model is judged against and the noise factor from .noise. a3 is fitted with rf::fit_cubic to a single-tone compression sweep of the whole LNA. The model then runs in Icarus, and its IIP3 is read from its own two-tone run at 2.40 GHz. In the model run at tt on the extracted core and follower, Gm is 89.5 mS, k 0.251, Z_tank 119 ohm (127 ohm in low gain) and the follower −1.94 dB. The core's drain admittance is 0.85 mS beside 190 fF and the follower's gate −0.57 mS beside 208 fF. The model's gain reads 0.12 dB below the whole run in high gain and 0.28 dB in low gain (0.30 dB at ss_hot, the worst corner), mostly because the product leaves out the tank riding on vdd_tank, which M1's own current moves through the vss downbond.
+model/lna.sv is a real-number SystemVerilog model of both modes: y = a1·x + a3·x³ + b3·Q{x³} with an input-referred noise source, where x is the source's available voltage, y the voltage across the mixer load and Q a 90 degree shift at 2.44 GHz (a central difference over two samples, scaled to unity at the carrier). The b3 term is the part of the third-order response in quadrature with the gain, the AM-PM that a real cubic leaves out. The en input holds the output at zero while it is low and for the wake-up time after it rises, timed from the last rise. The command testbench `model` (benches/model.tcl) takes its parameters at each corner from runs of the cells that signoff simulates, and each factor of a1 = Gm·k·Z_tank·A_f comes from its own block run. The core run drives the input stage, the core and the protection on the package from the 50 ohm source with the tank held to vdd_tank at AC, and gives Gm, the steering share k and, with the held port driven instead, the core's drain admittance. The follower and the mixer load stay on the tank in that run, because their return currents bounce the package grounds and M1 turns the bounce into drain current, about 0.8 mS of drain conductance in high gain. The follower run drives lna_follower alone, with the vdd decap on its pins, at the tank's DC voltage and the core run's vbias_f, and gives A_f and the gate admittance. The tank run loads lna_load with both admittances, as a conductance beside a capacitance, and injects 1 A from vdd_tank for Z_tank. A whole run of the LNA gives the gain that the model is judged against and the noise factor from .noise. a3 and b3 come from rf::fit_cubic_complex, which fits the gain of a single-tone compression sweep of the whole LNA as a complex number, with a fifth-order term that keeps the cubic at its small-signal value. The wake-up time comes from the corner's own run of the power-down testbench. The model then runs in Icarus, and its IIP3 is read from its own two-tone run at 2.40 GHz.
 
-The extracted two-tone run at tt (`make two-tone`, doc/two_tone.rst) reads −3.2 dBm in high gain and 1.6 dBm in low gain. The model reads 1.5 dB higher in high gain, because a real cubic fitted to one tone's compression leaves out the part of the third-order term in quadrature with the gain. Under the planted follower fault (its sink at L 5 instead of 0.5), the fault run of `signoff run signoff/lna.toml` reads the model's high-gain IIP3 at −17.7 dBm at tt and below −15 dBm at three of the four corners.
+In `signoff run signoff/lna.toml` at tt on the extracted core and follower, Gm is 89.5 mS, k 0.251, Z_tank 119 ohm (127 ohm in low gain) and the follower −1.94 dB. The core's drain admittance is 0.85 mS beside 190 fF and the follower's gate −0.57 mS beside 208 fF. The model's gain reads 0.12 dB below the whole run in high gain and 0.28 dB in low gain (0.19 and 0.30 dB at ss_hot, the worst corner), mostly because the product leaves out the tank riding on vdd_tank, which M1's own current moves through the vss downbond. The output phase turns by −0.68 degrees over the sweep in high gain at tt. With only the in-phase part the model would read −4.0 dBm, and with the quadrature term it reads −6.4 dBm.
+
+The extracted two-tone run at tt (`make two-tone`, doc/two_tone.rst) reads −6.18 dBm in high gain and 0.81 dBm in low gain, and the model beside it −6.37 and 0.48 dBm, within 0.2 and 0.33 dB. Under the planted follower fault (its sink at L 5 instead of 0.5), the fault run of `signoff run signoff/lna.toml` fails iip3_hg.
 
 ### Differential version
 
