@@ -3,7 +3,7 @@ mudlark-gain datasheet
 
 2.44 GHz low-noise amplifier with two gain modes, SKY130, 1.8 V devices
 
-mudlark-gain is the first stage of a Bluetooth Low Energy receiver for a wearable patch. It takes the antenna signal from a 50 ohm source and drives a passive mixer (500 ohm in parallel with 300 fF). One pin selects high gain, which sets the receiver's sensitivity, or a low gain 11.5 dB lower for a phone that is close. The input is an inductively degenerated cascode stage sized by gm/ID, an LC tank loads it, and a source follower drives the mixer. The gain step is made by steering the signal current at the cascode node between equal unit cascodes, so the input match and the tank tuning do not move with the mode.
+mudlark-gain is the first stage of a Bluetooth Low Energy receiver for a wearable patch. It takes the antenna signal from a 50 ohm source and drives a passive mixer (500 ohm in parallel with 300 fF). One pin selects high gain, which sets the receiver's sensitivity, or a low gain 11.5 dB lower for a phone that is close. The input is an inductively degenerated cascode stage sized by gm/ID, an LC tank loads it, and a source follower drives the mixer. The gain step is made by steering the signal current at the cascode node between equal unit cascodes, so the input match and the tank tuning do not move with the mode. An enable pin turns the LNA off for the receiver's idle time, when it draws about 10 nA, and it is back within 0.5 dB of its gain in 2.7 us or less.
 
 The IP is delivered as hand-written SPICE subcircuits for the kit's devices, a drawn core (the bias mirror, the input device, the cascodes and the steering drivers), lumped models of its three coils, and a real-number SystemVerilog model of both modes. A differential version with a lumped balun is described at the end.
 
@@ -29,7 +29,7 @@ Block diagram
 Pins
 ----
 
-rf_in and the three supply pins reach pads through the package, and each carries protection (see Protection below). rf_out, gain and ibias stay on chip, where they meet the mixer, the receiver's control and its bias generator, so they have no pad and no protection of their own.
+rf_in and the three supply pins reach pads through the package, and each carries protection (see Protection below). rf_out, gain, en and ibias stay on chip, where they meet the mixer, the receiver's control and its bias generator, so they have no pad and no protection of their own.
 
 .. list-table::
    :header-rows: 1
@@ -50,6 +50,10 @@ rf_in and the three supply pins reach pads through the package, and each carries
      - digital
      - no
      - high (vdd) selects high gain, low (vss) selects low gain
+   * - en
+     - digital
+     - no
+     - high (vdd) runs the LNA, low (vss) turns it off; an open pin turns it off
    * - ibias
      - bias
      - no
@@ -83,8 +87,10 @@ All figures below hold over these conditions unless a row names a corner.
      - −20 to 85 C, 27 C typical
    * - Reference current
      - 100 uA into ibias
-   * - Gain pin
+   * - Gain and en pins
      - driven through 1 kohm, rail to rail
+   * - Reference off
+     - the reference current turns off with en
    * - Source
      - 50 ohm
    * - Load
@@ -97,7 +103,7 @@ All figures below hold over these conditions unless a row names a corner.
 Electrical characteristics
 --------------------------
 
-The rows are the specification's. Each is judged by ``signoff run signoff/lna.toml`` at four corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives high), ss_cold (1.62 V, −20 C, passives high) and ff_cold (1.98 V, −20 C, passives low). The core and the follower are extracted from their layouts (capacitance only) and placed back between the lumped coils, the schematic input network, tank, decap and protection, and the package model, so every transistor figure below is marked "extracted". signoff itself labels these rows "schematic", because those blocks are not drawn. The model rows come from the real-number model, whose parameters come from block runs of the same netlist at the same corner. The run ends SIGNOFF PASS.
+The rows are the specification's. Each is judged by ``signoff run signoff/lna.toml`` at four corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives high), ss_cold (1.62 V, −20 C, passives high) and ff_cold (1.98 V, −20 C, passives low). The core and the follower are extracted from their layouts (capacitance only) and placed back between the lumped coils, the schematic input network, tank, decap and protection, and the package model, so every transistor figure below is marked "extracted". signoff itself labels these rows "schematic", because those blocks are not drawn. The model rows come from the real-number model, whose parameters come from separate block runs of the same netlist at the same corner (see Model below). The run ends SIGNOFF PASS, and it also checks three planted faults (the steering sense swapped, the follower's sink too long and the gain pin's keeper left on vdd), each of which fails its row.
 
 .. list-table::
    :header-rows: 1
@@ -119,47 +125,47 @@ The rows are the specification's. Each is judged by ``signoff run signoff/lna.to
      - extracted
    * - Gain step, high less low
      - 10 to 14 dB
-     - 11.29 dB
-     - 11.29 (tt) to 11.64 dB (ff_cold)
+     - 11.28 dB
+     - 11.28 (tt) to 11.63 dB (ff_cold)
      - extracted
    * - Gain step, 16 mismatch samples
      - 10 to 14 dB
-     - 11.14 to 11.37 dB
+     - 11.15 to 11.43 dB
      -
      - extracted
    * - High-gain noise figure
      - at most 4.5 dB
-     - 2.80 dB
+     - 2.81 dB
      - 3.66 dB (ss_hot)
      - extracted
    * - High-gain noise figure (stretch)
      - at most 3.5 dB
-     - 2.80 dB
+     - 2.81 dB
      -
      - extracted
    * - S11, 2.40 to 2.48 GHz, high gain
      - at most −7 dB
-     - −20.1 dB
-     - −19.7 dB (ss_cold)
+     - −20.0 dB
+     - −19.7 dB (ff_cold)
      - extracted
    * - S11, 2.40 to 2.48 GHz, low gain
      - at most −7 dB
-     - −24.8 dB
-     - −21.4 dB (ff_cold)
+     - −25.3 dB
+     - −21.6 dB (ff_cold)
      - extracted
    * - Rollett K, 0.1 to 10 GHz, high gain
      - above 1
-     - 2.55
-     - 2.20 (ff_cold)
+     - 2.56
+     - 2.21 (ff_cold)
      - extracted
    * - Rollett K, 0.1 to 10 GHz, low gain
      - above 1
-     - 2.51
-     - 2.32 (ss_cold)
+     - 2.53
+     - 2.33 (ss_cold)
      - extracted
    * - abs(delta), 0.1 to 10 GHz, each mode
      - below 1
-     - 0.830
+     - 0.829
      - 0.893 (ff_cold)
      - extracted
    * - High-gain power
@@ -169,23 +175,23 @@ The rows are the specification's. Each is judged by ``signoff run signoff/lna.to
      - extracted
    * - High-gain IIP3
      - at least −15 dBm
-     - −4.5 dBm
-     - −6.0 dBm (ss_cold)
+     - −6.4 dBm
+     - −7.1 dBm (ss_cold)
      - model
    * - Low-gain IIP3 (stretch)
      - at least −10 dBm
-     - 1.7 dBm
-     - −2.1 dBm (ff_cold)
+     - 0.4 dBm
+     - −2.7 dBm (ff_cold)
      - model
    * - Model gain error, high gain
      - at most 0.5 dB
-     - 0.07 dB
-     - 0.14 dB (ss_hot)
+     - 0.12 dB
+     - 0.19 dB (ss_hot)
      - model
    * - Model gain error, low gain
      - at most 0.5 dB
-     - 0.21 dB
-     - 0.23 dB (ss_hot)
+     - 0.28 dB
+     - 0.30 dB (ss_hot)
      - model
 
 The same run prints figures that no row judges.
@@ -214,16 +220,16 @@ The same run prints figures that no row judges.
      - 65 to 70 mV
      - extracted
    * - M1 margin over its saturation voltage
-     - 373 mV
-     - 315 mV (ss_cold) and more
+     - 368 mV
+     - 312 mV (ss_cold) and more
      - extracted
    * - High-gain power
      - 12.3 mW
      - 10.1 (ss_cold) to 15.3 mW (ff_cold)
      - extracted
    * - Gain step with every bond at zero
-     - 12.11 dB
-     - 12.04 to 12.11 dB
+     - 12.10 dB
+     - 12.04 to 12.10 dB
      - extracted
 
 The gain pin may be toggled at any time. The drivers switch make-before-break, so node x never sees fewer than four units, and the gain settles within 92 ns at every corner. The step is set by a width ratio (3 to 1 units), and the package's ground downbonds take 0.4 to 0.8 dB of it.
@@ -275,17 +281,55 @@ In esd_out the rail figure includes the ground pair's diode, which is why it rea
 
 The clamp stays off on a 10 us power-up (at most 0.13 uA at any corner, also at 85 C). A 100 ns ramp turns it fully on, 0.57 A at ss to 1.08 A at ff_cold through the supply bond, and it lets go as the trigger settles. 5 us after the ramp it carries at most 9.3 nA (ss at 85 C), its leakage. A ramp of 3 us or slower keeps the clamp under 20 uA at every corner (19.9 uA at ss and 85 C, the worst), while 2.5 us lets 4.2 mA through there. These come from ``signoff sim signoff/lna.toml ramp --at fast_ramp=2.5u,3u`` at each corner, which also runs each at 85 C, and from 1, 2 and 5 us at tt and ff_cold.
 
+Power-down
+----------
+
+en low turns the LNA off, and the receiver's bias generator turns the reference current off with it. Inside the core, both legs of the reference mirror open in their drains and R_B opens at the ibias node, so the ibias pin has no path to any rail. M1's gate and vcas are pulled to vss, and every cascode turns off because vcas also supplies their drivers. vbias_f is pulled to vss, so the follower's sink turns off through its filter, and the pfet mirror's gate is pulled to vdd. The gain pin's weak pull-down is gated by en, so a gain pin held high draws nothing while off, and a weak pull-down on en (about 7 uA while en is high) turns the LNA off when the pin is left open. Every switch is a kit transistor in the drawn core.
+
+On again, M1's gate charges through R_B into C_in (about 0.33 us), vcas refills its 90 pF from the 300 uA copy, and the rest follows. The wake-up is read without a tone, as the last time after en rises at which M1's current, vcas, node x, vdd_tank or the follower's sink current lies outside a window that moves the high gain by 0.1 dB. The windows were found once at tt by ac runs of the extracted core (``make wake-windows``), so the five together stay within 0.5 dB. A −40 dBm burst 5 us after en rises checks the gain directly at every corner.
+
+The figures come from the ``powerdown`` testbench in ``signoff run signoff/lna.toml`` and ``signoff run signoff/lna_diff.toml``, on the extracted core and followers. The off current is the average over 10 us, 50 us after en falls, of the current from the supply, the gain drive (held high) and the en drive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Goal
+     - tt
+     - Worst corner
+     - Differential version, worst
+   * - Off current
+     - at most 1 uA at tt
+     - 0.010 uA
+     - 0.020 uA (ff, 1.98 V, 85 C)
+     - 0.029 uA (ff, 1.98 V, 85 C)
+   * - Wake-up, all bias windows met
+     - at most 5 us
+     - 1.99 us
+     - 2.67 us (ss_cold)
+     - 2.71 us (ss_cold)
+   * - Gain 5 us after en rises, against settled
+     - within 0.5 dB
+     - 0.0006 dB
+     - 0.0008 dB (ff_cold)
+     -
+
+Most of the off current read this way is each follower still charging C_out through its own subthreshold current, because the follower's gate stays at vdd_tank. The DC leakage alone is 0.79 nA at tt and 10.0 nA at ff, 1.98 V and 85 C, most of it the rail clamp (``signoff sim benches/wake.toml float``). A transient with a −40 dBm tone throughout the wake-up at tt (``make wake-tone``) comes within 0.5 dB of the settled gain 1.48 us after en rises and within 0.1 dB at 2.03 us, so the bias windows read the wake-up about 0.5 us late, on the safe side. During the first 20 ns the ibias pin runs up to the generator's limit (vdd − 0.25 V), but M1's gate and current never rise above their settled values.
+
+.. image:: lna_wake.png
+
+The curve comes from ``make wake-plot`` (``signoff sim records/lna.toml wake`` at tt, extracted core and follower).
+
 Linearity
 ---------
+The specification judges IIP3 on the model. Its third-order term is fitted at each corner to a single-tone compression sweep of the whole LNA, in amplitude and phase, and its IIP3 is read from a two-tone run of the model itself in Icarus at 2.40 GHz. At tt the model gives −6.4 dBm in high gain and 0.4 dBm in low gain, −7.1 dBm at ss_cold the worst (``signoff run signoff/lna.toml``). The part of the third-order term in quadrature with the gain (AM-PM) costs 2.4 dB of that at tt: the output phase turns by −0.68 degrees over the sweep, and the in-phase part alone would read −4.0 dBm.
 
-The specification judges IIP3 on the model. The model's third-order coefficient is fitted to a single-tone compression sweep of the whole LNA at each corner, and its IIP3 is read from a two-tone run of the model itself in Icarus at 2.40 GHz. At tt the model gives −4.5 dBm in high gain and 1.7 dBm in low gain with the drawn follower, which compresses sooner than the schematic one did (−1.7 dBm and 2.2 dBm before it was drawn).
-
-The extracted two-tone run at tt (``make two-tone``, recorded in doc/two_tone.rst before the follower was drawn and not repeated since) reads −3.2 dBm in high gain and 1.6 dBm in low gain. The model reads 1.5 dB high in high gain, because a single-tone sweep sees only the part of the third-order term that is in phase with the gain, while the product at 2.40 GHz takes its whole size. A fit that keeps the phase lands within 0.4 dB of the two-tone run. Both modes clear the specification by more than 11 dB. The same netlist compresses by 1 dB at −13.9 dBm of available input power in high gain and at −4.5 dBm in low gain (``make plots``, extracted core, tt).
+The extracted two-tone run at tt (``make two-tone``, doc/two_tone.rst) reads −6.18 dBm in high gain and 0.81 dBm in low gain, against the model's −6.37 and 0.48 dBm in its own run, within 0.2 and 0.33 dB. Both modes clear the specification by more than 8 dB. The compression curve below dates from before the protection was added, when the netlist compressed by 1 dB at −13.9 dBm of available input power in high gain and −4.5 dBm in low gain. With the protection the large tones of that record do not run (signoff/pending), so it has not been repeated.
 
 Curves
 ------
 
-The curves come from runs of the extracted core with the schematic tank and follower at tt, made by ``make plots`` (records/plots.tcl) through ``signoff sim records/lna.toml`` with its sweep, compression and two_tone testbenches. The response shows the gain into the mixer load (load voltage over half the source EMF), not a 50 ohm S21.
+The curves come from runs of the extracted core with the schematic tank and follower at tt, made by ``make plots`` (records/plots.tcl) through ``signoff sim records/lna.toml`` with its sweep, compression and two_tone testbenches, before the follower was drawn and the protection added. They have not been redrawn since, because the compression record's large tones no longer run. The response shows the gain into the mixer load (load voltage over half the source EMF), not a 50 ohm S21.
 
 .. image:: lna_response.png
 
@@ -298,7 +342,7 @@ The curves come from runs of the extracted core with the schematic tank and foll
 Layout
 ------
 
-The core (the bias mirror, M1 with its reference slice, the seven cascode units, the steering drivers and their decaps) is drawn in Magic from the kit's device generators by layout/lna_core.tcl. It measures 533.6 by 213.6 um (114,000 um²), most of it the 81 MIM units of its decaps, and carries 7.73 pF of extracted wiring capacitance. ``signoff run signoff/lna_core.toml`` finds no DRC error in the kit's KLayout deck or in Magic's full rules, and an LVS match of 109 devices.
+The core (the bias mirror, M1 with its reference slice, the seven cascode units, the steering drivers and their decaps) is drawn in Magic from the kit's device generators by layout/lna_core.tcl. It measures 533.6 by 218.6 um (116,700 um²), most of it the 81 MIM units of its decaps, and carries 7.92 pF of extracted wiring capacitance. The power-down switches sit with the bias devices, and M1's gate pull-down stands in its own ring left of the core, under the span that the gate track already has. ``signoff run signoff/lna_core.toml`` finds no DRC error in the kit's KLayout deck or in Magic's full rules, and an LVS match of 119 devices and 9 ports.
 
 .. image:: lna_core_layout.png
 
@@ -309,12 +353,42 @@ The follower is drawn by layout/lna_follower.tcl: the follower and its sink in o
 Logic
 -----
 
-mudlark-gain has no logic beyond the two steering drivers, which are transistors in lna_steer and part of the drawn core. It therefore has no synthesised netlist and no OpenROAD flow.
+mudlark-gain has no logic beyond the two steering drivers and the enable inverter, which are transistors in lna_steer and lna_bias and part of the drawn core. It therefore has no synthesised netlist and no OpenROAD flow.
 
 Model
 -----
 
-model/lna.sv holds both modes as y = a1·x + a3·x³ with an input-referred noise source, where x is the source's available voltage and y the voltage across the mixer load. a1 is the product of the input stage's transconductance into the tank (Gm), the steering share k (0.25 in low gain), the tank's impedance and the follower's gain, each from a block run with its real neighbours at the corner being judged. The noise density follows the noise factor from .noise and comes from a seeded generator, so every run repeats. The command testbench ``model`` (benches/model.tcl) makes the block runs, fits a3, runs the model in Icarus and prints the model's IIP3 and its gain error against the whole LNA.
+model/lna.sv holds both modes as y = a1·x + a3·x³ + b3·Q{x³} with an input-referred noise source, where x is the source's available voltage, y the voltage across the mixer load and Q a 90 degree shift at 2.44 GHz. b3 carries the AM-PM. The en input holds the output at zero while en is low and for the wake-up time after its last rise, and an unknown en gives an unknown (NaN) output. The command testbench ``model`` (benches/model.tcl) builds every parameter at the corner being judged:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+     - tt
+   * - Gm
+     - input stage, core and protection from the 50 ohm source, the tank held to vdd_tank at AC
+     - 89.5 mS
+   * - k, low gain over high gain
+     - the same run in both modes
+     - 0.251
+   * - Z_tank
+     - lna_load alone with the core's drain admittance and the follower's gate admittance as lumped loads
+     - 119 ohm (127 ohm in low gain)
+   * - A_f
+     - lna_follower alone into the mixer load
+     - −1.94 dB
+   * - a3 and b3
+     - complex fit to a single-tone sweep of the whole LNA, −40 to −25 dBm
+     - a3 −285 and b3 −416 per V² in high gain (a1 8.51)
+   * - Noise factor
+     - .noise of the whole LNA
+     - 2.81 dB in high gain
+   * - Wake-up time
+     - the power-down testbench
+     - 1.99 us
+
+The model's gain is then compared with a separate run of the whole LNA, so the agreement rows test the breakdown into blocks: 0.12 dB in high gain and 0.28 dB in low gain at tt, 0.30 dB at worst (ss_hot). The remainder is mostly the tank riding on vdd_tank, which M1's own current moves through the vss downbond and which no product of block factors holds. The noise density comes from a seeded generator, so every run repeats.
 
 Differential version
 --------------------
@@ -338,7 +412,7 @@ The differential version keeps the single-ended input stage and drawn core and p
      - 12.01 dB (ss_hot)
    * - Gain step, 16 mismatch samples
      - 10 to 14 dB
-     - 11.99 to 12.20 dB
+     - 11.98 to 12.28 dB
      -
    * - High-gain noise figure
      - at most 4.5 dB
@@ -350,15 +424,15 @@ The differential version keeps the single-ended input stage and drawn core and p
      -
    * - S11, 2.40 to 2.48 GHz, each mode
      - at most −7 dB
-     - −21.4 dB
-     - −19.1 dB (ff_cold)
+     - −21.7 dB
+     - −19.3 dB (ff_cold)
    * - Rollett K, differential port
      - at least 1
-     - 58.2
-     - 37.3 (ff_cold)
+     - 58.4
+     - 37.4 (ff_cold)
    * - abs(delta), differential port
      - at most 1
-     - 0.85
+     - 0.843
      - 0.902 (ff_cold)
    * - High-gain power
      - at most 15 mW
@@ -376,4 +450,4 @@ The differential version keeps the single-ended input stage and drawn core and p
 Open items
 ----------
 
-signoff/pending lists every figure not yet met and every part not yet built. Today that is the model's block runs (R18 in doc/design_review.rst), the largest tone of the compression record, which does not run with the protection in place, and the run time of the typical ``make`` (83 s against an aim of 60 s).
+signoff/pending lists every figure not yet met and every part not yet built. Today that is the compression record's large tones, which do not run with the protection in place (so the curves above are not redrawn), the run time of the typical ``make`` (about 91 s against an aim of 60 s), and the power-down windows, which must be found again once the tank trim is built (W6 in doc/design_review.rst).

@@ -36,7 +36,7 @@ The follower is drawn by layout/lna_follower.tcl, which shares its drawing helpe
 
 ## Results
 
-The figures below come from `signoff run signoff/lna.toml`, in which the core and the follower are extracted from their layouts (capacitance only) and placed back between the lumped coils, the schematic input network, tank, decap and protection, and the package. signoff labels these rows "schematic" because those blocks are not drawn. The tt column is the typical corner (1.8 V, 27 C), and the last column is the worst of the four corners that the locked limits name (tt, ss_hot, ss_cold and ff_cold). The model rows come from the real-number model, whose parameters come from block runs of the same netlist at the same corner. The run ends SIGNOFF PASS. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (109 devices, 8 ports), core_step of 11.45 to 11.74 dB over the corners, and the layout fault caught.
+The figures below come from `signoff run signoff/lna.toml`, in which the core and the follower are extracted from their layouts (capacitance only) and placed back between the lumped coils, the schematic input network, tank, decap and protection, and the package. signoff labels these rows "schematic" because those blocks are not drawn. The tt column is the typical corner (1.8 V, 27 C), and the last column is the worst of the four corners that the locked limits name (tt, ss_hot, ss_cold and ff_cold). The model rows come from the real-number model, whose parameters come from block runs of the same netlist at the same corner. The run ends SIGNOFF PASS. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match (119 devices, 9 ports), core_step of 11.45 to 11.73 dB over the corners, and the layout fault caught.
 
 | Row | Limit | tt | Worst corner |
 |---|---|---|---|
@@ -79,11 +79,11 @@ The differential version keeps the single-ended input stage, protection and draw
 |---|---|---|---|
 | High-gain gain (AC) | at least 11 dB | 23.9 dB | 18.1 dB (ss_hot) |
 | Gain step | 10 to 14 dB | 12.12 dB | 12.01 dB (ss_hot) |
-| Gain step, 16 mismatch samples at tt | 10 to 14 dB | 11.99 to 12.20 dB | |
+| Gain step, 16 mismatch samples at tt | 10 to 14 dB | 11.98 to 12.28 dB | |
 | High-gain NF | at most 4.5 dB | 2.86 dB | 3.96 dB (ss_hot) |
-| S11 over 2.40 to 2.48 GHz, both modes | at most −7 dB | −21.4 dB | −19.1 dB (ff_cold) |
-| Least Rollett K, differential port, both modes | at least 1 | 58.2 | 37.3 (ff_cold) |
-| Greatest abs(delta), differential port, both modes | at most 1 | 0.85 | 0.902 (ff_cold) |
+| S11 over 2.40 to 2.48 GHz, both modes | at most −7 dB | −21.7 dB | −19.3 dB (ff_cold) |
+| Least Rollett K, differential port, both modes | at least 1 | 58.4 | 37.4 (ff_cold) |
+| Greatest abs(delta), differential port, both modes | at most 1 | 0.843 | 0.902 (ff_cold) |
 | High-gain power | at most 15 mW | 12.4 mW | |
 
 ### Noise budget at ss_hot
