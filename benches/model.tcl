@@ -59,8 +59,14 @@ proc deck_head {title {options "reltol=1e-4"}} {
     return [join $lines \n]
 }
 
+# Opening of every deck's control block, one ngspice thread a run
+proc control_head {} {
+    return ".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
+}
+
 # One ngspice run. A deck that stops early leaves files short or missing,
 # which the readers catch, and an error line in the log fails the run here.
+# It returns the log.
 proc spice {name text} {
     global folder
     set deck [file join $folder $name.sp]
@@ -84,6 +90,7 @@ proc spice {name text} {
             error "model: $name.sp: \"[string trim $line]\", see $log"
         }
     }
+    return $text
 }
 
 proc at_f0 {table name} {
@@ -138,11 +145,7 @@ Xfollower tank out vbias_f vdd vss_out lna_follower
 Rl out 0 500
 Cl out 0 300f
 
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-"
+[control_head]"
 foreach mode {hg lg} {
     if {$mode eq "lg"} {
         append text "alter vlevel dc=0\n"
@@ -203,11 +206,7 @@ Cl_$mode out_$mode 0 300f
 "
 }
 append text "
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-ac lin 3 2.43g 2.45g
+[control_head]ac lin 3 2.43g 2.45g
 "
 foreach mode {hg lg} {
     append text "let out = v(out_$mode)\nlet gate = v(gate_$mode)\nlet current = -i(vgate_$mode)\n"
@@ -241,11 +240,7 @@ Iinject_$mode xload_$mode.vdd_tank tank_$mode dc 0 ac 1
 "
 }
 append text "
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-ac lin 3 2.43g 2.45g
+[control_head]ac lin 3 2.43g 2.45g
 "
 foreach mode {hg lg} {
     append text "let tank = v(tank_$mode)\n"
@@ -272,11 +267,7 @@ Xwhole in out level lna_bench
 Rl out 0 500 noisy=0
 Cl out 0 300f
 
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-"
+[control_head]"
 # Each noise run leaves its spectrum in the first of its two plots.
 foreach mode {hg lg} spectrum {noise1 noise3} {
     if {$mode eq "lg"} {
@@ -304,11 +295,7 @@ Xlna in out level lna_bench
 Rl out 0 500
 Cl out 0 300f
 
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-save v(src) v(out)
+[control_head]save v(src) v(out)
 "
 set period [expr {1.0 / $f0}]
 set stop [expr {($read_from + $read_periods) * $period}]
@@ -387,10 +374,7 @@ set channel [open [file join $root benches powerdown.sp]]
 set lines [lrange [split [read $channel] \n] 1 end]
 close $channel
 set kept [lsearch -all -inline -not -regexp $lines {^\s*(\.include\s|\.param\s+vdd\s*=)}]
-spice wake "[deck_head {model wake-up: the power-down testbench} {}]\n[join $kept \n]"
-set channel [open [file join $folder wake.log]]
-set log [read $channel]
-close $channel
+set log [spice wake "[deck_head {model wake-up: the power-down testbench} {}]\n[join $kept \n]"]
 if {![regexp -line {^\s*wake_us\s*=\s*(\S+)\s*$} $log -> wake_us]} {
     error "model: the wake-up run printed no wake_us, see [file join $folder wake.log]"
 }

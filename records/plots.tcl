@@ -29,8 +29,16 @@ proc extracted {result} {
     return $result
 }
 
-proc check_pictures {} {
+# The pictures are removed only once every run has finished, so a run that
+# fails leaves the committed ones in place. Each script comes with its settings.
+proc draw {scripts} {
     global doc pictures started
+    foreach name $pictures {
+        file delete $doc/$name.png
+    }
+    foreach {script settings} $scripts {
+        exec gnuplot -e $settings $script 2>@1
+    }
     foreach name $pictures {
         set path $doc/$name.png
         if {![file isfile $path] || [file size $path] == 0} {
@@ -46,9 +54,7 @@ proc check_pictures {} {
 
 set started [clock seconds]
 file mkdir $data
-foreach name $pictures {
-    file delete $doc/$name.png
-}
+set wake_settings "data='$data'; doc='$doc'"
 
 # bias settling after en rises
 set wake [extracted [runs::simulate $config wake $out/wake]]
@@ -59,8 +65,7 @@ if {![file isfile $path]} {
 file copy -force $path $data
 
 if {$only_wake} {
-    exec gnuplot -e "data='$data'; doc='$doc'" records/wake.gp 2>@1
-    check_pictures
+    draw [list records/wake.gp $wake_settings]
     exit
 }
 
@@ -133,6 +138,4 @@ foreach mode {hg lg} {
 }
 
 # pictures
-exec gnuplot -e [join $settings "; "] records/plots.gp 2>@1
-exec gnuplot -e "data='$data'; doc='$doc'" records/wake.gp 2>@1
-check_pictures
+draw [list records/plots.gp [join $settings "; "] records/wake.gp $wake_settings]
