@@ -3,7 +3,8 @@
 * One vdd bond (1 nH, 0.5 ohm) and one downbond each for vss and vss_out
 * (0.3 nH, 0.1 ohm) serve both halves. The reference current and the enable
 * drive are drawn from the same source, so its current is the whole power.
-* en is held high, so the LNA is on.
+* en is held high, so the LNA is on. The trim pins are driven through 1 kohm
+* from code0 to code2, which hold code 3 until a testbench calibrates.
 .param lbond_vdd=1n rbond_vdd=0.5 lbond_gnd=0.3n rbond_gnd=0.1
 .subckt lna_diff_bench rf_in out_p out_n level
 Vsupply supply 0 {vdd}
@@ -16,7 +17,13 @@ Rgnd_out gnd_out 0 {rbond_gnd}
 Iref supply ibias 100u
 Rgain level gain 1k
 Ren supply en 1k
-Xdut rf_in out_p out_n gain en ibias vdd vss vss_out lna_diff
+Vtrim0 code0 0 {vdd}
+Vtrim1 code1 0 {vdd}
+Vtrim2 code2 0 0
+Rtrim0 code0 trim0 1k
+Rtrim1 code1 trim1 1k
+Rtrim2 code2 trim2 1k
+Xdut rf_in out_p out_n gain en trim0 trim1 trim2 ibias vdd vss vss_out lna_diff
 .ends lna_diff_bench
 
 * en and the reference under the testbench's control, as in fixture.sp
@@ -32,5 +39,11 @@ Bref supply ibias i = 100u * max(0, min(1, v(enable) / {vdd}))
 + * max(0, min(1, (v(vdd, ibias) - 0.25) / 0.05))
 Rgain level gain 1k
 Ren enable en 1k
-Xdut rf_in out_p out_n gain en ibias vdd vss vss_out lna_diff
+Vtrim0 code0 0 {vdd}
+Vtrim1 code1 0 {vdd}
+Vtrim2 code2 0 0
+Rtrim0 code0 trim0 1k
+Rtrim1 code1 trim1 1k
+Rtrim2 code2 trim2 1k
+Xdut rf_in out_p out_n gain en trim0 trim1 trim2 ibias vdd vss vss_out lna_diff
 .ends lna_diff_bench_switched

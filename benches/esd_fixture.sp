@@ -4,7 +4,7 @@
 * ground pin has its own downbond to a pin of the wrapper, so a testbench
 * grounds the return pin and leaves the other open. The mixer, the gain
 * control and the bias generator are on chip and off: the mixer load stays,
-* gain and en sit at vss through 1 kohm each, and ibias floats.
+* gain, en and the trim pins sit at vss through 1 kohm each, and ibias floats.
 .param lbond_vdd=1n rbond_vdd=0.5 lbond_gnd=0.3n rbond_gnd=0.1
 .subckt lna_unpowered rf_in vdd vss_pin vss_out_pin
 Lgnd vss gnd_in {lbond_gnd}
@@ -15,7 +15,10 @@ Rl rf_out vss 500
 Cl rf_out vss 300f
 Rgain gain vss 1k
 Ren en vss 1k
-Xdut rf_in rf_out gain en ibias vdd vss vss_out lna
+Rtrim0 trim0 vss 1k
+Rtrim1 trim1 vss 1k
+Rtrim2 trim2 vss 1k
+Xdut rf_in rf_out gain en trim0 trim1 trim2 ibias vdd vss vss_out lna
 .ends lna_unpowered
 
 * 2 kV HBM source

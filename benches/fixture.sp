@@ -3,7 +3,9 @@
 * vdd arrives through 1 nH and 0.5 ohm of bond wire, and each ground pin
 * leaves through its own 0.3 nH and 0.1 ohm downbond. The reference current
 * and the enable drive are drawn from the same source, so its current is the
-* whole power. en is held high, so the LNA is on.
+* whole power. en is held high, so the LNA is on. The trim pins are driven
+* through 1 kohm from code0 to code2, which hold code 3 until a testbench
+* calibrates (alter v.xlna.vtrim0 dc=...).
 .param lbond_vdd=1n rbond_vdd=0.5 lbond_gnd=0.3n rbond_gnd=0.1
 .subckt lna_bench rf_in rf_out level
 Vsupply supply 0 {vdd}
@@ -16,7 +18,13 @@ Rgnd_out gnd_out 0 {rbond_gnd}
 Iref supply ibias 100u
 Rgain level gain 1k
 Ren supply en 1k
-Xdut rf_in rf_out gain en ibias vdd vss vss_out lna
+Vtrim0 code0 0 {vdd}
+Vtrim1 code1 0 {vdd}
+Vtrim2 code2 0 0
+Rtrim0 code0 trim0 1k
+Rtrim1 code1 trim1 1k
+Rtrim2 code2 trim2 1k
+Xdut rf_in rf_out gain en trim0 trim1 trim2 ibias vdd vss vss_out lna
 .ends lna_bench
 
 * The same package with en and the reference under the testbench's control,
@@ -36,5 +44,11 @@ Bref supply ibias i = 100u * max(0, min(1, v(enable) / {vdd}))
 + * max(0, min(1, (v(vdd, ibias) - 0.25) / 0.05))
 Rgain level gain 1k
 Ren enable en 1k
-Xdut rf_in rf_out gain en ibias vdd vss vss_out lna
+Vtrim0 code0 0 {vdd}
+Vtrim1 code1 0 {vdd}
+Vtrim2 code2 0 0
+Rtrim0 code0 trim0 1k
+Rtrim1 code1 trim1 1k
+Rtrim2 code2 trim2 1k
+Xdut rf_in rf_out gain en trim0 trim1 trim2 ibias vdd vss vss_out lna
 .ends lna_bench_switched

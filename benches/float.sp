@@ -16,8 +16,8 @@ Rl2 out2 0 500
 
 Vgain1 gain1 0 {vdd}
 Ven2 en2 0 0
-X1 in1 out1 gain1 en1 ibias1 vdd1 0 0 lna
-X2 in2 out2 gain2 en2 ibias2 vdd2 0 0 lna
+X1 in1 out1 gain1 en1 0 0 0 ibias1 vdd1 0 0 lna
+X2 in2 out2 gain2 en2 0 0 0 ibias2 vdd2 0 0 lna
 .control
 set num_threads=1
 op

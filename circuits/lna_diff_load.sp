@@ -1,15 +1,19 @@
 * lna_diff_load: tank of the differential version, with the balun as its coil
 .include "balun.sp"
+.include "lna_trim.sp"
 
-.subckt lna_diff_load tank sec_p sec_n vdd vss
+.subckt lna_diff_load tank sec_p sec_n trim0 trim1 trim2 vdd vss
 
 Xbalun tank sec_p sec_n vdd_tank balun
 
-* C_tune, 3.75 pF as in the single-ended tank, centres the primary near
-* 2.42 GHz at tt with the secondary and the follower gates in place
-XCtune1 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCtune2 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCtune3 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* C_tune, 3.05 pF as in the single-ended tank, so the primary peaks at
+* 2.44 GHz near code 3 at tt with the secondary and the follower gates in place
+XCtune1 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCtune2 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCtune3 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+
+* trim bank, as in lna_load
+Xtrim tank vdd_tank trim0 trim1 trim2 vdd vss lna_trim
 
 * tank supply feed and decap, as in the single-ended tank
 XRfeed vdd vdd_tank sky130_fd_pr__res_generic_po w=24 l=10

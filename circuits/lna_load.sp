@@ -1,21 +1,25 @@
 * lna_load: tank coil, MIM tuning capacitor and the tank's own supply node
 .include "coil.sp"
+.include "lna_trim.sp"
 
 * Ld and C_tune both return to vdd_tank, which is fed from vdd through 20 ohm
 * and decoupled to vss on chip, exactly as the dump node of group C is. The
 * signal current of either mode then closes on chip through such a node and
 * Ls, and the two feeds leak alike to vdd, so the match holds with the mode
 * and the drain current stays off the ground bonds.
-.subckt lna_load tank vdd vss tune=25
+.subckt lna_load tank trim0 trim1 trim2 vdd vss
 
 * Ld for about 120 ohm loaded at 2.44 GHz, which sets the gain near 19 dB
 XLd tank vdd_tank coil l=1.0n
 
-* C_tune, 3.75 pF with top plates on the tank at the default unit of 25 um, peaks the
-* tank near 2.45 GHz at tt with the extracted drains and the follower gate
-XCtune1 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w={tune} l={tune}
-XCtune2 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w={tune} l={tune}
-XCtune3 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w={tune} l={tune}
+* C_tune, 3.05 pF with top plates on the tank, so the tank peaks at 2.44 GHz
+* near code 3 at tt with the extracted drains and the follower gate
+XCtune1 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+XCtune2 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+XCtune3 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+
+* trim bank, returning to vdd_tank so its current closes locally
+Xtrim tank vdd_tank trim0 trim1 trim2 vdd vss lna_trim
 
 * tank supply feed, 20 ohm of 48 ohm/sq poly, 70 mV at 3.5 mA, the same as the dump feed
 XRfeed vdd vdd_tank sky130_fd_pr__res_generic_po w=24 l=10
