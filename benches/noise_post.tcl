@@ -122,6 +122,13 @@ foreach mode {hg lg} {
     set total [rf::at $freqs [rf::column $table onoise_spectrum] $f0]
     set source [rf::at $freqs [rf::column $table onoise_rs_$mode] $f0]
     rf::emit nf_${mode}_db [rf::noise_figure $total $source $temp_c]
+    if {$mode eq "hg"} {
+        foreach edge {2400 2480} {
+            set edge_total [rf::at $freqs [rf::column $table onoise_spectrum] ${edge}e6]
+            set edge_source [rf::at $freqs [rf::column $table onoise_rs_$mode] ${edge}e6]
+            rf::emit nf_${edge}_db [rf::noise_figure $edge_total $edge_source $temp_c]
+        }
+    }
 
     # Shares as parts of F - 1, with the source taken at 290 K as in the figure
     set reference [expr {$source ** 2 * 290.0 / ($temp_c + 273.15)}]

@@ -32,6 +32,52 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
+* trim code, the largest high gain of a 2.44 GHz tone
+let trim_high = @v.xhg.vsupply[dc]
+setplot const
+let best_gain = -1000
+let best_code = 0
+let best_level0 = 0
+let best_level1 = 0
+let best_level2 = 0
+foreach b2 0 1
+  foreach b1 0 1
+    foreach b0 0 1
+      let level0 = $b0 * const.trim_high
+      let level1 = $b1 * const.trim_high
+      let level2 = $b2 * const.trim_high
+      alter v.xhg.vtrim0 dc=$&level0
+      alter v.xhg.vtrim1 dc=$&level1
+      alter v.xhg.vtrim2 dc=$&level2
+      ac lin 1 2.44g 2.44g
+      let gain = db(v(out_hg))
+      if gain > const.best_gain
+        let const.best_gain = gain
+        let const.best_code = 4 * $b2 + 2 * $b1 + $b0
+        let const.best_level0 = level0
+        let const.best_level1 = level1
+        let const.best_level2 = level2
+      end
+    end
+  end
+end
+let level0 = const.best_level0
+let level1 = const.best_level1
+let level2 = const.best_level2
+alter v.xhg.vtrim0 dc=$&level0
+alter v.xhg.vtrim1 dc=$&level1
+alter v.xhg.vtrim2 dc=$&level2
+alter v.xlg.vtrim0 dc=$&level0
+alter v.xlg.vtrim1 dc=$&level1
+alter v.xlg.vtrim2 dc=$&level2
+alter v.xph.vtrim0 dc=$&level0
+alter v.xph.vtrim1 dc=$&level1
+alter v.xph.vtrim2 dc=$&level2
+alter v.xpl.vtrim0 dc=$&level0
+alter v.xpl.vtrim1 dc=$&level1
+alter v.xpl.vtrim2 dc=$&level2
+destroy all
+
 * S11 = 2 V(in) / V_emf - 1 for a 1 V EMF behind 50 ohm
 ac lin 33 2.39g 2.49g
 let s11_hg = 2 * v(in_hg) - 1
@@ -59,6 +105,8 @@ let s21_re_lg = real(s_4_3)
 let s21_im_lg = imag(s_4_3)
 let s22_re_lg = real(s_4_4)
 let s22_im_lg = imag(s_4_4)
+let trim_code = const.best_code
+print trim_code
 wrdata twoport.txt s11_re_hg s11_im_hg s12_re_hg s12_im_hg s21_re_hg s21_im_hg s22_re_hg s22_im_hg s11_re_lg s11_im_lg s12_re_lg s12_im_lg s21_re_lg s21_im_lg s22_re_lg s22_im_lg
 .endc
 .end

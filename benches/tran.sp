@@ -4,7 +4,7 @@
 .param vdd=1.8
 
 * -40 dBm available from 50 ohm is a 6.325 mV peak EMF
-Vs src 0 dc 0 sin(0 6.3246m 2.44g)
+Vs src 0 dc 0 ac 1 sin(0 6.3246m 2.44g)
 Rs src in 50
 Xlna in out level lna_bench
 Rl out 0 500
@@ -35,6 +35,43 @@ set wr_vecnames
 set wr_singlescale
 * the steps right after a toggle are attoseconds, so times keep 17 digits
 set numdgt=17
+
+* trim code, the largest high gain of a 2.44 GHz tone
+let trim_high = @v.xlna.vsupply[dc]
+setplot const
+let best_gain = -1000
+let best_code = 0
+let best_level0 = 0
+let best_level1 = 0
+let best_level2 = 0
+foreach b2 0 1
+  foreach b1 0 1
+    foreach b0 0 1
+      let level0 = $b0 * const.trim_high
+      let level1 = $b1 * const.trim_high
+      let level2 = $b2 * const.trim_high
+      alter v.xlna.vtrim0 dc=$&level0
+      alter v.xlna.vtrim1 dc=$&level1
+      alter v.xlna.vtrim2 dc=$&level2
+      ac lin 1 2.44g 2.44g
+      let gain = db(v(out))
+      if gain > const.best_gain
+        let const.best_gain = gain
+        let const.best_code = 4 * $b2 + 2 * $b1 + $b0
+        let const.best_level0 = level0
+        let const.best_level1 = level1
+        let const.best_level2 = level2
+      end
+    end
+  end
+end
+let level0 = const.best_level0
+let level1 = const.best_level1
+let level2 = const.best_level2
+alter v.xlna.vtrim0 dc=$&level0
+alter v.xlna.vtrim1 dc=$&level1
+alter v.xlna.vtrim2 dc=$&level2
+destroy all
 save v(out) v(level) i(v.xlna.vsupply) v(xlna.xdut.xcore.vcas) v(xlna.xdut.xcore.x) v(xlna.xdut.source) @m.xmprobe.msky130_fd_pr__nfet_01v8[vdsat]
 
 * Trapezoidal steps of h play the tone as if it were higher by (w h)^2 / 12,
@@ -62,5 +99,7 @@ wrdata tran.txt v(out) vcas margin
 alter @vlevel[pwl] = [ 0 0 20n 0 ]
 tran 6p 20n 0 6p
 wrdata tran_lg.txt v(out) v(level)
+let trim_code = const.best_code
+print trim_code
 .endc
 .end

@@ -42,6 +42,7 @@ let y0 = -i(vtank0)
 let y1 = -i(vtank1)
 let y2 = -i(vtank2)
 let q_off_bit0 = imag(y0) / real(y0)
+let q_off_bit1 = imag(y1) / real(y1)
 let q_off_bit2 = imag(y2) / real(y2)
 let c_off_bit0_pf = imag(y0) / omega * 1e12
 let c_off_bit1_pf = imag(y1) / omega * 1e12
@@ -54,7 +55,12 @@ let c_on_bit0_pf = ac1.c_on_bit0_pf
 let c_on_bit1_pf = ac1.c_on_bit1_pf
 let c_on_bit2_pf = ac1.c_on_bit2_pf
 let step_bit0_pf = c_on_bit0_pf - c_off_bit0_pf
+let step_bit1_pf = c_on_bit1_pf - c_off_bit1_pf
+let step_bit2_pf = c_on_bit2_pf - c_off_bit2_pf
 let q_on_min = min(q_on_bit0, min(q_on_bit1, q_on_bit2))
-print q_on_bit0 q_on_bit1 q_on_bit2 q_on_min c_on_bit0_pf c_on_bit1_pf c_on_bit2_pf c_off_bit0_pf c_off_bit1_pf c_off_bit2_pf step_bit0_pf q_off_bit0 q_off_bit2
+let step_min_pf = min(step_bit0_pf, min(step_bit1_pf / 2, step_bit2_pf / 4))
+print q_on_bit0 q_on_bit1 q_on_bit2 q_on_min c_on_bit0_pf c_on_bit1_pf c_on_bit2_pf
+print c_off_bit0_pf c_off_bit1_pf c_off_bit2_pf step_bit0_pf step_bit1_pf step_bit2_pf step_min_pf
+print q_off_bit0 q_off_bit1 q_off_bit2
 .endc
 .end
