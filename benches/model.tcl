@@ -93,6 +93,18 @@ proc spice {name text} {
     return $text
 }
 
+# The code that a deck's calibration printed
+proc printed_code {log name} {
+    if {![regexp -line {^\s*const\.trim_code\s*=\s*(\S+)\s*$} $log -> code]} {
+        error "model: the $name run printed no trim code"
+    }
+    set code [rf::finite $code "trim code of the $name run"]
+    if {$code < 0 || $code > 7 || $code != round($code)} {
+        error "model: the $name run printed trim code $code"
+    }
+    return [expr {round($code)}]
+}
+
 proc at_f0 {table name} {
     global f0
     rf::at [rf::column $table frequency] [rf::column $table $name] $f0
@@ -111,8 +123,9 @@ set tank_wire [blocks::tank_wire [lna_text]]
 
 # The input stage, the core and the protection on the package, driven from
 # the 50 ohm source. lna_load stays in for the tank's DC, while 0 V and 100 nF
-# hold the tank to vdd_tank at AC, so that Ld and C_tune carry none and Vcore
-# reads the core's short-circuit current. Vport then drives the held port
+# hold the tank to vdd_tank at AC, so that Ld, C_tune and the trim carry none
+# and Vcore reads the core's short-circuit current. The trim pins sit at vss,
+# because with the tank held the code does not enter. Vport then drives the held port
 # with 1 V, source off, for the core's drain admittance.
 # The follower and the mixer load stay on the tank, because their return
 # currents bounce the package's grounds and M1 turns that bounce into drain
@@ -136,7 +149,7 @@ Rs src rf_in 50
 Xinput rf_in gate source vss lna_input
 $core_instance
 
-Xload tank vdd vss lna_load
+Xload tank vss vss vss vdd vss lna_load
 Vcore tank drain 0
 Vport tank held dc 0 ac 0
 Cheld held xload.vdd_tank 100n
@@ -227,12 +240,20 @@ foreach mode {hg lg} {
 # lna_load with the tank wire on its package pins, and the core's and the
 # follower's admittances as lumped loads, one copy per mode. 1 A goes from
 # vdd_tank into the tank, the path of the core's current in the core run.
-# The tank's parts are linear, so its own DC point serves.
+# The tank's parts are linear, so its own DC point serves. The tank's own
+# calibration keeps the code of the largest high-gain impedance at 2.44 GHz,
+# and the low-gain copy takes it.
 set text [deck_head "model tank: Z_tank at 2.44 GHz"]
 foreach mode {hg lg} {
     append text "
 [blocks::package_text {vdd vss} _$mode]
-Xload_$mode tank_$mode vdd_$mode vss_$mode lna_load
+Vtrim0_$mode code0_$mode 0 0
+Vtrim1_$mode code1_$mode 0 0
+Vtrim2_$mode code2_$mode 0 0
+Rtrim0_$mode code0_$mode trim0_$mode 1k
+Rtrim1_$mode code1_$mode trim1_$mode 1k
+Rtrim2_$mode code2_$mode trim2_$mode 1k
+Xload_$mode tank_$mode trim0_$mode trim1_$mode trim2_$mode vdd_$mode vss_$mode lna_load
 Cw_tank_$mode tank_$mode vss_$mode $tank_wire
 [blocks::lumped_load core_$mode tank_$mode vss_$mode $y_core($mode) $f0]
 [blocks::lumped_load follower_$mode tank_$mode vss_$mode $y_follower($mode) $f0]
@@ -240,14 +261,14 @@ Iinject_$mode xload_$mode.vdd_tank tank_$mode dc 0 ac 1
 "
 }
 append text "
-[control_head]ac lin 3 2.43g 2.45g
+[control_head][blocks::calibration {vtrim%d_hg vtrim%d_lg} v(tank_hg) $vdd]ac lin 3 2.43g 2.45g
 "
 foreach mode {hg lg} {
     append text "let tank = v(tank_$mode)\n"
     append text [blocks::ac_columns tank_$mode.txt tank]
 }
-append text ".endc\n.end\n"
-spice tank $text
+append text "print const.trim_code\n.endc\n.end\n"
+set trim_code(tank) [printed_code [spice tank $text] tank]
 
 foreach mode {hg lg} {
     set table [rf::read_table [file join $folder tank_$mode.txt] 3]
@@ -267,7 +288,7 @@ Xwhole in out level lna_bench
 Rl out 0 500 noisy=0
 Cl out 0 300f
 
-[control_head]"
+[control_head][blocks::calibration v.xwhole.vtrim%d v(out) $vdd]"
 # Each noise run leaves its spectrum in the first of its two plots.
 foreach mode {hg lg} spectrum {noise1 noise3} {
     if {$mode eq "lg"} {
@@ -280,8 +301,8 @@ setplot $spectrum
 wrdata noise_$mode.txt onoise_spectrum onoise_rs
 "
 }
-append text ".endc\n.end\n"
-spice whole $text
+append text "print const.trim_code\n.endc\n.end\n"
+set trim_code(whole) [printed_code [spice whole $text] whole]
 
 # Compression sweep
 
@@ -289,13 +310,13 @@ spice whole $text
 set text [deck_head "model sweep: single-tone compression at 2.44 GHz"]
 append text "
 Vlevel level 0 {vdd}
-Vs src 0 dc 0 sin(0 1m 2.44g)
+Vs src 0 dc 0 ac 1 sin(0 1m 2.44g)
 Rs src in 50
 Xlna in out level lna_bench
 Rl out 0 500
 Cl out 0 300f
 
-[control_head]save v(src) v(out)
+[control_head][blocks::calibration v.xlna.vtrim%d v(out) $vdd]save v(src) v(out)
 "
 set period [expr {1.0 / $f0}]
 set stop [expr {($read_from + $read_periods) * $period}]
@@ -310,8 +331,8 @@ foreach mode {hg lg} {
         append text "wrdata sweep_${mode}_[string map {- m} $level].txt v(src) v(out)\n"
     }
 }
-append text ".endc\n.end\n"
-spice sweep $text
+append text "print const.trim_code\n.endc\n.end\n"
+set trim_code(sweep) [printed_code [spice sweep $text] sweep]
 
 # Block figures
 
@@ -435,5 +456,8 @@ foreach mode {hg lg} {
     rf::emit iip3_in_phase_${mode}_dbm [rf::iip3_dbm $a1($mode) $a3($mode)]
 }
 rf::emit model_wake_us $wake_us
+rf::emit trim_code $trim_code(tank)
+rf::emit whole_trim_code $trim_code(whole)
+rf::emit sweep_trim_code $trim_code(sweep)
 rf::emit nf_model_db $nf_model(hg)
 rf::emit nf_model_lg_db $nf_model(lg)

@@ -81,3 +81,48 @@ proc blocks::tank_wire {text} {
     }
     return $value
 }
+
+# Trim calibration at the head of a control block: a one-point ac run at
+# 2.44 GHz for each of the eight codes, keeping the code that gives output
+# its largest magnitude. sources holds one format per copy, such as
+# v.xwhole.vtrim%d, the first copy being the one calibrated, and every copy
+# takes its code. The running best lives in the const plot, because a let
+# vector otherwise belongs to the last analysis. The calibration's plots are
+# destroyed, so the runs that follow number from 1, and const.trim_code holds
+# the code.
+proc blocks::calibration {sources output high} {
+    if {[llength $sources] == 0} {
+        error "blocks: no trim sources to calibrate"
+    }
+    foreach format $sources {
+        if {[string first %d $format] < 0} {
+            error "blocks: trim source \"$format\" has no %d for its bit"
+        }
+    }
+    set high [rf::finite $high "trim level"]
+    set first [lindex $sources 0]
+    set text "setplot const\nlet best_gain = -1000\nlet trim_code = 0\n"
+    foreach bit {0 1 2} {
+        append text "let best_level$bit = 0\n"
+    }
+    append text "foreach b2 0 1\nforeach b1 0 1\nforeach b0 0 1\n"
+    foreach bit {0 1 2} {
+        append text "let level$bit = \$b$bit * $high\n"
+        append text "alter [format $first $bit] dc=\$&level$bit\n"
+    }
+    append text "ac lin 1 2.44g 2.44g\nlet gain = db($output)\n"
+    append text "if gain > const.best_gain\nlet const.best_gain = gain\n"
+    append text "let const.trim_code = 4 * \$b2 + 2 * \$b1 + \$b0\n"
+    foreach bit {0 1 2} {
+        append text "let const.best_level$bit = level$bit\n"
+    }
+    append text "end\nend\nend\nend\n"
+    foreach bit {0 1 2} {
+        append text "let level$bit = const.best_level$bit\n"
+        foreach format $sources {
+            append text "alter [format $format $bit] dc=\$&level$bit\n"
+        }
+    }
+    append text "destroy all\n"
+    return $text
+}

@@ -123,4 +123,58 @@ let port_im = imag(port)
 wrdata core.txt current_re current_im port_re port_im
 }
 
+
+# Calibration on a stand-in whose gain peaks at one code
+
+proc calibrated_code {peak} {
+    set folder [file join [temporaryDirectory] calibration-[pid]]
+    file mkdir $folder
+    set deck [file join $folder calibration.sp]
+    set channel [open $deck w]
+    puts $channel "* calibration
+Vtrim0 code0 0 0
+Vtrim1 code1 0 0
+Vtrim2 code2 0 0
+Vcopy0 copy0 0 0
+Vcopy1 copy1 0 0
+Vcopy2 copy2 0 0
+Bcode code 0 v = v(code0) + 2 * v(code1) + 4 * v(code2)
+Vin in 0 dc 0 ac 1
+Bout out 0 v = v(in) / (1 + (v(code) - $peak) ** 2)
+Rout out 0 1k
+.control
+[blocks::calibration {vtrim%d vcopy%d} v(out) 1.0]
+op
+let copy = v(copy0) + 2 * v(copy1) + 4 * v(copy2)
+echo \"calibrated \$&const.trim_code copy \$&copy\"
+.endc
+.end"
+    close $channel
+    exec ngspice -b $deck >& [file join $folder calibration.log]
+    set channel [open [file join $folder calibration.log]]
+    set log [read $channel]
+    close $channel
+    file delete -force $folder
+    if {![regexp {calibrated (\S+) copy (\S+)} $log -> code copy]} {
+        error "no calibration line in the log: $log"
+    }
+    return [list [expr {round($code)}] [expr {round($copy)}]]
+}
+
+test calibration-peak-low {the code of the largest gain, and the copy follows} -body {
+    calibrated_code 1
+} -result {1 1}
+
+test calibration-peak-high {a peak at the other end of the range} -body {
+    calibrated_code 6
+} -result {6 6}
+
+test calibration-no-sources {a calibration without sources fails} -body {
+    blocks::calibration {} v(out) 1.8
+} -returnCodes error -match glob -result {*no trim sources*}
+
+test calibration-no-bit {a source format without its bit fails} -body {
+    blocks::calibration {vtrim} v(out) 1.8
+} -returnCodes error -match glob -result {*has no %d*}
+
 cleanupTests
