@@ -445,3 +445,78 @@ The power-down mode is an addition to the architecture, so its plan (the devices
      - minor
      - lna_diff has its own testbench and windows (benches/diff_powerdown.sp, benches/diff_powerdown_windows.sp) and watches both sinks. The core is redrawn with the new devices.
      - ``signoff run signoff/lna_core.toml`` (SIGNOFF PASS, 119 devices and 9 ports matched). The clean copy of ``signoff run signoff/lna.toml --only faults`` met all 17 binding rows at every corner and over the 16 mismatch samples. ``ac``, ``noise``, ``sparam`` and ``tran`` of both versions at tt and at their worst corners, before and after: single-ended high gain 18.732 to 18.726 dB at tt and 14.931 to 14.934 dB at ss_hot, NF 3.664 dB at ss_hot both times, worst S11 −19.715 to −19.729 dB, least K 2.204 to 2.208 (ff_cold), power 12.347 to 12.341 mW, M1's margin at ss_cold 314.6 to 312.2 mV. Differential high gain 18.078 to 18.072 dB and NF 3.957 to 3.958 dB at ss_hot, S11 at ff_cold −19.13 to −19.27 dB, power 12.366 to 12.360 mW.
+
+Review of the differential version behind the gain
+--------------------------------------------------
+
+The differential version, meeting every locked row on the extracted core, was reviewed against its netlists, testbenches and runs by one reviewer who had no part in it, and the band-edge figures were rerun on the single-ended LNA too. R21 holds for both versions. The fixes are the tank trim, the band edges printed by every ac and noise testbench, and the repairs of the transformer model and of the differential compression.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The tank is fixed while the MIM moves about 11 % either way, so at ss_hot and ff_cold the band lies on one skirt of the tank. At ss_hot the single-ended LNA read 16.6, 15.5 and 14.3 dB at 2.40, 2.44 and 2.48 GHz, and the differential version 20.2, 18.8 and 17.4 dB with 4.04 dB of NF at 2.48 GHz. ``band_droop_db`` read 1.39 dB where the tilt was 2.8 dB, and no NF was read off 2.44 GHz.
+     - serious
+     - A 3-bit switched-MIM trim (circuits/lna_trim.sp) beside a smaller C_tune in both tanks, with the code set by a calibration that every testbench repeats in its own deck. ``ac`` and ``diff_ac`` print the gain at 2.40 and 2.48 GHz, ``tilt_db`` and ``centre_ghz``, and the noise testbenches print ``nf_2400_db`` and ``nf_2480_db``. ``band_droop_db`` is gone.
+     - ``ac`` and ``noise`` of both configurations at every corner, against the project's own rows ``band_tilt`` (1 dB) and ``band_nf_*`` (3.6 dB single-ended, 4.0 dB differential), and ``make crossings`` at the MIM's crossings.
+   * - R22
+     - Each 1 nH half of the secondary carried 15 fF, so the whole secondary saw 7.5 fF where the coil rule gives about 54 fF, and the balance rested on exactly equal coupling of the halves. The documents quoted an imbalance below 0.01 dB where the run read 0.24 dB at ss_hot.
+     - moderate
+     - The secondary carries the coil rule's capacitance for its whole inductance, the inter-winding capacitance stays, and ``diff_ac`` runs a second copy whose halves couple to the primary at 0.78 and 0.72.
+     - ``ac`` of signoff/lna_diff.toml prints ``out_imbalance_skew_db`` at every corner against the project's row (1 dB), and doc/differential.rst quotes the imbalance that the runs read.
+   * - R23
+     - The differential version's input 1 dB compression point read −19.6 dBm at tt and −21.3 dBm at ss_cold, 6 dB below the single-ended LNA, because the secondary's step-up spends swing that the 1.5 mA followers do not have. No row covered it.
+     - moderate
+     - The surplus gain pays for swing, within 15 mW (doc/differential.rst names the device that limits first).
+     - ``compression`` of signoff/lna_diff.toml prints ``p1db_dbm`` at every corner against the project's row (−16 dBm or better).
+   * - R24
+     - With 0.5 nH ground bonds at ff_cold, the differential output pair's common-mode K fell from 3.66 to 2.08. Nothing failed.
+     - minor
+     - None needed.
+     - The 0.5 nH ground-bond run of ``make crossings`` covers the differential version and prints its common-mode K.
+
+Review of the tank-trim plan
+----------------------------
+
+The trim plan was reviewed before the build by one reviewer who had no part in it, who worked it by hand and with small decks of a single switch and of one bit on the kit's models. The plan carries the fixes below, and the rows name the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - A 40 um switch at L 0.15 reads 26.7 ohm at ss, 1.62 V and 85 C, so the least significant bit's Q is 16 there. The hot corner is the worst for on-resistance, not the cold one.
+     - serious
+     - Switches sized for a Q of 30 at ss_hot. The cost of the bits that are on at the calibrated code is budgeted at 0.5 dB of high gain at tt.
+     - ``trim_bit`` of signoff/lna.toml prints each bit's Q at every corner against the binding row ``trim_q`` (at least 30), and ``ac`` at tt against the fixed tank's gain.
+   * - R26
+     - With the switch gate on the pin's 1 kohm, the gate capacitance closes a loss path, the bit's Q falls from 20 to 13 and an off bit loads the tank with 10.5 kohm. The noise testbench and the model would then count the testbench's resistor.
+     - serious
+     - 45 kohm of res_high_po in each switch gate inside lna_trim, so the gate floats at RF.
+     - ``trim_bit``, which drives each pin through 1 kohm as the fixtures do.
+   * - R27
+     - At the input's 1 dB compression point the tank swings about 0.7 V peak, so at ff_cold and 1.98 V an off switch sees about 2.6 V from gate to drain.
+     - moderate
+     - The peak gate-to-channel voltage of the switches is printed from a single tone at the compression point. Above 1.98 V the off nodes would be held near 1.2 V.
+     - A single-tone run at ff_cold (see the row's figures below).
+   * - R28
+     - tt at the middle code leaves ff_cold 18 to 25 MHz high, and the step grows at the MIM's high corner, so the residual is about ±24 MHz.
+     - minor
+     - tt near code 3, the residual quoted.
+     - ``ac`` prints ``trim_code`` and ``centre_ghz`` at every corner and ``make crossings`` at the MIM's crossings.
+   * - R29
+     - A one-point ac run gives scalars, so ``meas ... at=`` fails and indexing fails. The transient testbench's source had no ac magnitude, and the low-gain copies sit on a low gain pin.
+     - minor
+     - The calibration reads the scalar with ``let``, every RF source carries an ac magnitude, and a low-gain copy takes the code of its deck's high-gain copy.
+     - Every calibrating testbench prints ``trim_code``.
