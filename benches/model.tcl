@@ -149,7 +149,7 @@ Rs src rf_in 50
 Xinput rf_in gate source vss lna_input
 $core_instance
 
-Xload tank vss vss vss vdd vss lna_load
+Xload tank vss vss vss en vdd vss lna_load
 Vcore tank drain 0
 Vport tank held dc 0 ac 0
 Cheld held xload.vdd_tank 100n
@@ -253,7 +253,7 @@ Vtrim2_$mode code2_$mode 0 0
 Rtrim0_$mode code0_$mode trim0_$mode 1k
 Rtrim1_$mode code1_$mode trim1_$mode 1k
 Rtrim2_$mode code2_$mode trim2_$mode 1k
-Xload_$mode tank_$mode trim0_$mode trim1_$mode trim2_$mode vdd_$mode vss_$mode lna_load
+Xload_$mode tank_$mode trim0_$mode trim1_$mode trim2_$mode vdd_$mode vdd_$mode vss_$mode lna_load
 Cw_tank_$mode tank_$mode vss_$mode $tank_wire
 [blocks::lumped_load core_$mode tank_$mode vss_$mode $y_core($mode) $f0]
 [blocks::lumped_load follower_$mode tank_$mode vss_$mode $y_follower($mode) $f0]

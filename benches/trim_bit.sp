@@ -7,17 +7,20 @@
 Vdd vdd 0 {vdd}
 Vcode code 0 {vdd}
 
+* the off level, 0.6 of vdd, as lna_trim's divider makes it
+Vmid mid 0 {0.6 * vdd}
+
 Vtank0 tank0 0 dc {vdd} ac 1
 Rpin0 code trim0 1k
-Xbit0 tank0 vdd trim0 vdd 0 lna_trim_bit0
+Xbit0 tank0 vdd trim0 mid vdd 0 lna_trim_bit0
 
 Vtank1 tank1 0 dc {vdd} ac 1
 Rpin1 code trim1 1k
-Xbit1 tank1 vdd trim1 vdd 0 lna_trim_bit1
+Xbit1 tank1 vdd trim1 mid vdd 0 lna_trim_bit1
 
 Vtank2 tank2 0 dc {vdd} ac 1
 Rpin2 code trim2 1k
-Xbit2 tank2 vdd trim2 vdd 0 lna_trim_bit2
+Xbit2 tank2 vdd trim2 mid vdd 0 lna_trim_bit2
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@
 
 Xinput rf_in gate source vss lna_input
 Xcore gate source tank gain en ibias vbias_f vdd vss lna_core
-Xload tank trim0 trim1 trim2 vdd vss lna_load
+Xload tank trim0 trim1 trim2 en vdd vss lna_load
 Xfollower tank rf_out vbias_f vdd vss_out lna_follower
 Xdecap vdd vss_out lna_decap
 Xesd rf_in vdd vss vss_out lna_esd

@@ -10,7 +10,7 @@
 
 Xinput rf_in gate source vss lna_input
 Xcore gate source tank gain en ibias vbias_f vdd vss lna_core
-Xload tank sec_p sec_n trim0 trim1 trim2 vdd vss lna_diff_load
+Xload tank sec_p sec_n trim0 trim1 trim2 en vdd vss lna_diff_load
 
 * Each follower gate is fed through the secondary's leakage inductance, and
 * the pair into its capacitive loads turns negative near 11 GHz, so 30 ohm of

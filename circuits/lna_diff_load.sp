@@ -2,7 +2,7 @@
 .include "balun.sp"
 .include "lna_trim.sp"
 
-.subckt lna_diff_load tank sec_p sec_n trim0 trim1 trim2 vdd vss
+.subckt lna_diff_load tank sec_p sec_n trim0 trim1 trim2 en vdd vss
 
 Xbalun tank sec_p sec_n vdd_tank balun
 
@@ -13,7 +13,7 @@ XCtune2 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 XCtune3 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * trim bank, as in lna_load
-Xtrim tank vdd_tank trim0 trim1 trim2 vdd vss lna_trim
+Xtrim tank vdd_tank trim0 trim1 trim2 en vdd vss lna_trim
 
 * tank supply feed and decap, as in the single-ended tank
 XRfeed vdd vdd_tank sky130_fd_pr__res_generic_po w=24 l=10

@@ -7,7 +7,7 @@
 * signal current of either mode then closes on chip through such a node and
 * Ls, and the two feeds leak alike to vdd, so the match holds with the mode
 * and the drain current stays off the ground bonds.
-.subckt lna_load tank trim0 trim1 trim2 vdd vss
+.subckt lna_load tank trim0 trim1 trim2 en vdd vss
 
 * Ld for about 120 ohm loaded at 2.44 GHz, which sets the gain near 19 dB
 XLd tank vdd_tank coil l=1.0n
@@ -19,7 +19,7 @@ XCtune2 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 XCtune3 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 
 * trim bank, returning to vdd_tank so its current closes locally
-Xtrim tank vdd_tank trim0 trim1 trim2 vdd vss lna_trim
+Xtrim tank vdd_tank trim0 trim1 trim2 en vdd vss lna_trim
 
 * tank supply feed, 20 ohm of 48 ohm/sq poly, 70 mV at 3.5 mA, the same as the dump feed
 XRfeed vdd vdd_tank sky130_fd_pr__res_generic_po w=24 l=10

@@ -3,14 +3,16 @@
 * Each bit is a pair of MIM units in series with an nfet between them, so the
 * switch sits near vss when it is on and its gate sees the whole supply. The
 * switch nodes are held at DC through res_high_po, at vss when the bit is on
-* and at vdd when it is off, so a large swing neither turns an off switch on
-* nor forward-biases its junctions. The bit's pin drives the switch gate
-* through 45 kohm.
+* and at mid, 0.6 of vdd, when it is off. A large swing then neither turns an
+* off switch on nor forward-biases its junctions, and at the input's 1 dB
+* compression point an off switch's gate oxide stays under 1.98 V, where with
+* its nodes at vdd it saw 2.43 V at ff_cold. The bit's pin drives the switch
+* gate through 45 kohm.
 
 * bit 0, one 13 um unit each side, 0.20 pF on and 0.04 pF off at tt. Its
 * step of 0.16 pF makes seven steps 27 % of the tank's 4.3 pF, against the
 * 24 % that the MIM's spread and the tt offset need.
-.subckt lna_trim_bit0 tank vdd_tank trim vdd vss
+.subckt lna_trim_bit0 tank vdd_tank trim mid vdd vss
 XCa1 tank node_a sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCb1 node_b vdd_tank sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
@@ -26,15 +28,15 @@ XRg trim gate vss sky130_fd_pr__res_high_po w=0.35 l=45
 XRa bias node_a vss sky130_fd_pr__res_high_po w=0.35 l=60
 XRb bias node_b vss sky130_fd_pr__res_high_po w=0.35 l=60
 
-* node level, the pin inverted
-XMip bias trim vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+* node level, the pin inverted between vss and mid
+XMip bias trim mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMin bias trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends lna_trim_bit0
 
 * bit 1, twice bit 0 in units and in switch width
-.subckt lna_trim_bit1 tank vdd_tank trim vdd vss
+.subckt lna_trim_bit1 tank vdd_tank trim mid vdd vss
 XCa1 tank node_a sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCa2 tank node_a sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCb1 node_b vdd_tank sky130_fd_pr__cap_mim_m3_1 w=14 l=14
@@ -49,14 +51,14 @@ XRg trim gate vss sky130_fd_pr__res_high_po w=0.35 l=45
 XRa bias node_a vss sky130_fd_pr__res_high_po w=0.35 l=60
 XRb bias node_b vss sky130_fd_pr__res_high_po w=0.35 l=60
 
-XMip bias trim vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+XMip bias trim mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMin bias trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends lna_trim_bit1
 
 * bit 2, four times bit 0
-.subckt lna_trim_bit2 tank vdd_tank trim vdd vss
+.subckt lna_trim_bit2 tank vdd_tank trim mid vdd vss
 XCa1 tank node_a sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCa2 tank node_a sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCa3 tank node_a sky130_fd_pr__cap_mim_m3_1 w=14 l=14
@@ -79,14 +81,24 @@ XRg trim gate vss sky130_fd_pr__res_high_po w=0.35 l=45
 XRa bias node_a vss sky130_fd_pr__res_high_po w=0.35 l=60
 XRb bias node_b vss sky130_fd_pr__res_high_po w=0.35 l=60
 
-XMip bias trim vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+XMip bias trim mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMin bias trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends lna_trim_bit2
 
-.subckt lna_trim tank vdd_tank trim0 trim1 trim2 vdd vss
-Xbit0 tank vdd_tank trim0 vdd vss lna_trim_bit0
-Xbit1 tank vdd_tank trim1 vdd vss lna_trim_bit1
-Xbit2 tank vdd_tank trim2 vdd vss lna_trim_bit2
+.subckt lna_trim tank vdd_tank trim0 trim1 trim2 en vdd vss
+Xbit0 tank vdd_tank trim0 mid vdd vss lna_trim_bit0
+Xbit1 tank vdd_tank trim1 mid vdd vss lna_trim_bit1
+Xbit2 tank vdd_tank trim2 mid vdd vss lna_trim_bit2
+
+* off level, 0.6 of vdd from 450 kohm, 4 uA while en is high. With en low
+* the divider opens and mid rises to vdd, so power-down draws nothing here.
+XRtop vdd mid vss sky130_fd_pr__res_high_po w=0.35 l=197
+XRbottom mid divider vss sky130_fd_pr__res_high_po w=0.35 l=296
+XMdivider divider en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* mid decap, so the nodes' RF through their resistors leaves mid still
+XCmid mid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends lna_trim
