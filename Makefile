@@ -2,7 +2,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sparam tran follower esd esd_out ramp powerdown
 
-.PHONY: all typical check test signoff sizing layout layout-plot crossings two-tone wake-tone wake-windows plots wake-plot clean
+.PHONY: all typical check test signoff sizing layout layout-plot crossings two-tone wake-tone wake-windows plots wake-plot trim-plot clean
 
 all: typical
 
@@ -75,6 +75,12 @@ wake-plot: layout-plot
 	@command -v gnuplot > /dev/null || if [ "$$(id -u)" = 0 ]; then apt-get install -y gnuplot-nox; \
 		else sudo apt-get install -y gnuplot-nox; fi
 	tclsh records/plots.tcl wake
+
+# High gain at ss_hot before and after calibration alone, while the compression record's large tones do not run
+trim-plot: layout
+	@command -v gnuplot > /dev/null || if [ "$$(id -u)" = 0 ]; then apt-get install -y gnuplot-nox; \
+		else sudo apt-get install -y gnuplot-nox; fi
+	tclsh records/plots.tcl trim
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-# plots.tcl: datasheet plots of the extracted core at tt, drawn by gnuplot into doc/
+# plots.tcl: datasheet plots of the extracted core, at tt but for the trim's at ss_hot, drawn by gnuplot into doc/
 
 cd [file join [file dirname [info script]] ..]
 source records/runs.tcl
@@ -10,15 +10,15 @@ set doc doc
 set compression_levels {-40 -30 -25 -20 -17 -14 -11 -8 -5 -2 1}
 set two_tone_levels {-50 -40 -30 -25 -20 -15}
 set reference -40
-set pictures {lna_response lna_noise lna_compression lna_two_tone lna_wake}
+set pictures {lna_response lna_noise lna_compression lna_two_tone lna_wake lna_trim}
 
-# With the argument wake, only the wake-up curve is run and drawn.
-set only_wake [expr {$argv eq "wake"}]
-if {!$only_wake && $argv ne ""} {
-    error "plots: the only argument is wake, got \"$argv\""
+# With the argument wake or trim, only that curve is run and drawn.
+if {$argv ni {"" wake trim}} {
+    error "plots: the only arguments are wake and trim, got \"$argv\""
 }
-if {$only_wake} {
-    set pictures {lna_wake}
+set only $argv
+if {$only ne ""} {
+    set pictures lna_$only
 }
 
 # The footnotes name the extracted core, so every run must have used it.
@@ -56,6 +56,21 @@ set started [clock seconds]
 file mkdir $data
 set wake_settings "data='$data'; doc='$doc'"
 
+# high gain at ss_hot, at tt's code and calibrated
+set trim [extracted [runs::simulate $config trim $out/trim -corner ss_hot]]
+foreach name {trim_before trim_after} {
+    set path [file join $out/trim spec trim ss_hot $name.txt]
+    if {![file isfile $path]} {
+        error "plots: $path was not written"
+    }
+    file copy -force $path $data
+}
+set trim_settings "data='$data'; doc='$doc'; code=[runs::figure $trim {} trim_code]"
+if {$only eq "trim"} {
+    draw [list records/trim.gp $trim_settings]
+    exit
+}
+
 # bias settling after en rises
 set wake [extracted [runs::simulate $config wake $out/wake]]
 set path [file join $out/wake spec wake tt wake.dat]
@@ -64,7 +79,7 @@ if {![file isfile $path]} {
 }
 file copy -force $path $data
 
-if {$only_wake} {
+if {$only eq "wake"} {
     draw [list records/wake.gp $wake_settings]
     exit
 }
@@ -138,4 +153,4 @@ foreach mode {hg lg} {
 }
 
 # pictures
-draw [list records/plots.gp [join $settings "; "] records/wake.gp $wake_settings]
+draw [list records/plots.gp [join $settings "; "] records/wake.gp $wake_settings records/trim.gp $trim_settings]

@@ -1,4 +1,4 @@
-# signoff sim runs at tt and the figures that they print
+# signoff sim runs, at tt unless told, and the figures that they print
 
 namespace eval runs {}
 
@@ -17,13 +17,19 @@ proc runs::logged {command log} {
     return [list $code $output]
 }
 
-# One signoff sim of one bench at tt. The result holds, for each run, its label
+# One signoff sim of one bench at tt, or at the corner that a leading
+# "-corner NAME" in args gives. The result holds, for each run, its label
 # (the --at setting, empty without one) and the figures that it printed, the
 # rows that it judged and the netlists that signoff names. A run that printed
 # no figure, or a failed command, is an error that names the log. A missed row
 # makes signoff exit with 1, which is no error here.
 proc runs::simulate {config bench out args} {
-    set command [list signoff sim $config $bench --corner tt --samples 0 --out $out {*}$args]
+    set corner tt
+    if {[lindex $args 0] eq "-corner"} {
+        set corner [lindex $args 1]
+        set args [lrange $args 2 end]
+    }
+    set command [list signoff sim $config $bench --corner $corner --samples 0 --out $out {*}$args]
     puts "records: [join $command]"
     file mkdir [file dirname $out]
     lassign [logged $command $out.log] code output
@@ -32,7 +38,7 @@ proc runs::simulate {config bench out args} {
         extracted [lsort [glob -nocomplain -type d -tails -directory [file join $out cells] *]]]
     set problems {}
     foreach line [split $output \n] {
-        if {[regexp "^$bench tt(?: (\\S+))?: (.*)$" $line -> label summary]} {
+        if {[regexp "^$bench ${corner}(?: (\\S+))?: (.*)$" $line -> label summary]} {
             regsub { and [0-9]+ more$} $summary {} summary
             set figures {}
             foreach part [split $summary ,] {
@@ -41,7 +47,7 @@ proc runs::simulate {config bench out args} {
                 }
             }
             if {![dict size $figures]} {
-                lappend problems "$bench [string trim "tt $label"]: $summary"
+                lappend problems "$bench [string trim "$corner $label"]: $summary"
             }
             dict set result runs $label $figures
         } elseif {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> name status text]} {
@@ -55,7 +61,7 @@ proc runs::simulate {config bench out args} {
     # run's post.log, or command.log for a command bench, which must agree
     # with it.
     dict for {label figures} [dict get $result runs] {
-        set folder [file join $out spec $bench [string map {= _ " " _} [string trim "tt $label"]]]
+        set folder [file join $out spec $bench [string map {= _ " " _} [string trim "$corner $label"]]]
         set paths [glob -nocomplain -type f [file join $folder post.log] [file join $folder command.log]]
         if {![llength $paths]} continue
         set path [lindex $paths 0]
