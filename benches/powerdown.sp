@@ -154,20 +154,21 @@ print ibias_on_v ibias_headroom_v m1_on_ma sink_on_ma
 
 * Wake-up windows, each the move that costs 0.1 dB of high gain, so the five
 * together cost at most 0.5 dB. They come from benches/powerdown_windows.sp
-* at tt on the extracted core (make wake-windows). M1's and the sink's
-* current are in percent, the others in mV. x moved alone takes the
-* cascodes' current away from M1's, which the wake-up never does, so its
-* window is the tightest.
-let m1_down = 2.50
-let m1_up = 2.61
-let vcas_down = 265
-let vcas_up = 212
-let x_down = 8.0
-let x_up = 6.7
-let tank_down = 195
+* at tt on the extracted core at its calibrated code (make wake-windows). M1's
+* and the sink's current are in percent, the others in mV. x moved alone takes
+* the cascodes' current away from M1's, which the wake-up never does, so its
+* window is the tightest. tank_up, and sink_up through vbias_f, stop at the
+* search's 400 mV limit, so they are bounds, not 0.1 dB moves.
+let m1_down = 2.40
+let m1_up = 2.64
+let vcas_down = 247
+let vcas_up = 199
+let x_down = 7.48
+let x_up = 6.38
+let tank_down = 228
 let tank_up = 400
-let sink_down = 20.3
-let sink_up = 68.4
+let sink_down = 22.1
+let sink_up = 276
 
 * each quantity's distance from its settled value in units of its window,
 * above 1 when outside (the larger of a and b is (a + b + abs(a - b)) / 2)
