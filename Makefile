@@ -1,6 +1,6 @@
 # mudlark-gain
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise sparam tran follower esd esd_out ramp powerdown
+BENCHES := ac noise sparam tran follower esd esd_out ramp powerdown trim_bit trim_swing
 
 .PHONY: all typical check test signoff sizing layout layout-plot crossings two-tone wake-tone wake-windows plots wake-plot trim-plot clean
 
