@@ -54,9 +54,9 @@ alter v.xlna.vtrim2 dc=$&level2
 destroy all
 
 save v(xlna.xdut.tank) v(xlna.xdut.xload.vdd_tank)
-+ v(xlna.xdut.xload.xtrim.xbit0.gate) v(xlna.xdut.xload.xtrim.xbit0.node_a) v(xlna.xdut.xload.xtrim.xbit0.node_b)
-+ v(xlna.xdut.xload.xtrim.xbit1.gate) v(xlna.xdut.xload.xtrim.xbit1.node_a) v(xlna.xdut.xload.xtrim.xbit1.node_b)
-+ v(xlna.xdut.xload.xtrim.xbit2.gate) v(xlna.xdut.xload.xtrim.xbit2.node_a) v(xlna.xdut.xload.xtrim.xbit2.node_b)
++ v(xlna.xdut.xload.xtrim.xbit0.gate) v(xlna.xdut.xload.xtrim.xbit0.switch_a) v(xlna.xdut.xload.xtrim.xbit0.node_b)
++ v(xlna.xdut.xload.xtrim.xbit1.gate) v(xlna.xdut.xload.xtrim.xbit1.switch_a) v(xlna.xdut.xload.xtrim.xbit1.node_b)
++ v(xlna.xdut.xload.xtrim.xbit2.gate) v(xlna.xdut.xload.xtrim.xbit2.switch_a) v(xlna.xdut.xload.xtrim.xbit2.node_b)
 tran 4p 12n 10n 4p
 
 * per bit, the larger of gate to either node, and node to node, gathered
@@ -67,13 +67,13 @@ meas tran tank_min min tank_swing
 let tank_peak_v = (tank_max - tank_min) / 2
 foreach bit 0 1 2
   let gate = v(xlna.xdut.xload.xtrim.xbit{$bit}.gate)
-  let node_a = v(xlna.xdut.xload.xtrim.xbit{$bit}.node_a)
+  let switch_a = v(xlna.xdut.xload.xtrim.xbit{$bit}.switch_a)
   let node_b = v(xlna.xdut.xload.xtrim.xbit{$bit}.node_b)
-  let oxide_a = abs(gate - node_a)
+  let oxide_a = abs(gate - switch_a)
   let oxide_b = abs(gate - node_b)
   let oxide = (oxide_a + oxide_b + abs(oxide_a - oxide_b)) / 2
-  let channel = abs(node_a - node_b)
-  let nodes = (node_a + node_b - abs(node_a - node_b)) / 2
+  let channel = abs(switch_a - node_b)
+  let nodes = (switch_a + node_b - abs(switch_a - node_b)) / 2
   meas tran oxide_bit{$bit} max oxide
   meas tran channel_bit{$bit} max channel
   meas tran node_low_bit{$bit} min nodes

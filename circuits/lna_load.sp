@@ -12,11 +12,12 @@
 * Ld for about 120 ohm loaded at 2.44 GHz, which sets the gain near 19 dB
 XLd tank vdd_tank coil l=1.0n
 
-* C_tune, 3.05 pF with top plates on the tank, so the tank peaks at 2.44 GHz
-* near code 3 at tt with the extracted drains and the follower gate
-XCtune1 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-XCtune2 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
-XCtune3 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+* C_tune, 2.76 pF with top plates on the tank, so that tt peaks at 2.44 GHz
+* near code 3 with the extracted drains and the follower gate, ss_hot near
+* code 1 and ff_cold near code 6
+XCtune1 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
+XCtune2 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
+XCtune3 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
 
 * trim bank, returning to vdd_tank so its current closes locally
 Xtrim tank vdd_tank trim0 trim1 trim2 en vdd vss lna_trim

@@ -9,18 +9,21 @@
 * its nodes at vdd it saw 2.43 V at ff_cold. The bit's pin drives the switch
 * gate through 45 kohm.
 
-* bit 0, one 13 um unit each side, 0.20 pF on and 0.04 pF off at tt. Its
-* step of 0.16 pF makes seven steps 27 % of the tank's 4.3 pF, against the
-* 24 % that the MIM's spread and the tt offset need.
+* bit 0, one 14 um unit (0.40 pF) each side. Its step near 0.19 pF at tt makes
+* seven steps about 30 % of the tank's 4.3 pF, against the 24 % that the
+* MIM's spread and the tt offset need, so ff_cold still finds a code below 7.
 .subckt lna_trim_bit0 tank vdd_tank trim mid vdd vss
 XCa1 tank node_a sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCb1 node_b vdd_tank sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* switch, 100 um for a Q of 30 at ss_hot, its worst corner for on-resistance.
-* Bits 1 and 2 repeat it, because the kit's model loses Q on devices of many
-* more fingers.
-XMsw1 node_a gate node_b vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
-+ ad=17.4 as=18.85 pd=6.96 ps=17.54
+* switch, 140 um for a Q of 30 at ss_hot, its worst corner for on-resistance,
+* with the wiring and plate estimate in series. Bits 1 and 2 repeat it,
+* because the kit's body network loses Q on devices of many more fingers.
+XMsw1 switch_a gate node_b vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28
++ ad=20.3 as=21.75 pd=8.12 ps=18.7
+
+* wiring and plate resistance of the bit's path, an estimate
+Rwire node_a switch_a 0.5
 
 * gate 45 kohm, so the gate floats at RF; nodes 59 kohm each, so the six
 * load the tank by less than 0.1 dB with every bit off
@@ -28,8 +31,9 @@ XRg trim gate vss sky130_fd_pr__res_high_po w=0.35 l=45
 XRa bias node_a vss sky130_fd_pr__res_high_po w=0.35 l=60
 XRb bias node_b vss sky130_fd_pr__res_high_po w=0.35 l=60
 
-* node level, the pin inverted between vss and mid
-XMip bias trim mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+* node level, the pin inverted between vss and mid. The pfet is long, because
+* in power-down with its pin high it holds the divider's vdd off the node.
+XMip bias trim mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMin bias trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -42,16 +46,17 @@ XCa2 tank node_a sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCb1 node_b vdd_tank sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCb2 node_b vdd_tank sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-XMsw1 node_a gate node_b vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
-+ ad=17.4 as=18.85 pd=6.96 ps=17.54
-XMsw2 node_a gate node_b vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
-+ ad=17.4 as=18.85 pd=6.96 ps=17.54
+XMsw1 switch_a gate node_b vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28
++ ad=20.3 as=21.75 pd=8.12 ps=18.7
+XMsw2 switch_a gate node_b vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28
++ ad=20.3 as=21.75 pd=8.12 ps=18.7
+Rwire node_a switch_a 0.25
 
 XRg trim gate vss sky130_fd_pr__res_high_po w=0.35 l=45
 XRa bias node_a vss sky130_fd_pr__res_high_po w=0.35 l=60
 XRb bias node_b vss sky130_fd_pr__res_high_po w=0.35 l=60
 
-XMip bias trim mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+XMip bias trim mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMin bias trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -68,20 +73,21 @@ XCb2 node_b vdd_tank sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCb3 node_b vdd_tank sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCb4 node_b vdd_tank sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-XMsw1 node_a gate node_b vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
-+ ad=17.4 as=18.85 pd=6.96 ps=17.54
-XMsw2 node_a gate node_b vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
-+ ad=17.4 as=18.85 pd=6.96 ps=17.54
-XMsw3 node_a gate node_b vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
-+ ad=17.4 as=18.85 pd=6.96 ps=17.54
-XMsw4 node_a gate node_b vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24
-+ ad=17.4 as=18.85 pd=6.96 ps=17.54
+XMsw1 switch_a gate node_b vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28
++ ad=20.3 as=21.75 pd=8.12 ps=18.7
+XMsw2 switch_a gate node_b vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28
++ ad=20.3 as=21.75 pd=8.12 ps=18.7
+XMsw3 switch_a gate node_b vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28
++ ad=20.3 as=21.75 pd=8.12 ps=18.7
+XMsw4 switch_a gate node_b vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28
++ ad=20.3 as=21.75 pd=8.12 ps=18.7
+Rwire node_a switch_a 0.125
 
 XRg trim gate vss sky130_fd_pr__res_high_po w=0.35 l=45
 XRa bias node_a vss sky130_fd_pr__res_high_po w=0.35 l=60
 XRb bias node_b vss sky130_fd_pr__res_high_po w=0.35 l=60
 
-XMip bias trim mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+XMip bias trim mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMin bias trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
