@@ -159,15 +159,15 @@ print ibias_on_v ibias_headroom_v m1_on_ma sink_on_ma
 * the cascodes' current away from M1's, which the wake-up never does, so its
 * window is the tightest. tank_up, and sink_up through vbias_f, stop at the
 * search's 400 mV limit, so they are bounds, not 0.1 dB moves.
-let m1_down = 2.40
-let m1_up = 2.64
-let vcas_down = 247
-let vcas_up = 199
-let x_down = 7.48
-let x_up = 6.38
-let tank_down = 228
+let m1_down = 3.03
+let m1_up = 1.86
+let vcas_down = 244
+let vcas_up = 213
+let x_down = 7.42
+let x_up = 6.34
+let tank_down = 209
 let tank_up = 400
-let sink_down = 22.1
+let sink_down = 22.3
 let sink_up = 276
 
 * each quantity's distance from its settled value in units of its window,

@@ -520,3 +520,58 @@ The trim plan was reviewed before the build by one reviewer who had no part in i
      - minor
      - The calibration reads the scalar with ``let``, every RF source carries an ac magnitude, and a low-gain copy takes the code of its deck's high-gain copy.
      - Every calibrating testbench prints ``trim_code``.
+
+Review of the trim as built
+---------------------------
+
+The trim as first built departed from the plan in its step (14 um units, about 0.19 pF against 0.15 pF), its switches (one 120 um device repeated per unit of weight rather than one wide device) and its C_tune, so one reviewer who had no part in it tried to break the departure first, with only the requirements, the plan and the netlists, and decks of its own on the kit's models. The reviewer worked on the first commit of the trim, before the other testbenches calibrated, so T1 to T3 were already being built when they were found. The figures in the last column come from ``signoff sim`` runs of the named testbenches on the extracted core and follower, one corner at a time, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The model testbench placed lna_load with its old three pins, so it stopped before it simulated and the model rows were not measured.
+     - high
+     - The core run ties the trim pins to vss, because with the tank held the code does not enter. The tank run calibrates to the code of the largest tank impedance, and the whole and sweep runs to the largest gain. Each code is printed.
+     - ``model`` at every corner prints ``trim_code``, ``whole_trim_code`` and ``sweep_trim_code``.
+   * - T2
+     - The differential tank kept the single-ended C_tune and did not calibrate, so at ss_hot it sat out of the trim's reach and tilted by 2.66 dB at code 3.
+     - high
+     - The differential tank gets its own C_tune, and every differential testbench calibrates.
+     - ``ac`` of signoff/lna_diff.toml at every corner prints ``trim_code``, ``centre_ghz`` and ``tilt_db``.
+   * - T3
+     - Only ac calibrated, so noise, sparam, tran, powerdown and the model read at code 3: at ss_hot the NF read 3.63 dB against 3.52 dB calibrated, and the gain 15.62 dB against 17.66 dB.
+     - high
+     - Every testbench of both versions calibrates in its own deck, with an ac magnitude on every RF source, and the low-gain copies take their deck's high-gain code.
+     - Every calibrating testbench prints ``trim_code``.
+   * - T4
+     - With the off nodes at vdd, an off switch's gate saw 2.31 V at ff_cold and 1.98 V near the input's 1 dB compression point (−15.5 dBm), and 2.48 V at −12 dBm.
+     - moderate
+     - The off nodes sit at mid, 0.6 of vdd, from a 450 kohm divider that en opens in power-down.
+     - ``trim_swing`` at every corner against the ``trim_oxide`` goal (1.98 V).
+   * - T5
+     - Q 31.7 at ss_hot left 0.45 ohm of margin per switch path, and the kit's MIM is an ideal capacitor with no plate resistance. The same 120 um read Q 37.3 as 24 one-finger devices and 22.4 as one 96-finger device, because the body network does not scale with the fingers, so the real Q rests on the substrate taps.
+     - moderate
+     - Each bit carries an estimate of its wiring and plate resistance in series (0.5 ohm for bit 0, halved for each heavier bit), and the switches grow to 140 um.
+     - ``trim_bit`` at every corner against the binding row ``trim_q``.
+   * - T6
+     - The residual is near ±35 MHz, not ±24 MHz: the peak sat 34 MHz from 2.44 GHz at ff_cold_rc_high, while the gain at 2.44 GHz stayed within 0.17 dB of the peak.
+     - minor
+     - The residual is quoted as the runs read it. No circuit change.
+     - ``make crossings`` prints ``trim_code`` and ``centre_ghz`` at the crossings (doc/crossings.rst).
+   * - T7
+     - A trim pin left open near mid-rail draws 44 uA per bit at ff, 1.98 V and 85 C, and with a pin high each inverter's pfet leaked 53 nA in power-down, most of the hot off current.
+     - minor
+     - The inverters' pfets are at L 0.5. The pins are driven at all times by the receiver's register, which the datasheet states. A pull-down on each pin would draw current whenever its bit is set, so none is added.
+     - ``powerdown`` at ff_cold and 85 C (the hot off-current row).
+   * - T8
+     - trim_bit was in no configuration, and the trim's comments still gave the first sizes.
+     - minor
+     - ``trim_bit`` is a testbench of signoff/lna.toml with two binding rows, and the comments follow the sizes.
+     - ``trim_bit`` at every corner.
