@@ -17,7 +17,7 @@ Cl_n out_n 0 300f
 * end, each a tone that starts and an equal one in antiphase that starts 37
 * periods later. -40 dBm available from 50 ohm is a 6.325 mV peak EMF.
 .param f0=2.44g burst={37 / f0} t_early={t_on + 5u} t_late={t_end - 20n}
-Vb1 src b1 dc 0 sin(0 6.3246m {f0} {t_early})
+Vb1 src b1 dc 0 ac 1 sin(0 6.3246m {f0} {t_early})
 Vb2 b1 b2 dc 0 sin(0 -6.3246m {f0} {t_early + burst})
 Vb3 b2 b3 dc 0 sin(0 6.3246m {f0} {t_late})
 Vb4 b3 0 dc 0 sin(0 -6.3246m {f0} {t_late + burst})
@@ -65,6 +65,43 @@ XMp2 probe_vbias_f probe_vdd probe_vdd probe_vdd sky130_fd_pr__pfet_01v8 w=80 l=
 
 .control
 set num_threads=1
+
+* trim code, the largest high gain of a 2.44 GHz tone
+let trim_high = @v.xlna.vsupply[dc]
+setplot const
+let best_gain = -1000
+let best_code = 0
+let best_level0 = 0
+let best_level1 = 0
+let best_level2 = 0
+foreach b2 0 1
+  foreach b1 0 1
+    foreach b0 0 1
+      let level0 = $b0 * const.trim_high
+      let level1 = $b1 * const.trim_high
+      let level2 = $b2 * const.trim_high
+      alter v.xlna.vtrim0 dc=$&level0
+      alter v.xlna.vtrim1 dc=$&level1
+      alter v.xlna.vtrim2 dc=$&level2
+      ac lin 1 2.44g 2.44g
+      let gain = db(v(out_p) - v(out_n))
+      if gain > const.best_gain
+        let const.best_gain = gain
+        let const.best_code = 4 * $b2 + 2 * $b1 + $b0
+        let const.best_level0 = level0
+        let const.best_level1 = level1
+        let const.best_level2 = level2
+      end
+    end
+  end
+end
+let level0 = const.best_level0
+let level1 = const.best_level1
+let level2 = const.best_level2
+alter v.xlna.vtrim0 dc=$&level0
+alter v.xlna.vtrim1 dc=$&level1
+alter v.xlna.vtrim2 dc=$&level2
+destroy all
 save v(out_p) v(out_n) i(v.xlna.vsupply) i(vlevel) i(ven) v(xlna.vdd) v(xlna.ibias) v(xlna.xdut.gate)
 + v(xlna.xdut.xcore.vcas) v(xlna.xdut.xcore.x) v(xlna.xdut.xload.vdd_tank)
 + i(l.xlna.xdut.xinput.xls.l1) @m.xmsink_p.msky130_fd_pr__nfet_01v8[id]
@@ -215,5 +252,7 @@ let late_db = db(sqrt(late_cos^2 + late_sin^2))
 let gain_error_at_5us_db = abs(early_db - late_db)
 let gain_end_db = late_db + db(2 / window / 3.1623e-3)
 print gain_error_at_5us_db gain_end_db
+let trim_code = const.best_code
+print trim_code
 .endc
 .end

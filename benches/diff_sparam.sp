@@ -43,6 +43,52 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
+* trim code, the largest high gain of a 2.44 GHz tone
+let trim_high = @v.xmatch.vsupply[dc]
+setplot const
+let best_gain = -1000
+let best_code = 0
+let best_level0 = 0
+let best_level1 = 0
+let best_level2 = 0
+foreach b2 0 1
+  foreach b1 0 1
+    foreach b0 0 1
+      let level0 = $b0 * const.trim_high
+      let level1 = $b1 * const.trim_high
+      let level2 = $b2 * const.trim_high
+      alter v.xmatch.vtrim0 dc=$&level0
+      alter v.xmatch.vtrim1 dc=$&level1
+      alter v.xmatch.vtrim2 dc=$&level2
+      ac lin 1 2.44g 2.44g
+      let gain = db(v(out_p) - v(out_n))
+      if gain > const.best_gain
+        let const.best_gain = gain
+        let const.best_code = 4 * $b2 + 2 * $b1 + $b0
+        let const.best_level0 = level0
+        let const.best_level1 = level1
+        let const.best_level2 = level2
+      end
+    end
+  end
+end
+let level0 = const.best_level0
+let level1 = const.best_level1
+let level2 = const.best_level2
+alter v.xmatch.vtrim0 dc=$&level0
+alter v.xmatch.vtrim1 dc=$&level1
+alter v.xmatch.vtrim2 dc=$&level2
+alter v.xc1.vtrim0 dc=$&level0
+alter v.xc1.vtrim1 dc=$&level1
+alter v.xc1.vtrim2 dc=$&level2
+alter v.xc2.vtrim0 dc=$&level0
+alter v.xc2.vtrim1 dc=$&level1
+alter v.xc2.vtrim2 dc=$&level2
+alter v.xc3.vtrim0 dc=$&level0
+alter v.xc3.vtrim1 dc=$&level1
+alter v.xc3.vtrim2 dc=$&level2
+destroy all
+
 * high gain
 * S11 = 2 V(in) / V_emf - 1 for a 1 V EMF behind 50 ohm
 ac lin 33 2.39g 2.49g
@@ -103,6 +149,8 @@ let s23_im = imag(v(c3_2))
 let s33_re = real(v(c3_3) - 1)
 let s33_im = imag(v(c3_3) - 1)
 wrdata threeport_lg.txt s11_re s11_im s12_re s12_im s13_re s13_im s21_re s21_im s22_re s22_im s23_re s23_im s31_re s31_im s32_re s32_im s33_re s33_im
+let trim_code = const.best_code
+print trim_code
 
 .endc
 .end
