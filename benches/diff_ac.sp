@@ -13,8 +13,19 @@ Cl_p out_p 0 300f
 Rl_n out_n 0 500
 Cl_n out_n 0 300f
 
+* a second copy whose secondary halves couple to the primary at 0.78 and 0.72
+Vs_skew src_skew 0 dc 0 ac 1
+Rs_skew src_skew in_skew 50
+Xskew in_skew skew_p skew_n level lna_diff_bench
+Rl_skew_p skew_p 0 500
+Cl_skew_p skew_p 0 300f
+Rl_skew_n skew_n 0 500
+Cl_skew_n skew_n 0 300f
+
 .control
 set num_threads=1
+alter @k.xskew.xdut.xload.xbalun.kp[k]=0.78
+alter @k.xskew.xdut.xload.xbalun.kn[k]=0.72
 
 ac lin 3 2.43g 2.45g
 let out_hg = v(out_p) - v(out_n)
@@ -26,6 +37,8 @@ let ratio_db = db(ratio)
 let ratio_deg = 180 / pi * cph(ratio)
 meas ac ratio_db_at find ratio_db at=2.44g
 meas ac ratio_deg_at find ratio_deg at=2.44g
+let skew_ratio_db = db(v(skew_p) / v(skew_n))
+meas ac skew_ratio_db_at find skew_ratio_db at=2.44g
 
 * common-mode share of the outputs, (out_p + out_n) / 2 over the difference
 let out_cm = (v(out_p) + v(out_n)) / 2
@@ -52,11 +65,12 @@ let gain_hg_db = ac1.out_hg_db + 6.020599913
 let gain_lg_db = ac3.out_lg_db + 6.020599913
 let step_db = gain_hg_db - gain_lg_db
 let out_imbalance_db = ac1.ratio_db_at
+let out_imbalance_skew_db = abs(ac1.skew_ratio_db_at)
 let out_phase_error_deg = abs(ac1.ratio_deg_at) - 180
 let out_common_db = ac1.cm_rejection_at
 let centre_ghz = sqrt(ac2.lower_hz * ac2.upper_hz) / 1e9
 let bandwidth_ghz = (ac2.upper_hz - ac2.lower_hz) / 1e9
 let band_droop_db = ac1.out_hg_db - min(ac2.edge_low_db, ac2.edge_high_db)
-print gain_hg_db gain_lg_db step_db out_imbalance_db out_phase_error_deg out_common_db centre_ghz bandwidth_ghz band_droop_db
+print gain_hg_db gain_lg_db step_db out_imbalance_db out_imbalance_skew_db out_phase_error_deg out_common_db centre_ghz bandwidth_ghz band_droop_db
 .endc
 .end

@@ -1,9 +1,9 @@
 * balun: tank coil as the primary of a transformer with a centre-tapped secondary
 
 * Each winding is the coil model written out (series L and R for a Q of 8 at
-* 2.44 GHz, 15 fF per nH across it), because a K element only couples
-* inductors of the same subcircuit. The centre tap is the secondary's supply
-* return, so sec_p and sec_n sit at the tank's DC level.
+* 2.44 GHz, 15 fF per nH of the whole winding), because a K element only
+* couples inductors of the same subcircuit. The centre tap is the secondary's
+* supply return, so sec_p and sec_n sit at the tank's DC level.
 * Dots: tank, sec_p and the centre tap. A rising current from tank into the
 * primary drives sec_p up and sec_n down.
 .subckt balun tank sec_p sec_n vdd_tank
@@ -17,14 +17,20 @@ Cp tank vdd_tank 15f
 * the tank and the follower gates load the tank lightly
 Lsp sec_p half_p 1.0n
 Rsp half_p vdd_tank 1.910
-Csp sec_p vdd_tank 15f
 Lsn vdd_tank half_n 1.0n
 Rsn half_n sec_n 1.910
-Csn vdd_tank sec_n 15f
+
+* The whole secondary is 2 x 1.0 nH x (1 + 0.8) = 3.6 nH, so the coil rule
+* puts 54 fF across sec_p and sec_n. It is lumped as 108 fF from each end to
+* the centre tap, two in series across the winding, because the turns of each
+* half sit between its end and the tap.
+Csp sec_p vdd_tank 108f
+Csn vdd_tank sec_n 108f
 
 * k is an assumption until the drawn transformer is solved. Interleaved
 * on-chip windings reach 0.7 to 0.8, so each half takes 0.75 to the primary
 * (0.79 to the whole secondary), and the halves, wound together, 0.8.
+* A testbench skews the halves by altering Kp and Kn of one instance.
 Kp Lp Lsp 0.75
 Kn Lp Lsn 0.75
 Kh Lsp Lsn 0.8
