@@ -4,14 +4,14 @@
 .param vdd=1.8
 
 * levels in dBm available from 50 ohm; the first is the small-signal reference
-.param p0=-36 p1=-26 p2=-24 p3=-22 p4=-20 p5=-18 p6=-16 p7=-14 p8=-12
+.param p0=-36 p1=-24 p2=-22 p3=-20 p4=-18 p5=-16 p6=-14 p7=-12 p8=-11
 .param period={1 / 2.44g}
 
 * The tone climbs one level at each step. Each step adds an in-phase sine
 * that starts on a whole period, so the EMF stays a single tone with a peak
 * of sqrt(0.4) * 10^(p/20) V. The first source also carries the ac
 * magnitude, so that a one-point ac run sees the input.
-* -10 dBm is left out because the pad diodes stop the transient there
+* The top level is -11 dBm, because the pad diodes stop the transient at -10
 * (signoff/pending, esd_large_tone).
 Vs src a dc 0 ac 1 sin(0 {sqrt(0.4) * pwr(10, p0 / 20)} 2.44g)
 Vstep1 a b sin(0 {sqrt(0.4) * (pwr(10, p1 / 20) - pwr(10, p0 / 20))} 2.44g {30 * period})
@@ -65,7 +65,7 @@ let follower_n = 60 * @m.xmprobe_n.msky130_fd_pr__nfet_01v8[id]
 
 * Each level is read over the last 8 of its periods, after 12 for the tank
 * and the followers to settle (22 for the first, which starts from rest).
-compose below values 36 26 24 22 20 18 16 14 12
+compose below values 36 24 22 20 18 16 14 12 11
 let levels = -below
 compose ends values 30 50 70 90 110 130 150 170 190
 let gains = vector(9)
