@@ -13,19 +13,19 @@ Lp tank prim 1.0n
 Rp prim vdd_tank 1.910
 Cp tank vdd_tank 15f
 
-* secondary halves, 1.0 nH each, so the secondary swings about 1.5 times
-* the tank and the follower gates load the tank lightly
-Lsp sec_p half_p 1.0n
-Rsp half_p vdd_tank 1.910
-Lsn vdd_tank half_n 1.0n
-Rsn half_n sec_n 1.910
+* secondary halves, 0.5 nH each, so the secondary swings about 1.06 times the
+* tank. At 1.0 nH it swung 1.5 times, and the followers cut off 6 dB below
+* the single-ended LNA's compression point.
+Lsp sec_p half_p 0.5n
+Rsp half_p vdd_tank 0.957
+Lsn vdd_tank half_n 0.5n
+Rsn half_n sec_n 0.957
 
-* The whole secondary is 2 x 1.0 nH x (1 + 0.8) = 3.6 nH, so the coil rule
-* puts 54 fF across sec_p and sec_n. It is lumped as 108 fF from each end to
-* the centre tap, two in series across the winding, because the turns of each
-* half sit between its end and the tap.
-Csp sec_p vdd_tank 108f
-Csn vdd_tank sec_n 108f
+* The whole secondary is 2 x 0.5 nH x (1 + 0.8) = 1.8 nH, so the coil rule
+* gives 27 fF. It is lumped across sec_p and sec_n, because in an interleaved
+* winding the neighbouring turns belong to opposite halves, and the common
+* mode puts almost no voltage between them.
+Cs sec_p sec_n 27f
 
 * k is an assumption until the drawn transformer is solved. Interleaved
 * on-chip windings reach 0.7 to 0.8, so each half takes 0.75 to the primary

@@ -6,11 +6,11 @@
 XMf vdd tank fs vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60
 + ad=43.5 as=44.95 pd=17.4 ps=27.98
 
-* sink, half of lna_follower's (12.5 times the bias diode, near 1.5 mA), so the
-* two followers together draw what the single-ended one does. Its fingers stay
-* 5 um wide at L 0.5, as there.
-XMs fs sink_gate vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10
-+ ad=7.25 as=8.7 pd=2.9 ps=13.48
+* sink, 17.5 times the bias diode, near 2.0 mA, which sets the swing that each
+* follower can give the mixer load before it cuts off. Its fingers stay 5 um
+* wide at L 0.5, as in lna_follower.
+XMs fs sink_gate vss vss sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=14
++ ad=10.15 as=11.6 pd=4.06 ps=14.64
 
 * sink gate filter, so the bias line adds no noise at 2.44 GHz
 XRs vbias_f sink_gate vss sky130_fd_pr__res_high_po w=0.69 l=20

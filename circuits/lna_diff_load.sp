@@ -5,11 +5,11 @@
 
 Xbalun tank sec_p sec_n vdd_tank balun
 
-* C_tune, three 24.4 um units, centres the primary near 2.43 GHz at tt with
-* the secondary, its 54 fF and the follower gates in place
-XCtune1 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
-XCtune2 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
-XCtune3 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
+* C_tune, three 25.05 um units, centres the primary near 2.44 GHz at tt with
+* the secondary, its 27 fF and the follower gates in place
+XCtune1 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=25.05 l=25.05
+XCtune2 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=25.05 l=25.05
+XCtune3 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=25.05 l=25.05
 
 * tank supply feed and decap, as in the single-ended tank
 XRfeed vdd vdd_tank sky130_fd_pr__res_generic_po w=24 l=10

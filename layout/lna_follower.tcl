@@ -5,10 +5,10 @@ snap internal
 set clash 0
 source [file join [file dirname [info script]] draw.tcl]
 
-# cell, sink width and length (um); the differential version's followers each carry half the current
+# cell, sink width and length (um)
 set cells {
     lna_follower      100 0.5
-    lna_diff_follower 50  0.5
+    lna_diff_follower 70  0.5
 }
 
 # C_out is nine 30 um units in three rows of three, its bottom plates on one metal 3 plane (the
