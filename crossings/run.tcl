@@ -24,7 +24,7 @@ set figures {
     follower {a_f_db}
 }
 set diff_figures {
-    ac {gain_hg_db gain_lg_db step_db out_imbalance_db out_phase_error_deg out_common_db centre_ghz band_droop_db}
+    ac {gain_hg_db gain_lg_db step_db out_imbalance_db out_imbalance_skew_db out_phase_error_deg out_common_db centre_ghz band_droop_db}
     sparam {s11_hg_db s11_lg_db k_min_hg k_min_lg delta_max_hg delta_max_lg k_min_wide_hg k_min_wide_lg k_min_cm_hg k_min_cm_lg delta_max_cm_hg delta_max_cm_lg}
     noise {nf_hg_db nf_lg_db}
 }
@@ -48,16 +48,25 @@ proc read_tables {path name} {
     return $tables
 }
 
-# rows of the locked limits, by limits file
+# rows of the locked limits, and the project's own rows beside them, by limits file
 set rowinfo [dict create]
-foreach file [list $limits $diff_limits] {
+set owninfo [dict create]
+foreach {file own} [list $limits signoff/lna.toml $diff_limits signoff/lna_diff.toml] {
     foreach row [read_tables $file spec] {
         dict set rowinfo $file [dict get $row name] $row
     }
+    foreach row [read_tables $own spec] {
+        dict set owninfo $file [dict get $row name] $row
+    }
 }
 proc stretch {limits name} {
-    global rowinfo
-    expr {[dict exists $rowinfo $limits $name stretch] && [dict get $rowinfo $limits $name stretch] eq "true"}
+    global rowinfo owninfo
+    foreach info [list $rowinfo $owninfo] {
+        if {[dict exists $info $limits $name stretch] && [dict get $info $limits $name stretch] eq "true"} {
+            return 1
+        }
+    }
+    return 0
 }
 proc typical_only {limits name} {
     global rowinfo
@@ -139,6 +148,10 @@ foreach corner $crossings {
         set label lna_diff.$corner.$bench
         dict set diff_runs $corner.$bench [simulate $diff_config $diff_limits $diff_figures $label $bench $corner]
     }
+}
+foreach corner $locked {
+    set label $corner.sparam.[string map {= _} $bond]
+    dict set diff_runs $label [simulate $diff_config $diff_limits $diff_figures lna_diff.$label sparam $corner --at $bond]
 }
 set minutes [expr {([clock seconds] - $started) / 60.0}]
 
@@ -310,7 +323,7 @@ lappend text [join [list \
     "We run every testbench once at each crossing, outside CI, before the corners count as closed." \
     "The gain toggle races the pfet pull-ups against the nfet pull-downs on the cascode gates (circuits/lna_steer.sp), so the skewed corners fs and sf run the transient testbench, which toggles the gain both ways." \
     "The fixture's ground downbonds are 0.3 nH, and the four locked corners are run again with 0.5 nH to check that K stays above 1 in both gain modes and to see how far the step moves." \
-    "The differential version runs its ac, sparam and noise testbenches at the same three crossings, and is recorded in a section of its own at the end."]] ""
+    "The differential version runs its ac, sparam and noise testbenches at the same three crossings, and its sparam testbench with 0.5 nH ground bonds at the four locked corners, and is recorded in a section of its own at the end."]] ""
 lappend text [join [list \
     "Every figure here comes from $origin, as signoff sim reports (\"[join $sources {", "}]\")." \
     "The run was ``make crossings`` on commit $commit, and took [format %.1f $minutes] minutes." \
@@ -371,6 +384,23 @@ lappend text "Differential figures" "~~~~~~~~~~~~~~~~~~~~" ""
 lappend text "Gain, gain step and output balance (ac)." "" [figure_table $diff_runs $diff_figures ac $crossings] ""
 lappend text "Input match, and stability of the differential and common modes (sparam)." "" [figure_table $diff_runs $diff_figures sparam $crossings] ""
 lappend text "Noise figure (noise)." "" [figure_table $diff_runs $diff_figures noise $crossings] ""
+
+lappend text "Differential ground bonds of 0.5 nH" "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~" ""
+lappend text "The sparam testbench at each locked corner, with ``--at $bond``. The common-mode K is that of the input to the output pair's common mode, which the ground bonds reach through the followers' vss_out." ""
+set names {k_min_hg k_min_lg k_min_cm_hg k_min_cm_lg delta_max_cm_hg delta_max_cm_lg}
+set lines {}
+foreach corner $locked {
+    set run [dict get $diff_runs $corner.sparam.[string map {= _} $bond]]
+    set here [dict get $run figures]
+    set line [list $corner]
+    foreach name $names {
+        lappend line [expr {[dict exists $here $name] ? [dict get $here $name] : "none"}]
+    }
+    set missed [lmap row [dict get $run rows] {expr {[string match missed* [lindex $row 1]] ? "``[lindex $row 0]``" : [continue]}}]
+    lappend line [expr {[llength $missed] ? "**missed** [join $missed {, }]" : "all met"}]
+    lappend lines $line
+}
+lappend text [rst::table [list Corner {*}$names Rows] $lines] ""
 
 lappend text "Differential rows" "~~~~~~~~~~~~~~~~~" ""
 set typical [typical_rows $diff_limits [dict keys $diff_figures]]
