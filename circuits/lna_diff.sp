@@ -18,7 +18,7 @@ Xload tank sec_p sec_n vdd vss lna_diff_load
 XRgate_p sec_p gate_p sky130_fd_pr__res_generic_po w=1.6 l=1
 XRgate_n sec_n gate_n sky130_fd_pr__res_generic_po w=1.6 l=1
 
-* two followers, each with half the single-ended sink current
+* two followers, each sinking about 2.1 mA
 Xfollower_p gate_p out_p vbias_f vdd vss_out lna_diff_follower
 Xfollower_n gate_n out_n vbias_f vdd vss_out lna_diff_follower
 Xdecap vdd vss_out lna_decap

@@ -386,7 +386,7 @@ lappend text "Input match, and stability of the differential and common modes (s
 lappend text "Noise figure (noise)." "" [figure_table $diff_runs $diff_figures noise $crossings] ""
 
 lappend text "Differential ground bonds of 0.5 nH" "~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~" ""
-lappend text "The sparam testbench at each locked corner, with ``--at $bond``. The common-mode K is that of the input to the output pair's common mode, which the ground bonds reach through the followers' vss_out." ""
+lappend text "The sparam testbench at each locked corner, with ``--at $bond``. The common-mode K is that of the two-port from the input to the output pair's common mode." ""
 set names {k_min_hg k_min_lg k_min_cm_hg k_min_cm_lg delta_max_cm_hg delta_max_cm_lg}
 set lines {}
 foreach corner $locked {

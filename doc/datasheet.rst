@@ -393,7 +393,7 @@ The model's gain is then compared with a separate run of the whole LNA, so the a
 Differential version
 --------------------
 
-The differential version keeps the single-ended input stage and drawn core and puts a transformer balun at the tank, whose centre-tapped secondary drives one follower for each mixer input (doc/differential.rst). Gain is the differential voltage across the two mixer loads over half the source EMF. Its rows are judged by ``signoff run signoff/lna_diff.toml`` on the extracted core, which ends SIGNOFF PASS, with the core and both followers (lna_diff_follower, drawn by the same script with half the sink) extracted and the same protection as the single-ended LNA.
+The differential version keeps the single-ended input stage and drawn core and puts a transformer balun at the tank, whose centre-tapped secondary drives one follower for each mixer input (doc/differential.rst). Gain is the differential voltage across the two mixer loads over half the source EMF. Its rows are judged by signoff/lna_diff.toml with the core and both followers (lna_diff_follower, drawn by the same script with a 70 um sink) extracted and the same protection as the single-ended LNA. The figures below come from ``signoff sim signoff/lna_diff.toml BENCH --corner CORNER --samples 0`` at the four corners, after the secondary's halves went to 0.5 nH and the sinks to 70 um for the input compression point. The whole ``signoff run`` has not been repeated since, so the mismatch row dates from the earlier balun, on which it ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -404,48 +404,56 @@ The differential version keeps the single-ended input stage and drawn core and p
      - Worst corner
    * - High-gain gain (AC)
      - at least 11 dB
-     - 23.9 dB
-     - 18.1 dB (ss_hot)
+     - 20.4 dB
+     - 16.2 dB (ss_hot)
    * - Gain step
      - 10 to 14 dB
-     - 12.12 dB
-     - 12.01 dB (ss_hot)
-   * - Gain step, 16 mismatch samples
+     - 12.10 dB
+     - 12.03 dB (ss_hot)
+   * - Gain step, 16 mismatch samples (earlier balun)
      - 10 to 14 dB
      - 11.98 to 12.28 dB
      -
    * - High-gain noise figure
      - at most 4.5 dB
-     - 2.86 dB
-     - 3.96 dB (ss_hot)
+     - 2.94 dB
+     - 4.10 dB (ss_hot)
    * - High-gain noise figure (stretch)
      - at most 3.5 dB
-     - 2.86 dB
+     - 2.94 dB
      -
    * - S11, 2.40 to 2.48 GHz, each mode
      - at most −7 dB
-     - −21.7 dB
+     - −21.5 dB
      - −19.3 dB (ff_cold)
    * - Rollett K, differential port
      - at least 1
-     - 58.4
-     - 37.4 (ff_cold)
+     - 120
+     - 78.3 (ff_cold)
    * - abs(delta), differential port
      - at most 1
-     - 0.843
-     - 0.902 (ff_cold)
+     - 0.871
+     - 0.921 (ff_cold)
    * - High-gain power
      - at most 15 mW
-     - 12.4 mW
+     - 14.4 mW
      -
+   * - Input 1 dB compression point (stretch)
+     - −16 dBm or better
+     - −15.5 dBm
+     - −15.5 dBm (ss_cold)
    * - Output imbalance (project aim 1 dB)
      -
-     - 0.05 dB
-     - 0.26 dB (ss_hot)
+     - 0.01 dB
+     - 0.38 dB (ff_cold)
+   * - Output imbalance, halves coupled at 0.78 and 0.72 (stretch)
+     - at most 1 dB
+     - 0.68 dB
+     - 0.99 dB (ss_hot)
    * - Output phase error (project aim 10 degrees)
      -
-     - 1.0 degrees
-     - 1.8 degrees (ff_cold)
+     - 1.9 degrees
+     - 3.0 degrees (ff_cold)
 
 Open items
 ----------

@@ -222,3 +222,28 @@ Wake-up checked with a tone
 ---------------------------
 
 ``wake_us`` is read from five bias quantities, each against the move that costs 0.1 dB of high gain, rather than from the gain itself. It was checked once against a transient with a -40 dBm tone at 2.44 GHz throughout the wake-up (``make wake-tone``, benches/wake_tone.sp), which starts from the operating point with en low and raises en at 50 ns. On the extracted core and follower at tt, the tone's amplitude at rf_out came within 0.5 dB of its value at the end of the run 1.48 us after en rose, and within 0.1 dB after 2.03 us, where ``signoff sim signoff/lna.toml powerdown`` reads ``wake_us`` as 1.99 us. The testbench's figure therefore errs on the late side, by about 0.5 us against the 0.5 dB that the goal names. The tone run took 24 minutes.
+
+Differential compression
+------------------------
+
+The review found the differential version's followers cutting off 6 dB below the single-ended LNA's compression point (R23). The figures below come from ``signoff sim signoff/lna_diff.toml BENCH --corner CORNER --samples 0`` with the core and followers extracted, one bench and one corner at a time. Before any change the compression bench read −21.7 dBm at tt and −20.0 dBm at ss_cold, and the noise figure at ss_hot was 3.96 dB, of which the followers took 0.31 of F − 1. With the secondary's capacitance raised to the coil rule and C_tune re-centred (24.4 um units), the high gain at tt read 24.8 dB. The first two attempts lumped that capacitance from each end to the centre tap, which reads the same in the differential mode as the present form.
+
+Secondary halves of 0.5 nH
+--------------------------
+
+The halves went from 1.0 to 0.5 nH with 54 fF from each end to the tap, and C_tune to 25.1 um units (centre 2.433 GHz at tt). The high gain at tt fell to 20.2 dB, and the compression point read −17.9 dBm at tt, −15.6 dBm at ss_hot, −17.6 dBm at ss_cold and −14.9 dBm at ff_cold. The noise figure at ss_hot rose to 4.25 dB, with the followers' share from 0.31 to 0.48. The secondary compressed 0.10 dB at the 1 dB point at tt, so the followers still set it.
+
+Secondary halves of 0.4 nH
+--------------------------
+
+With 0.4 nH halves and C_tune at 25.3 um (centre 2.427 GHz), the high gain at tt read 18.9 dB and the compression point −16.9 dBm at tt and −16.4 dBm at ss_cold. The noise figure at ss_hot read 4.50 dB, with the followers' share at 0.63, which leaves nothing to the 4.5 dB row. A lower step-up alone cannot reach −16 dBm within the noise row, so the sinks had to grow as well.
+
+Wider sinks
+-----------
+
+Back at 0.5 nH halves, each follower's sink went from 50 to 70 um (14 fingers of 5 um at L 0.5), drawn by layout/lna_follower.tcl in the same outline (``signoff run signoff/lna_follower.toml --only drc,lvs`` passes). The compression point read −15.5 dBm at tt, −13.5 dBm at ss_hot, −15.4 dBm at ss_cold and −12.3 dBm at ff_cold, with 14.40 mW at tt against the 15 mW row. The larger sink current also lowers the followers' noise, so the noise figure at ss_hot fell to 4.12 dB (followers 0.40). This is the design that was kept. At ff_cold the 1 dB point then lay just under the bench's top level of −12 dBm (1.05 dB there), and −10 dBm stops at the pad diodes, so the bench now ends at −11 dBm.
+
+Skewed balance at ss_hot
+------------------------
+
+With C_tune at 25.1 um the skewed copy of the ac bench read 1.002 dB at ss_hot, where the tank centres near 2.31 GHz. At 25.05 um (centre 2.439 GHz at tt, 2.313 GHz at ss_hot) it reads 0.991 dB, and at 25.0 um (2.444 GHz at tt) 0.982 dB. C_tune stays at 25.05 um so that tt stays inside 2.42 to 2.44 GHz, and the margin at ss_hot is 0.01 dB until the tank trim re-centres that corner.
