@@ -38,7 +38,7 @@ Vp5 pace_d 0 pwl(0 0 {pace_early} 0 {pace_early + 10p} 0 {pace_late} 0 {pace_lat
 Rpace pace pace_cap 100
 Cpace pace_cap 0 1p
 
-* Each follower's sink current from one of its 10 fingers, copied outside
+* Each follower's sink current from one of its 14 fingers, copied outside
 * the LNA with the sink's gate, drain and source following, so it reads the
 * same on the schematic and the extracted followers
 Eprobe_sink_p probe_sink_p 0 xlna.xdut.xfollower_p.sink_gate 0 1
@@ -109,8 +109,8 @@ let m1 = i(l.xlna.xdut.xinput.xls.l1)
 let vcas = v(xlna.xdut.xcore.vcas)
 let x = v(xlna.xdut.xcore.x)
 let tank = v(xlna.xdut.xload.vdd_tank)
-let sink_p = 10 * @m.xmsink_p.msky130_fd_pr__nfet_01v8[id]
-let sink_n = 10 * @m.xmsink_n.msky130_fd_pr__nfet_01v8[id]
+let sink_p = 14 * @m.xmsink_p.msky130_fd_pr__nfet_01v8[id]
+let sink_n = 14 * @m.xmsink_n.msky130_fd_pr__nfet_01v8[id]
 meas tran m1_0 find m1 at=0
 meas tran vcas_0 find vcas at=0
 meas tran x_0 find x at=0

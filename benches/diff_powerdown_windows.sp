@@ -27,7 +27,7 @@ Vf_bias f_bias 0 0
 Lf_bias f_bias lf_bias 1
 Rf_bias lf_bias xlna.xdut.vbias_f 1e12
 
-* the p follower's sink current from one of its 10 fingers, as in diff_powerdown.sp
+* the p follower's sink current from one of its 14 fingers, as in diff_powerdown.sp
 Eprobe_sink probe_sink 0 xlna.xdut.xfollower_p.sink_gate 0 1
 Eprobe_fs probe_fs 0 xlna.xdut.xfollower_p.fs 0 1
 Eprobe_vss_out probe_vss_out 0 xlna.vss_out 0 1
