@@ -1,9 +1,9 @@
 * balun: tank coil as the primary of a transformer with a centre-tapped secondary
 
 * Each winding is the coil model written out (series L and R for a Q of 8 at
-* 2.44 GHz, 15 fF per nH across it), because a K element only couples
-* inductors of the same subcircuit. The centre tap is the secondary's supply
-* return, so sec_p and sec_n sit at the tank's DC level.
+* 2.44 GHz, 15 fF per nH of the whole winding), because a K element only
+* couples inductors of the same subcircuit. The centre tap is the secondary's
+* supply return, so sec_p and sec_n sit at the tank's DC level.
 * Dots: tank, sec_p and the centre tap. A rising current from tank into the
 * primary drives sec_p up and sec_n down.
 .subckt balun tank sec_p sec_n vdd_tank
@@ -13,18 +13,24 @@ Lp tank prim 1.0n
 Rp prim vdd_tank 1.910
 Cp tank vdd_tank 15f
 
-* secondary halves, 1.0 nH each, so the secondary swings about 1.5 times
-* the tank and the follower gates load the tank lightly
-Lsp sec_p half_p 1.0n
-Rsp half_p vdd_tank 1.910
-Csp sec_p vdd_tank 15f
-Lsn vdd_tank half_n 1.0n
-Rsn half_n sec_n 1.910
-Csn vdd_tank sec_n 15f
+* secondary halves, 0.5 nH each, so the secondary swings about 1.06 times the
+* tank. At 1.0 nH it swung 1.5 times, and the followers cut off 6 dB below
+* the single-ended LNA's compression point.
+Lsp sec_p half_p 0.5n
+Rsp half_p vdd_tank 0.957
+Lsn vdd_tank half_n 0.5n
+Rsn half_n sec_n 0.957
+
+* The whole secondary is 2 x 0.5 nH x (1 + 0.8) = 1.8 nH, so the coil rule
+* gives 27 fF. It is lumped across sec_p and sec_n, because in an interleaved
+* winding the neighbouring turns belong to opposite halves, and the common
+* mode puts almost no voltage between them.
+Cs sec_p sec_n 27f
 
 * k is an assumption until the drawn transformer is solved. Interleaved
 * on-chip windings reach 0.7 to 0.8, so each half takes 0.75 to the primary
 * (0.79 to the whole secondary), and the halves, wound together, 0.8.
+* A testbench skews the halves by altering Kp and Kn of one instance.
 Kp Lp Lsp 0.75
 Kn Lp Lsn 0.75
 Kh Lsp Lsn 0.8
