@@ -46,6 +46,43 @@ XMprobe_n probe_vdd probe_gate_n probe_fs_n probe_vss sky130_fd_pr__nfet_01v8 w=
 
 .control
 set num_threads=1
+
+* trim code, the largest high gain of a 2.44 GHz tone
+let trim_high = @v.xlna.vsupply[dc]
+setplot const
+let best_gain = -1000
+let best_code = 0
+let best_level0 = 0
+let best_level1 = 0
+let best_level2 = 0
+foreach b2 0 1
+  foreach b1 0 1
+    foreach b0 0 1
+      let level0 = $b0 * const.trim_high
+      let level1 = $b1 * const.trim_high
+      let level2 = $b2 * const.trim_high
+      alter v.xlna.vtrim0 dc=$&level0
+      alter v.xlna.vtrim1 dc=$&level1
+      alter v.xlna.vtrim2 dc=$&level2
+      ac lin 1 2.44g 2.44g
+      let gain = db(v(out_p) - v(out_n))
+      if gain > const.best_gain
+        let const.best_gain = gain
+        let const.best_code = 4 * $b2 + 2 * $b1 + $b0
+        let const.best_level0 = level0
+        let const.best_level1 = level1
+        let const.best_level2 = level2
+      end
+    end
+  end
+end
+let level0 = const.best_level0
+let level1 = const.best_level1
+let level2 = const.best_level2
+alter v.xlna.vtrim0 dc=$&level0
+alter v.xlna.vtrim1 dc=$&level1
+alter v.xlna.vtrim2 dc=$&level2
+destroy all
 save v(out_p) v(out_n) v(xlna.xdut.sec_p) v(xlna.xdut.sec_n)
 + @m.xmprobe_p.msky130_fd_pr__nfet_01v8[id] @m.xmprobe_n.msky130_fd_pr__nfet_01v8[id]
 tran 8.19672p 77.87n 0 8.19672p
@@ -112,7 +149,8 @@ end
 let gain_small_db = gains[0]
 let follower_least_small_ma = 1e3 * least[0]
 let compression_top_db = compression[8]
-print gain_small_db follower_least_small_ma compression_top_db
+let trim_code = const.best_code
+print gain_small_db follower_least_small_ma compression_top_db trim_code
 if found = 2
   print p1db_dbm sec_compression_db follower_least_ma
 else

@@ -163,20 +163,22 @@ print ibias_on_v ibias_headroom_v m1_on_ma sink_on_ma
 
 * Wake-up windows, each the move that costs 0.1 dB of differential high
 * gain, so the five together cost at most 0.5 dB. They come from
-* benches/diff_powerdown_windows.sp at tt on the extracted core (make
-* wake-windows). M1's and the sinks' current are in percent, the others in
-* mV. x moved alone takes the cascodes' current away from M1's, which the
-* wake-up never does, so its window is the tightest.
-let m1_down = 2.28
-let m1_up = 2.36
-let vcas_down = 332
-let vcas_up = 255
-let x_down = 7.9
-let x_up = 6.5
-let tank_down = 155
-let tank_up = 252
-let sink_down = 9.4
-let sink_up = 13.4
+* benches/diff_powerdown_windows.sp at tt on the extracted core at its
+* calibrated code (make wake-windows). M1's and the sinks' current are in
+* percent, the others in mV. x moved alone takes the cascodes' current away
+* from M1's, which the wake-up never does, so its window is the tightest.
+* tank_up stops at the search's 400 mV limit, so it is a bound, not a
+* 0.1 dB move.
+let m1_down = 2.23
+let m1_up = 2.31
+let vcas_down = 280
+let vcas_up = 210
+let x_down = 7.42
+let x_up = 6.33
+let tank_down = 232
+let tank_up = 400
+let sink_down = 14.5
+let sink_up = 24.9
 
 * each quantity's distance from its settled value in units of its window,
 * above 1 when outside (the larger of a and b is (a + b + abs(a - b)) / 2),

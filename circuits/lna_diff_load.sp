@@ -6,11 +6,11 @@
 
 Xbalun tank sec_p sec_n vdd_tank balun
 
-* C_tune, 2.76 pF, so that the primary peaks at 2.44 GHz near code 3 at tt
+* C_tune, 2.69 pF, so that the primary peaks at 2.44 GHz near code 3 at tt
 * with the secondary, its 27 fF and the follower gates in place
-XCtune1 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
-XCtune2 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
-XCtune3 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
+XCtune1 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.0 l=21.0
+XCtune2 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.0 l=21.0
+XCtune3 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.0 l=21.0
 
 * trim bank, as in lna_load
 Xtrim tank vdd_tank trim0 trim1 trim2 en vdd vss lna_trim

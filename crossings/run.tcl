@@ -17,16 +17,16 @@ set locked {tt ss_hot ss_cold ff_cold}
 set bond lbond_gnd=0.5n
 
 set figures {
-    ac {gain_hg_db gain_lg_db step_db step_supply_error_db step_no_bonds_db}
+    ac {gain_hg_db gain_lg_db step_db step_supply_error_db step_no_bonds_db gain_2400_db gain_2480_db tilt_db centre_ghz trim_code}
     sparam {s11_hg_db s11_lg_db k_min_hg k_min_lg delta_max_hg delta_max_lg}
-    noise {nf_hg_db nf_lg_db}
+    noise {nf_hg_db nf_2400_db nf_2480_db nf_lg_db trim_code}
     tran {gain_hg_db gain_lg_db power_hg_mw settle_ns vcas_droop_mv x_margin_mv}
     follower {a_f_db}
 }
 set diff_figures {
-    ac {gain_hg_db gain_lg_db step_db out_imbalance_db out_imbalance_skew_db out_phase_error_deg out_common_db centre_ghz band_droop_db}
+    ac {gain_hg_db gain_lg_db step_db out_imbalance_db out_imbalance_skew_db out_phase_error_deg out_common_db gain_2400_db gain_2480_db tilt_db centre_ghz trim_code}
     sparam {s11_hg_db s11_lg_db k_min_hg k_min_lg delta_max_hg delta_max_lg k_min_wide_hg k_min_wide_lg k_min_cm_hg k_min_cm_lg delta_max_cm_hg delta_max_cm_lg}
-    noise {nf_hg_db nf_lg_db}
+    noise {nf_hg_db nf_2400_db nf_2480_db nf_lg_db trim_code}
 }
 
 # [[NAME]] tables of a TOML file, as dicts of their plain keys
@@ -344,6 +344,25 @@ lappend text "Input match and stability (sparam)." "" [figure_table $runs $figur
 lappend text "Noise figure (noise)." "" [figure_table $runs $figures noise $crossings] ""
 lappend text "Transient with both gain toggles (tran)." "" [figure_table $runs $figures tran [concat $crossings $skews]] ""
 lappend text "Follower loss into the mixer load (follower)." "" [figure_table $runs $figures follower $crossings] ""
+
+lappend text "Trim at the crossings" "---------------------" ""
+lappend text [join [list \
+    "Each run calibrates its own trim code in its own deck: a one-point ac run at 2.44 GHz at each of the eight codes, keeping the code with the largest high gain." \
+    "The MIM's low crossing is ss_cold_rc_low and its high crossing ff_cold_rc_high, where the passives go against the devices." \
+    "The aim for the centre is within 25 MHz of 2.44 GHz (the band_centre row), and for the tilt 1 dB at most (band_tilt)." \
+    "The table reads the ac testbench of each version; the noise testbench calibrates again and its code is in the figure tables."]] ""
+set lines {}
+foreach {version version_runs} [list lna $runs lna_diff $diff_runs] {
+    foreach corner $crossings {
+        set here [dict get $version_runs $corner.ac figures]
+        set line [list $version $corner]
+        foreach name {trim_code centre_ghz tilt_db} {
+            lappend line [expr {[dict exists $here $name] ? [dict get $here $name] : "none"}]
+        }
+        lappend lines $line
+    }
+}
+lappend text [rst::table {Version Corner trim_code centre_ghz tilt_db} $lines] ""
 
 lappend text "Rows" "----" ""
 lappend text [join [list \
