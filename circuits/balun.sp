@@ -13,19 +13,20 @@ Lp tank prim 1.0n
 Rp prim vdd_tank 1.910
 Cp tank vdd_tank 15f
 
-* secondary halves, 0.5 nH each, so the secondary swings about 1.06 times the
+* secondary halves, 0.4 nH each, so the secondary swings about 0.95 times the
 * tank. At 1.0 nH it swung 1.5 times, and the followers cut off 6 dB below
-* the single-ended LNA's compression point.
-Lsp sec_p half_p 0.5n
-Rsp half_p vdd_tank 0.957
-Lsn vdd_tank half_n 0.5n
-Rsn half_n sec_n 0.957
+* the single-ended LNA's compression point; at 0.5 nH, once the trim centred
+* every corner, ss_cold still compressed at -17.6 dBm (doc/failures.rst).
+Lsp sec_p half_p 0.4n
+Rsp half_p vdd_tank 0.766
+Lsn vdd_tank half_n 0.4n
+Rsn half_n sec_n 0.766
 
-* The whole secondary is 2 x 0.5 nH x (1 + 0.8) = 1.8 nH, so the coil rule
-* gives 27 fF. It is lumped across sec_p and sec_n, because in an interleaved
+* The whole secondary is 2 x 0.4 nH x (1 + 0.8) = 1.44 nH, so the coil rule
+* gives 21.6 fF. It is lumped across sec_p and sec_n, because in an interleaved
 * winding the neighbouring turns belong to opposite halves, and the common
 * mode puts almost no voltage between them.
-Cs sec_p sec_n 27f
+Cs sec_p sec_n 21.6f
 
 * k is an assumption until the drawn transformer is solved. Interleaved
 * on-chip windings reach 0.7 to 0.8, so each half takes 0.75 to the primary

@@ -6,11 +6,12 @@
 
 Xbalun tank sec_p sec_n vdd_tank balun
 
-* C_tune, 2.69 pF, so that the primary peaks at 2.44 GHz near code 3 at tt
-* with the secondary, its 27 fF and the follower gates in place
-XCtune1 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.0 l=21.0
-XCtune2 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.0 l=21.0
-XCtune3 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.0 l=21.0
+* C_tune, 2.67 pF, so that the centre lies within 25 MHz of 2.44 GHz at every
+* corner at its calibrated code (4 at tt, 2 at ss, 7 at ff_cold), with the
+* secondary, its 21.6 fF and the follower gates in place
+XCtune1 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1
+XCtune2 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1
+XCtune3 tank vdd_tank sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1
 
 * trim bank, as in lna_load
 Xtrim tank vdd_tank trim0 trim1 trim2 en vdd vss lna_trim
