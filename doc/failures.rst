@@ -247,3 +247,53 @@ Skewed balance at ss_hot
 ------------------------
 
 With C_tune at 25.1 um the skewed copy of the ac bench read 1.002 dB at ss_hot, where the tank centres near 2.31 GHz. At 25.05 um (centre 2.439 GHz at tt, 2.313 GHz at ss_hot) it reads 0.991 dB, and at 25.0 um (2.444 GHz at tt) 0.982 dB. C_tune stays at 25.05 um so that tt stays inside 2.42 to 2.44 GHz, and the margin at ss_hot is 0.01 dB until the tank trim re-centres that corner.
+
+Tank trim
+---------
+
+The figures below come from ``signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0`` and its differential counterpart, with the core and followers extracted, one bench and one corner at a time, each run calibrating its own code.
+
+Trim units of 13 um
+-------------------
+
+With 13 um units on each side of a switch, near the plan's step, ff_cold calibrated to code 7, the top code, and its tank still centred at 2.453 GHz, 13 MHz high, with no code left for a faster die. The units grew to 14 um, where the single-ended LNA picks code 3 at tt, 1 at ss_hot and 6 at ff_cold.
+
+One wide switch
+---------------
+
+The review of the trim as built (T5 in doc/design_review.rst) found that 120 um of switch read a Q of 37.3 as 24 one-finger devices and 22.4 as one 96-finger device on the kit's models, because the body network does not scale with the fingers. Each bit therefore repeats one switch per unit of weight, and each switch grew to 140 um in 28 fingers, with an estimate of the wiring and plate resistance in series, so that the least Q at ss_hot stays above 30.
+
+Off nodes at vdd
+----------------
+
+With the switch nodes of an off bit held at vdd, an off switch's gate saw 2.31 V from the channel at ff_cold and 2.48 V at −12 dBm, above the 1.98 V that the supply itself may reach (T4). The off nodes now sit at 0.6 of vdd, from a 450 kohm divider that en opens in power-down, and the inverters' pfets draw from that node.
+
+Trim's cost in gain
+-------------------
+
+The on switches and the units' series loss take about 0.4 dB of high gain at tt against the fixed tank (18.7 dB before the trim, 18.29 dB at code 3), inside the plan's 0.5 dB budget. In return the high gain at ss_hot rises from 14.9 to 17.6 dB and its NF falls from 3.66 to 3.52 dB.
+
+Differential C_tune
+-------------------
+
+With the single-ended C_tune (2.76 pF), the differential tank calibrated to code 4 at tt with its centre at 2.423 GHz, and ff_cold to code 7 at 2.422 GHz. At 2.61 pF, tt still chose code 4 and its centre rose to 2.466 GHz with a tilt of 1.03 dB, because the calibration keeps the code with the largest gain at 2.44 GHz rather than the tank's centre, and the input match tilts the gain. At 2.69 pF (21.0 um units) the centres read 2.423 to 2.445 GHz and the tilt at most 0.52 dB at the four corners, with codes 4 at tt, 2 at ss_hot and ss_cold and 7 at ff_cold. That C_tune is kept. ff_cold then sits on the top code, so a die faster than ff_cold has no code left in the differential version (doc/design_review.rst, T9).
+
+Differential compression with the trim
+--------------------------------------
+
+Once the trim centred every corner, the differential version's gain at the slow corners rose by 2 to 4 dB, and with it the signal at the followers. On the 0.5 nH halves with C_tune at 2.69 pF, ``signoff run signoff/lna_diff.toml`` read the input 1 dB compression point as −15.0 dBm at tt, −15.8 dBm at ss_hot, −17.6 dBm at ss_cold and −14.6 dBm at ff_cold, so ss_cold missed the −16 dBm aim. The followers still limit there: the least follower current falls to 0.07 mA at the 1 dB point, and the secondary compresses by 0.20 dB. ss_cold is the worst because its sinks carry the least current. With a small tone the follower carries 1.38 mA at ss_cold against 1.74 mA at tt, and at the operating point each sink draws 1.65 mA at ss_cold against 2.03 mA at tt, 0.94 and 1.16 of the 17.5 times 100 uA that the width ratio sets. The sink at L 0.5 mirrors a diode held at its own Vgs while the sink's drain sits at the follower's source, so the mirror follows that node. Against tt, ss_cold loses about 2.0 dB of swing to the sink current and 0.4 dB to its higher gain. Three attempts followed, each read with ``signoff sim signoff/lna_diff.toml BENCH --corner CORNER --samples 0`` on the extracted core and followers.
+
+Sinks of 75 um
+--------------
+
+Each sink went from 14 to 15 fingers of 5 um (75 um), drawn by layout/lna_follower.tcl. ss_cold read −17.15 dBm, 0.43 dB better, and the power at tt 14.91 mW against the 15 mW locked row. The noise figure at ss_hot read 3.86 dB at 2.48 GHz. Not kept, because it leaves 0.09 mW to a locked row.
+
+Halves of 0.4 nH
+----------------
+
+The secondary halves went from 0.5 to 0.4 nH (a step-up from about 1.06 to 0.95, with 21.6 fF across the secondary) and C_tune to 2.67 pF (21.1 um units). ss_cold read −16.55 dBm, 1.0 dB better, with the high gain 1.2 dB lower at tt (18.69 dB). The noise figure at ss_hot rose to 3.98 dB at 2.48 GHz, 0.02 dB inside the 4.0 dB aim, and the power did not move. This is the design that was kept.
+
+Both together
+-------------
+
+With 0.4 nH halves and 75 um sinks, ss_cold read −15.98 dBm, which meets the aim by 0.02 dB, at 14.91 mW at tt. Not kept, for the power margin above. The ss_cold row therefore stays in signoff/pending at −16.55 dBm. The next step, not tried, is a sink whose current does not follow its drain, for example a replica of the follower's source in the diode's drain, which would give ss_cold the 2 mA that tt has without more power at tt.
