@@ -313,8 +313,8 @@ The move of R16 is an architecture change, so its plan went to one reviewer who 
    * - D2
      - The tank moves with the MIM corner, to 2.30 GHz with the capacitors high and 2.56 GHz with them low, so high gain droops by up to 1.4 dB across 2.40 to 2.48 GHz and the detuning costs 0.33 dB of noise figure at ss_hot.
      - minor
-     - Counted inside the noise margin. A flatter band needs a lower tank Q, which costs gain and noise.
-     - ``ac`` prints ``centre_ghz``, ``bandwidth_ghz`` and ``band_droop_db`` at every corner, and at the MIM crossings.
+     - Counted inside the noise margin at first. A flatter band needs a lower tank Q, which costs gain and noise. R21 found the same case serious, and the tank trim replaced this answer.
+     - ``ac`` prints ``centre_ghz``, ``bandwidth_ghz`` and ``tilt_db`` (which replaced ``band_droop_db``, R21) at every corner, and at the MIM crossings.
    * - D3
      - The plan's noise split added up to 1.26 of F − 1, not 1.34. Ls, the feeds, the bias, the decap's damping and the secondary make up the rest.
      - minor
@@ -418,8 +418,8 @@ The power-down mode is an addition to the architecture, so its plan (the devices
    * - W6
      - Once the tank trim lands, every testbench calibrates its own code, and windows taken once at tt would go stale.
      - moderate
-     - Open until the trim is built. The windows are moves of the bias (M1's current, vcas, x, vdd_tank, the sinks), found on the fixed tank. With the trim, the power-down testbenches calibrate the code in their own deck like the others (their burst sources then need an ac magnitude), and ``make wake-windows`` is run again with the calibrated code.
-     - Not run yet.
+     - The power-down testbenches and the window decks calibrate the code in their own deck like the others, with an ac magnitude on their burst sources, and ``make wake-windows`` was run again at the calibrated code on the extracted core and followers at tt. The windows written into benches/powerdown.sp and benches/diff_powerdown.sp are those of that run.
+     - ``make wake-windows`` at tt: M1's current 3.03 % down and 1.86 % up single-ended (2.23 and 2.31 % differential), vcas 244 and 213 mV (280 and 210 mV), x 7.42 and 6.34 mV (7.42 and 6.33 mV), vdd_tank 209 mV down and the search's 400 mV bound up (232 mV and the bound). ``powerdown`` in ``signoff run``: ``wake_us`` 1.45 to 2.59 us single-ended and 1.54 to 2.73 us differential, each at its calibrated code.
    * - W7
      - The method is not self-checking: the settled values, the follower, low gain and a direct check of the gain.
      - moderate
@@ -464,22 +464,22 @@ The differential version, meeting every locked row on the extracted core, was re
      - The tank is fixed while the MIM moves about 11 % either way, so at ss_hot and ff_cold the band lies on one skirt of the tank. At ss_hot the single-ended LNA read 16.6, 15.5 and 14.3 dB at 2.40, 2.44 and 2.48 GHz, and the differential version 20.2, 18.8 and 17.4 dB with 4.04 dB of NF at 2.48 GHz. ``band_droop_db`` read 1.39 dB where the tilt was 2.8 dB, and no NF was read off 2.44 GHz.
      - serious
      - A 3-bit switched-MIM trim (circuits/lna_trim.sp) beside a smaller C_tune in both tanks, with the code set by a calibration that every testbench repeats in its own deck. ``ac`` and ``diff_ac`` print the gain at 2.40 and 2.48 GHz, ``tilt_db`` and ``centre_ghz``, and the noise testbenches print ``nf_2400_db`` and ``nf_2480_db``. ``band_droop_db`` is gone.
-     - ``ac`` and ``noise`` of both configurations at every corner, against the project's own rows ``band_tilt`` (1 dB) and ``band_nf_*`` (3.6 dB single-ended, 4.0 dB differential), and ``make crossings`` at the MIM's crossings.
+     - ``ac`` and ``noise`` of both configurations at every corner, against the project's own rows ``band_tilt`` (1 dB) and ``band_nf_*`` (3.6 dB single-ended, 4.0 dB differential), and ``make crossings`` at the MIM's crossings. In ``signoff run`` the single-ended tilt reads at most 0.58 dB and the worst NF of the three channels 3.57 dB (ss_hot, 2.48 GHz), and the high gain at ss_hot 17.6 dB. The differential tilt reads at most 0.54 dB and the worst NF 3.98 dB (ss_hot, 2.48 GHz).
    * - R22
      - Each 1 nH half of the secondary carried 15 fF, so the whole secondary saw 7.5 fF where the coil rule gives about 54 fF, and the balance rested on exactly equal coupling of the halves. The documents quoted an imbalance below 0.01 dB where the run read 0.24 dB at ss_hot.
      - moderate
      - The secondary carries the coil rule's capacitance for its whole inductance, the inter-winding capacitance stays, and ``diff_ac`` runs a second copy whose halves couple to the primary at 0.78 and 0.72.
-     - ``ac`` of signoff/lna_diff.toml prints ``out_imbalance_skew_db`` at every corner against the project's row (1 dB), and doc/differential.rst quotes the imbalance that the runs read.
+     - ``ac`` of signoff/lna_diff.toml prints ``out_imbalance_skew_db`` at every corner against the project's row (1 dB), and doc/differential.rst quotes the imbalance that the runs read. In ``signoff run``, with the 0.4 nH halves and the trim, the imbalance reads 0.21 to 0.41 dB with equal coupling and at most 0.47 dB (ss_hot) with the skew.
    * - R23
      - The differential version's input 1 dB compression point read −19.6 dBm at tt and −21.3 dBm at ss_cold, 6 dB below the single-ended LNA, because the secondary's step-up spends swing that the 1.5 mA followers do not have. No row covered it.
      - moderate
      - The surplus gain pays for swing, within 15 mW (doc/differential.rst names the device that limits first).
-     - ``compression`` of signoff/lna_diff.toml prints ``p1db_dbm`` at every corner against the project's row (−16 dBm or better).
+     - ``compression`` of signoff/lna_diff.toml prints ``p1db_dbm`` at every corner against the project's row (−16 dBm or better). In ``signoff run`` it reads −13.8 dBm at tt, −14.8 at ss_hot, −16.55 at ss_cold and −13.6 at ff_cold. ss_cold misses after three recorded attempts (doc/failures.rst) and is listed in signoff/pending.
    * - R24
      - With 0.5 nH ground bonds at ff_cold, the differential output pair's common-mode K fell from 3.66 to 2.08. Nothing failed.
      - minor
      - None needed.
-     - The 0.5 nH ground-bond run of ``make crossings`` covers the differential version and prints its common-mode K.
+     - The 0.5 nH ground-bond run of ``make crossings`` covers the differential version and prints its common-mode K: 1.10 to 1.15 at the four locked corners (1.18 to 1.29 with 0.3 nH in ``signoff run``), every row met (doc/crossings.rst).
 
 Review of the tank-trim plan
 ----------------------------
@@ -499,22 +499,22 @@ The trim plan was reviewed before the build by one reviewer who had no part in i
      - A 40 um switch at L 0.15 reads 26.7 ohm at ss, 1.62 V and 85 C, so the least significant bit's Q is 16 there. The hot corner is the worst for on-resistance, not the cold one.
      - serious
      - Switches sized for a Q of 30 at ss_hot. The cost of the bits that are on at the calibrated code is budgeted at 0.5 dB of high gain at tt.
-     - ``trim_bit`` of signoff/lna.toml prints each bit's Q at every corner against the binding row ``trim_q`` (at least 30), and ``ac`` at tt against the fixed tank's gain.
+     - ``trim_bit`` of signoff/lna.toml prints each bit's Q at every corner against the binding row ``trim_q`` (at least 30), and ``ac`` at tt against the fixed tank's gain. In ``signoff run`` the least on Q reads 32.7 at ss_hot (44.2 at tt), and the high gain at tt 18.29 dB against 18.7 dB on the fixed tank.
    * - R26
      - With the switch gate on the pin's 1 kohm, the gate capacitance closes a loss path, the bit's Q falls from 20 to 13 and an off bit loads the tank with 10.5 kohm. The noise testbench and the model would then count the testbench's resistor.
      - serious
      - 45 kohm of res_high_po in each switch gate inside lna_trim, so the gate floats at RF.
-     - ``trim_bit``, which drives each pin through 1 kohm as the fixtures do.
+     - ``trim_bit``, which drives each pin through 1 kohm as the fixtures do: the least on Q reads 32.7 (ss_hot) and the least off Q 33.6 (ff_cold).
    * - R27
      - At the input's 1 dB compression point the tank swings about 0.7 V peak, so at ff_cold and 1.98 V an off switch sees about 2.6 V from gate to drain.
      - moderate
      - The peak gate-to-channel voltage of the switches is printed from a single tone at the compression point. Above 1.98 V the off nodes would be held near 1.2 V.
-     - A single-tone run at ff_cold (see the row's figures below).
+     - ``trim_swing`` at every corner, a single tone at the input's 1 dB compression point, against the ``trim_oxide`` goal (1.98 V): 1.62 V at ff_cold with the off nodes at 0.6 of vdd (T4). An on switch reads 2.02 V there, its gate at the supply over a grounded channel.
    * - R28
      - tt at the middle code leaves ff_cold 18 to 25 MHz high, and the step grows at the MIM's high corner, so the residual is about ±24 MHz.
      - minor
      - tt near code 3, the residual quoted.
-     - ``ac`` prints ``trim_code`` and ``centre_ghz`` at every corner and ``make crossings`` at the MIM's crossings.
+     - ``ac`` prints ``trim_code`` and ``centre_ghz`` at every corner and ``make crossings`` at the MIM's crossings. In ``signoff run`` the single-ended codes read 3, 1, 1 and 6 (tt, ss_hot, ss_cold, ff_cold) with centres 2.437 to 2.456 GHz, and the differential 4, 2, 2 and 7 with 2.426 to 2.448 GHz. At the crossings the centres lie within 23 MHz (doc/crossings.rst).
    * - R29
      - A one-point ac run gives scalars, so ``meas ... at=`` fails and indexing fails. The transient testbench's source had no ac magnitude, and the low-gain copies sit on a low gain pin.
      - minor
@@ -564,7 +564,7 @@ The trim as first built departed from the plan in its step (14 um units, about 0
      - The residual is near ±35 MHz, not ±24 MHz: the peak sat 34 MHz from 2.44 GHz at ff_cold_rc_high, while the gain at 2.44 GHz stayed within 0.17 dB of the peak.
      - minor
      - The residual is quoted as the runs read it. No circuit change.
-     - ``make crossings`` prints ``trim_code`` and ``centre_ghz`` at the crossings (doc/crossings.rst).
+     - ``make crossings`` prints ``trim_code`` and ``centre_ghz`` at the crossings (doc/crossings.rst). On the trim as built, ``centre_ghz`` (the geometric mean of the 3 dB points) reads 2.430 to 2.463 GHz single-ended and 2.426 to 2.454 GHz differential there.
    * - T7
      - A trim pin left open near mid-rail draws 44 uA per bit at ff, 1.98 V and 85 C, and with a pin high each inverter's pfet leaked 53 nA in power-down, most of the hot off current.
      - minor
@@ -575,3 +575,8 @@ The trim as first built departed from the plan in its step (14 um units, about 0
      - minor
      - ``trim_bit`` is a testbench of signoff/lna.toml with two binding rows, and the comments follow the sizes.
      - ``trim_bit`` at every corner.
+   * - T9
+     - Found while the differential tank was centred, not by the reviewer. The differential tank calibrates to code 7, the top code, at ff_cold (centre 2.444 GHz), so a die faster than the ff_cold corner has no code left. The single-ended tank keeps one code at each end (1 at ss_hot, 6 at ff_cold).
+     - minor
+     - None yet. C_tune (2.67 pF) is set so that every corner centres within 25 MHz. With the 0.5 nH halves, C_tune at 2.76 pF still left ff_cold on code 7 (centre 2.422 GHz) and moved ss_hot to code 1, so a larger C_tune alone does not give ff_cold a spare code. A fourth bit, or larger units in the differential tank, would. It is recorded here and in doc/failures.rst.
+     - ``ac`` of signoff/lna_diff.toml prints ``trim_code`` and ``centre_ghz`` at every corner, and ``make crossings`` at ff_cold_rc_high.
