@@ -276,7 +276,7 @@ The on switches and the units' series loss take about 0.4 dB of high gain at tt 
 Differential C_tune
 -------------------
 
-With the single-ended C_tune (2.76 pF), the differential tank calibrated to code 4 at tt with its centre at 2.423 GHz, and ff_cold to code 7 at 2.422 GHz. At 2.61 pF, tt still chose code 4 and its centre rose to 2.466 GHz with a tilt of 1.03 dB, because the calibration keeps the code with the largest gain at 2.44 GHz rather than the tank's centre, and the input match tilts the gain. At 2.69 pF (21.0 um units) the centres read 2.423 to 2.445 GHz and the tilt at most 0.52 dB at the four corners, with codes 4 at tt, 2 at ss_hot and ss_cold and 7 at ff_cold. That C_tune is kept. ff_cold then sits on the top code, so a die faster than ff_cold has no code left in the differential version (doc/design_review.rst, T9).
+With the single-ended C_tune (2.76 pF), the differential tank calibrated to code 4 at tt with its centre at 2.423 GHz, and ff_cold to code 7 at 2.422 GHz. At 2.61 pF, tt still chose code 4 and its centre rose to 2.466 GHz with a tilt of 1.03 dB, because the calibration keeps the code with the largest gain at 2.44 GHz rather than the tank's centre, and the input match tilts the gain. At 2.69 pF (21.0 um units) the centres read 2.423 to 2.445 GHz and the tilt at most 0.52 dB at the four corners, with codes 4 at tt, 2 at ss_hot and ss_cold and 7 at ff_cold. That C_tune held until the halves went to 0.4 nH (below), after which 2.67 pF (21.1 um units) centres the four corners at 2.426 to 2.448 GHz with the same codes. ff_cold sits on the top code in both, so a die faster than ff_cold has no code left in the differential version (doc/design_review.rst, T9).
 
 Differential compression with the trim
 --------------------------------------
