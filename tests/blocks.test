@@ -150,11 +150,14 @@ echo \"calibrated \$&const.trim_code copy \$&copy\"
 .endc
 .end"
     close $channel
-    exec ngspice -b $deck >& [file join $folder calibration.log]
-    set channel [open [file join $folder calibration.log]]
-    set log [read $channel]
-    close $channel
-    file delete -force $folder
+    try {
+        exec ngspice -b $deck >& [file join $folder calibration.log]
+        set channel [open [file join $folder calibration.log]]
+        set log [read $channel]
+        close $channel
+    } finally {
+        file delete -force $folder
+    }
     if {![regexp {calibrated (\S+) copy (\S+)} $log -> code copy]} {
         error "no calibration line in the log: $log"
     }
