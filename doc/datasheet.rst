@@ -217,7 +217,7 @@ The same run prints figures that no row judges.
      - 7.7 dB
      - 6.5 (ff_cold) to 8.9 dB (ss_hot)
      - extracted
-   * - Toggle settling to 0.1 dB
+   * - Toggle settling to 0.1 dB of the gain 150 ns after the toggle
      - 70 ns
      - 54 to 91 ns (ff_cold)
      - extracted
@@ -238,7 +238,7 @@ The same run prints figures that no row judges.
      - 12.06 to 12.09 dB
      - extracted
 
-The gain pin may be toggled at any time. The drivers switch make-before-break, so node x never sees fewer than four units, and the gain settles within 92 ns at every corner. The step is set by a width ratio (3 to 1 units), and the package's ground downbonds take 0.7 to 0.8 dB of it.
+The gain pin may be toggled at any time. The drivers switch make-before-break, so node x never sees fewer than four units. The settling in the table is read against the gain 150 ns after the toggle. The last tenth of a dB follows vcas as it refills, so the gain is not within 0.1 dB of its settled value by 92 ns at tt, ss_cold and ff_cold. The step is set by a width ratio (3 to 1 units), and the package's ground downbonds take 0.7 to 0.8 dB of it.
 
 Tank trim
 ---------
@@ -394,7 +394,7 @@ Linearity
 ---------
 The specification judges IIP3 on the model. Its third-order term is fitted at each corner to a single-tone compression sweep of the whole LNA, in amplitude and phase, and its IIP3 is read from a two-tone run of the model itself in Icarus at 2.40 GHz. At tt the model gives −5.9 dBm in high gain and 0.7 dBm in low gain, −8.7 dBm at ss_cold the worst (``signoff run signoff/lna.toml``, at each corner's calibrated code). The part of the third-order term in quadrature with the gain (AM-PM) costs 2.7 dB of that at tt: the output phase turns by −0.61 degrees over the sweep, and the in-phase part alone would read −3.2 dBm. With the trim the slow corners gain 2 to 3 dB, so ss_cold's IIP3 fell from −7.1 to −8.7 dBm, still 6.3 dB clear of the row.
 
-The extracted two-tone run at tt (``make two-tone``, doc/two_tone.rst), made before the trim, read −6.18 dBm in high gain and 0.81 dBm in low gain, against the model's −6.37 and 0.48 dBm in its own run then, within 0.2 and 0.33 dB. Both modes clear the specification by more than 8 dB. The compression curve below dates from before the protection was added, when the netlist compressed by 1 dB at −13.9 dBm of available input power in high gain and −4.5 dBm in low gain. With the protection the large tones of that record do not run (signoff/pending), so it has not been repeated.
+The extracted two-tone run at tt (``make two-tone``, doc/two_tone.rst), made before the trim, read −6.18 dBm in high gain and 0.81 dBm in low gain, against the model's −6.37 and 0.48 dBm in its own run then, within 0.2 and 0.33 dB. Both modes clear the specification by more than 8 dB. The compression curve below dates from before the protection was added, when the netlist compressed by 1 dB at −13.9 dBm of available input power in high gain and −4.5 dBm in low gain. The current netlist compresses earlier than this in high gain, so these figures and the curve are not its compression point. With the protection the large tones of that record do not run (signoff/pending), so it has not been repeated.
 
 Curves
 ------

@@ -180,6 +180,11 @@ The whole LNA as first built was reviewed against its netlists, testbenches and 
      - moderate
      - None required now.
      - ``tran`` prints ``settle_ns`` at every corner (93 ns at most, at ff_cold).
+   * - R30
+     - Found later: ``settle_ns`` is settling to the gain 150 ns after a toggle, vcas still refilling, not to the settled gain, as the datasheet claimed.
+     - moderate
+     - The documents say what it reads.
+     - Nothing reads settling to the settled gain.
 
 Review of the package change
 ----------------------------

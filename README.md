@@ -64,7 +64,7 @@ The figures below come from `signoff run signoff/lna.toml`, in which the core an
 
 The calibration picks code 3 at tt, 1 at ss_hot and ss_cold and 6 at ff_cold. Before the trim, the fixed tank gave 18.7 dB at tt but 14.9 dB at ss_hot, with the band tilted by up to 2.8 dB; the trim costs 0.4 dB at tt and gives ss_hot 2.7 dB back. At the MIM's crossings (`make crossings`, doc/crossings.rst) every centre lies within 23 MHz of 2.44 GHz. doc/datasheet.rst (Tank trim) gives the band-edge gain and NF at each corner and the plot of ss_hot's gain before and after calibration.
 
-The same run prints figures that no row judges. At tt the low-gain NF is 7.7 dB. The step on the package differs from the step with the vdd bond set to zero by 0.23 dB at most, and with every bond set to zero the step reads 12.06 to 12.09 dB, so the ground downbonds take 0.7 to 0.8 dB of it (doc/failures.rst). After each gain toggle the tone settles to 0.1 dB within 91 ns (ff_cold), vcas droops by 70 mV at most, and M1 keeps at least 312 mV above its saturation voltage (ss_cold). Compared with the run before the follower was drawn and the protection added, the high gain is 0.3 dB lower at tt and 0.6 dB lower at ss_hot, because the drawn follower's gate wiring adds about 31 fF to the tank, and the model's IIP3 was 2 to 3 dB lower, because the follower source carries about 0.2 pF of wiring and the follower compresses sooner. The model's quadrature term then took it about 2 dB lower again (see below). The crossing runs (`make crossings`, outside CI) in doc/crossings.rst were made again with the drawn follower, the protection and the trim, and miss no locked row.
+The same run prints figures that no row judges. At tt the low-gain NF is 7.7 dB. The step on the package differs from the step with the vdd bond set to zero by 0.23 dB at most, and with every bond set to zero the step reads 12.06 to 12.09 dB, so the ground downbonds take 0.7 to 0.8 dB of it (doc/failures.rst). After each gain toggle the tone comes within 0.1 dB of its gain 150 ns after the toggle by 91 ns (ff_cold). vcas is still refilling then, so that is not the settled gain. vcas droops by 70 mV at most at a toggle, and M1 keeps at least 312 mV above its saturation voltage (ss_cold). Compared with the run before the follower was drawn and the protection added, the high gain is 0.3 dB lower at tt and 0.6 dB lower at ss_hot, because the drawn follower's gate wiring adds about 31 fF to the tank, and the model's IIP3 was 2 to 3 dB lower, because the follower source carries about 0.2 pF of wiring and the follower compresses sooner. The model's quadrature term then took it about 2 dB lower again (see below). The crossing runs (`make crossings`, outside CI) in doc/crossings.rst were made again with the drawn follower, the protection and the trim, and miss no locked row.
 
 The protection has rows of its own in signoff/lna.toml, each a stretch row with a goal that gates (doc/datasheet.rst gives the bounds' reasons). In the same run, a 2 kV HBM-like zap into the unpowered LNA puts at most 4.02 V across M1's gate oxide (bound 6 V), 1.13 V across C_in and 4.12 V from vdd to a ground pin, and 1.29 A through a diode, with the kit's 1.11 ohm of ESD diode resistance in series with every diode. The clamp draws at most 0.13 uA on a 10 us power-up, and the block leaks 8.0 nA at ff, 1.98 V and 85 C.
 
