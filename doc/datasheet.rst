@@ -238,7 +238,7 @@ The same run prints figures that no row judges.
      - 12.06 to 12.09 dB
      - extracted
 
-The gain pin may be toggled at any time. The drivers switch make-before-break, so node x never sees fewer than four units. The settling in the table is read against the gain 150 ns after the toggle. The last tenth of a dB follows vcas as it refills, so the gain is not within 0.1 dB of its settled value by 92 ns at tt, ss_cold and ff_cold. The step is set by a width ratio (3 to 1 units), and the package's ground downbonds take 0.7 to 0.8 dB of it.
+The gain pin may be toggled at any time. The drivers switch make-before-break, so node x never sees fewer than four units. The last tenth of a dB follows vcas as it refills, so the gain is not within 0.1 dB of its settled value by 92 ns at tt, ss_cold and ff_cold. The step is set by a width ratio (3 to 1 units), and the package's ground downbonds take 0.7 to 0.8 dB of it.
 
 Tank trim
 ---------

@@ -181,9 +181,9 @@ The whole LNA as first built was reviewed against its netlists, testbenches and 
      - None required now.
      - ``tran`` prints ``settle_ns`` at every corner (93 ns at most, at ff_cold).
    * - R30
-     - Found later: ``settle_ns`` is settling to the gain 150 ns after a toggle, vcas still refilling, not to the settled gain, as the datasheet claimed.
+     - Found later: ``settle_ns`` is settling to the gain 150 ns after a toggle, vcas still refilling, not, as the datasheet claimed, to the settled gain.
      - moderate
-     - The documents say what it reads.
+     - The documents name the figure.
      - Nothing reads settling to the settled gain.
 
 Review of the package change
